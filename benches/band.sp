@@ -1,0 +1,40 @@
+* band: tuning range and NIC steps at the calibrated code
+.include cells/kainic_vco.spice
+.include benches/fixture.spice
+.include benches/sweep_sources.spice
+
+* Supplies and tuning
+vdd vdd 0 {vdd}
+vlogic vlogic 0 {vdd}
+vtune_source tune_in 0 dc 0.2
+
+* Device under test
+xbench vdd vlogic tune_in en_b d3_b d2_b d1_b d0_b lp ln outp outn fdiv en d3 d2 d1 d0 bench_kainic
+
+.control
+set wr_singlescale
+set wr_vecnames
+option interp
+save lp ln d3 d2 d1 d0
+
+* Sweep at vtune 0.2 V
+tran 5p 800n 0 4p
+let vd = v(lp) - v(ln)
+let b3 = v(d3)
+let b2 = v(d2)
+let b1 = v(d1)
+let b0 = v(d0)
+wrdata band_low.txt vd b3 b2 b1 b0
+destroy all
+
+* Sweep at vtune 1.6 V
+alter vtune_source dc = 1.6
+tran 5p 800n 0 4p
+let vd = v(lp) - v(ln)
+let b3 = v(d3)
+let b2 = v(d2)
+let b1 = v(d1)
+let b0 = v(d0)
+wrdata band_high.txt vd b3 b2 b1 b0
+.endc
+.end

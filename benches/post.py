@@ -1,0 +1,124 @@
+"""Figures from the bench waveforms"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kainic import measure, rules, sweep  # noqa: E402
+from kainic.measure import MeasurementError  # noqa: E402
+
+MEASURE_TIME = 20e-9
+CHIP_PERIOD = 62.5e-9
+CHIP_RELEASE = 100e-9
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def read_sweep(path, extra=()):
+    columns = measure.read_columns(path, ["time", "vd", "b3", "b2", "b1", "b0", *extra])
+    code = sweep.decode([columns[name] for name in ("b3", "b2", "b1", "b0")], supply())
+    return columns, code
+
+
+def report_codes(label, frequencies):
+    for code in range(16):
+        print(f"{label} code {code:2d}: {frequencies[code] / 1e9:.4f} GHz")
+
+
+def band(folder):
+    print("band: reading the sweeps at vtune 0.2 V and 1.6 V")
+    tunes = {}
+    for name in ("low", "high"):
+        columns, code = read_sweep(folder / f"band_{name}.txt")
+        tunes[name], _ = sweep.sweep_frequencies(columns["time"], columns["vd"], code, MEASURE_TIME)
+        report_codes(f"vtune {'0.2' if name == 'low' else '1.6'} V,", tunes[name])
+    figures = rules.band_figures(tunes["low"], tunes["high"])
+    if not figures["reached"]:
+        print("no code reaches 1.952 GHz; the highest frequency stands for fmax")
+    print("calibrated codes:", " ".join(str(code) for code in figures["codes"]))
+    for name in ("fmax_ghz", "fmin_ghz", "ratio", "step_min_mhz", "step_max_mhz"):
+        print(f"{name} = {figures[name]:.5g}")
+
+
+def current(folder):
+    print("current: reading the sweep at vtune 0.2 V")
+    columns, code = read_sweep(folder / "current_low.txt", extra=("ivdd",))
+    frequencies, intervals = sweep.sweep_frequencies(columns["time"], columns["vd"], code, MEASURE_TIME)
+    report_codes("vtune 0.2 V,", frequencies)
+    codes, reached = rules.calibrated_codes(frequencies)
+    if not reached:
+        print("no code reaches 1.952 GHz; the code of the highest frequency stands")
+    worst = 0.0
+    for value in codes:
+        start, stop = intervals[value]
+        average = sweep.mean_over(columns["time"], columns["ivdd"], stop - 1e-9 - MEASURE_TIME, stop - 1e-9)
+        print(f"code {value}: {average * 1e3:.3f} mA")
+        worst = max(worst, average)
+    print(f"ivdd_ma = {worst * 1e3:.4g}")
+
+
+def chip(folder):
+    print("chip: reading the whole-circuit run")
+    names = ["k6", "k5", "k4", "k3", "k2", "k1", "k0"]
+    columns, code = read_sweep(folder / "chip.txt", extra=("busy", "err", *names))
+    t, vdd = columns["time"], supply()
+
+    # Find the first decision
+    # Reset holds the first trial's code 7; the first change of code after
+    # the window is the decision.
+    settled = t > CHIP_RELEASE + 2 * CHIP_PERIOD
+    if not np.any(code[settled] == 7):
+        raise MeasurementError("code 7 never held after reset release")
+    moved = np.nonzero(settled & (code != 7))[0]
+    if len(moved) == 0:
+        raise MeasurementError("no decision before the run ended")
+    decided = t[moved[0]]
+    after = np.nonzero(t >= decided + 5e-9)[0]
+    if len(after) == 0:
+        raise MeasurementError("run ends too soon after the decision")
+    sample = after[0]
+    count = int(sum((columns[name][sample] > vdd / 2) << (6 - index) for index, name in enumerate(names)))
+    err = int(columns["err"][sample] > vdd / 2)
+    code_after = int(code[sample])
+
+    # Measure the tank over the count window
+    tank = measure.frequency(t, columns["vd"], decided - 9 * CHIP_PERIOD, decided - CHIP_PERIOD)
+    correct, count_error = rules.first_decision(count, code_after, err, tank)
+    print(f"decision at {decided * 1e9:.1f} ns: count {count}, next code {code_after}, err {err}")
+    print(f"tank {tank / 1e9:.4f} GHz, {rules.expected_count(tank):.2f} counts expected")
+    print(f"decision_ok = {correct}")
+    print(f"count_err = {count_error:.3f}")
+
+
+BENCHES = {"band": band, "current": current, "chip": chip}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[0]](run_folder())
+    except MeasurementError as error:
+        print(f"post {arguments[0]} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,1 @@
+"""kainic VCO: measurements, calibration rule and model."""

@@ -1,0 +1,47 @@
+"""Code sweeps stepped inside one transient"""
+import numpy as np
+
+from .measure import MeasurementError, frequency
+
+
+def decode(bits, vdd):
+    """Code from the d3..d0 pin voltages, MSB first."""
+    if len(bits) != 4:
+        raise MeasurementError(f"need four code bits, have {len(bits)}")
+    high = [np.asarray(bit) > vdd / 2 for bit in bits]
+    return sum(level.astype(int) << (3 - index) for index, level in enumerate(high))
+
+
+def code_intervals(t, code, shortest):
+    """Start and stop of each code's stretch; every code once, each long enough."""
+    change = np.nonzero(np.diff(code))[0]
+    starts = np.concatenate(([0], change + 1))
+    stops = np.concatenate((change, [len(code) - 1]))
+    intervals = {}
+    for start, stop in zip(starts, stops):
+        value = int(code[start])
+        if t[stop] - t[start] < shortest:
+            continue
+        if value in intervals:
+            raise MeasurementError(f"code {value} appears twice in the sweep")
+        intervals[value] = (t[start], t[stop])
+    return intervals
+
+
+def sweep_frequencies(t, vd, code, measure_time, guard=1e-9):
+    """Frequency of each code over the last measure_time of its stretch."""
+    intervals = code_intervals(t, code, measure_time + guard)
+    if sorted(intervals) != list(range(16)):
+        raise MeasurementError(f"sweep holds codes {sorted(intervals)}, need 0 to 15")
+    result = {}
+    for value, (start, stop) in intervals.items():
+        result[value] = frequency(t, vd, stop - guard - measure_time, stop - guard)
+    return result, intervals
+
+
+def mean_over(t, y, start, stop):
+    """Time average of y between start and stop."""
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 8:
+        raise MeasurementError("too few samples to average")
+    return np.trapezoid(y[keep], t[keep]) / (t[keep][-1] - t[keep][0])

@@ -1,0 +1,142 @@
+"""Tests of the waveform measurements"""
+import numpy as np
+import pytest
+
+from kainic import measure
+from kainic.measure import MeasurementError
+
+F0 = 1.9e9
+
+
+def tone(amplitude=0.4, third=0.0, f0=F0, stop=40e-9, step=2e-12, phase=0.3):
+    t = np.arange(0.0, stop, step)
+    v = amplitude * np.sin(2 * np.pi * f0 * t + phase)
+    v += third * np.sin(2 * np.pi * 3 * f0 * t)
+    return t, v
+
+
+def test_frequency_of_a_known_tone():
+    print("frequency of a 1.9 GHz tone")
+    t, v = tone()
+    assert measure.frequency(t, v, 5e-9, 35e-9) == pytest.approx(F0, rel=1e-4)
+
+
+def test_frequency_tells_half_and_double():
+    t, v = tone(f0=F0 / 2)
+    assert measure.frequency(t, v, 5e-9, 35e-9) == pytest.approx(F0 / 2, rel=1e-4)
+    t, v = tone(f0=2 * F0)
+    assert measure.frequency(t, v, 5e-9, 35e-9) == pytest.approx(2 * F0, rel=1e-4)
+
+
+def test_frequency_on_uneven_time_steps():
+    t = np.sort(np.random.default_rng(7).uniform(0, 40e-9, 30000))
+    v = 0.3 * np.sin(2 * np.pi * F0 * t)
+    assert measure.frequency(t, v, 2e-9, 38e-9) == pytest.approx(F0, rel=1e-4)
+
+
+def test_frequency_refuses_a_flat_line():
+    t = np.arange(0, 40e-9, 2e-12)
+    with pytest.raises(MeasurementError):
+        measure.frequency(t, np.zeros_like(t), 5e-9, 35e-9)
+
+
+def test_swing_is_the_peak_not_peak_to_peak():
+    print("swing of a 0.4 V peak tone")
+    t, v = tone(amplitude=0.4)
+    assert measure.swing(t, v, 10e-9, 40e-9, F0) == pytest.approx(0.4, rel=1e-3)
+    t, v = tone(amplitude=0.8)
+    assert measure.swing(t, v, 10e-9, 40e-9, F0) == pytest.approx(0.8, rel=1e-3)
+
+
+def test_hd3_of_a_known_third():
+    print("hd3 of a tone with a third harmonic 26 dB down")
+    t, v = tone(amplitude=0.5, third=0.025)
+    assert measure.hd3_dbc(t, v, 10e-9, 40e-9, F0) == pytest.approx(-26.02, abs=0.1)
+    t, v = tone(amplitude=0.5, third=0.05)
+    assert measure.hd3_dbc(t, v, 10e-9, 40e-9, F0) == pytest.approx(-20.0, abs=0.1)
+
+
+def test_hd3_sign_is_negative_for_a_small_harmonic():
+    t, v = tone(amplitude=0.5, third=0.005)
+    assert measure.hd3_dbc(t, v, 10e-9, 40e-9, F0) < -39
+
+
+def test_settle_time_of_a_known_envelope():
+    print("settle time of an exponential start-up")
+    t = np.arange(0, 80e-9, 2e-12)
+    tau = 5e-9
+    envelope = 0.5 * (1 - np.exp(-np.maximum(t - 10e-9, 0) / tau))
+    v = envelope * np.sin(2 * np.pi * F0 * t)
+    expected = tau * np.log(10)
+    assert measure.settle_time(t, v, 10e-9, 80e-9, F0) == pytest.approx(expected, abs=1e-9)
+
+
+def test_settle_time_doubles_with_tau():
+    t = np.arange(0, 120e-9, 2e-12)
+    slow = 0.5 * (1 - np.exp(-np.maximum(t - 10e-9, 0) / 10e-9))
+    v = slow * np.sin(2 * np.pi * F0 * t)
+    assert measure.settle_time(t, v, 10e-9, 120e-9, F0) == pytest.approx(10e-9 * np.log(10), abs=1e-9)
+
+
+def test_settle_time_refuses_a_growing_tail():
+    t = np.arange(0, 60e-9, 2e-12)
+    v = (t / 60e-9) ** 4 * np.sin(2 * np.pi * F0 * t)
+    with pytest.raises(MeasurementError):
+        measure.settle_time(t, v, 0.0, 60e-9, F0)
+
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time vd\n0 0.1\n1e-12 0.2\n2e-12 0.3\n")
+    data = measure.read_columns(path, ["time", "vd"])
+    assert list(data["vd"]) == [0.1, 0.2, 0.3]
+
+
+@pytest.mark.parametrize("text", [
+    "time vd\n0 0.1\n1e-12 nope\n",
+    "time vd\n0 0.1\n1e-12\n",
+    "time vx\n0 0.1\n1e-12 0.2\n",
+    "time vd\n0 0.1\n0 0.2\n",
+    "",
+])
+def test_read_columns_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        measure.read_columns(path, ["time", "vd"])
+
+
+def test_read_columns_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        measure.read_columns(tmp_path / "absent.txt", ["time"])
+
+
+def test_sweep_finds_each_code_and_its_frequency():
+    print("sweep of 16 codes, 20 MHz apart")
+    from kainic import sweep
+    dwell, step = 20e-9, 2e-12
+    t = np.arange(0, 16 * dwell, step)
+    code = np.minimum((t // dwell).astype(int), 15)
+    f = 1.8e9 + 20e6 * code
+    phase = 2 * np.pi * np.cumsum(f) * step
+    bits = [((code >> b) & 1) * 1.8 for b in (3, 2, 1, 0)]
+    decoded = sweep.decode(bits, 1.8)
+    assert np.array_equal(decoded, code)
+    result, _ = sweep.sweep_frequencies(t, np.sin(phase), decoded, 10e-9)
+    for value in (0, 7, 15):
+        assert result[value] == pytest.approx(1.8e9 + 20e6 * value, rel=2e-4)
+
+
+def test_sweep_refuses_a_missing_code():
+    from kainic import sweep
+    t = np.arange(0, 300e-9, 2e-12)
+    code = np.minimum((t // 20e-9).astype(int), 14)
+    with pytest.raises(MeasurementError):
+        sweep.sweep_frequencies(t, np.sin(2e10 * t), code, 10e-9)
+
+
+def test_mean_over_a_known_current():
+    from kainic import sweep
+    t = np.linspace(0, 10e-9, 1001)
+    y = 5e-3 + 1e-3 * np.sin(2 * np.pi * 1e9 * t)
+    assert sweep.mean_over(t, y, 0, 10e-9) == pytest.approx(5e-3, rel=1e-3)

@@ -1,0 +1,111 @@
+"""Tests of the calibrated-code rule"""
+import pytest
+
+from kainic import rules
+from kainic.measure import MeasurementError
+
+
+def linear(base_ghz, step_mhz):
+    return {code: base_ghz * 1e9 + code * step_mhz * 1e6 for code in range(16)}
+
+
+def test_rule_takes_both_codes_that_one_count_allows():
+    print("c_lo and c_hi on a 50 MHz ladder")
+    codes, reached = rules.calibrated_codes(linear(1.90, 50))
+    assert reached and codes == [1, 2]
+
+
+def test_rule_drops_c_lo_below_the_band_top():
+    codes, _ = rules.calibrated_codes(linear(1.85, 60))
+    assert codes == [2]
+
+
+def test_rule_at_code_zero_has_no_lower_code():
+    codes, reached = rules.calibrated_codes(linear(2.0, 50))
+    assert reached and codes == [0]
+    assert rules.steps_mhz(linear(2.0, 50), 0) == [pytest.approx(50)]
+
+
+def test_rule_when_no_code_reaches_the_threshold():
+    codes, reached = rules.calibrated_codes(linear(1.5, 20))
+    assert not reached and codes == [15]
+
+
+def test_rule_refuses_missing_codes():
+    frequencies = linear(1.9, 50)
+    del frequencies[4]
+    with pytest.raises(MeasurementError):
+        rules.calibrated_codes(frequencies)
+
+
+def test_rule_refuses_a_dead_code():
+    frequencies = linear(1.9, 50)
+    frequencies[4] = 0.0
+    with pytest.raises(MeasurementError):
+        rules.calibrated_codes(frequencies)
+
+
+def test_band_takes_the_worse_of_two_codes_in_either_order():
+    print("band figures are the worse of c_lo and c_hi")
+    low = linear(1.90, 50)
+    high = {code: value / 1.25 for code, value in low.items()}
+    high[1] = low[1] / 1.30
+    high[2] = low[2] / 1.24
+    figures = rules.band_figures(low, high)
+    assert figures["codes"] == [1, 2]
+    assert figures["fmax_ghz"] == pytest.approx(1.95)
+    assert figures["fmin_ghz"] == pytest.approx(2.0 / 1.24)
+    assert figures["ratio"] == pytest.approx(1.24)
+    high[1], high[2] = low[1] / 1.24, low[2] / 1.30
+    figures = rules.band_figures(low, high)
+    assert figures["ratio"] == pytest.approx(1.24)
+    assert figures["fmin_ghz"] == pytest.approx(1.95 / 1.24)
+
+
+def test_steps_pick_smallest_and_largest_in_either_order():
+    low = linear(1.90, 50)
+    low[0] = low[1] - 45e6
+    low[3] = low[2] + 65e6
+    figures = rules.band_figures(low, {code: value / 1.25 for code, value in low.items()})
+    assert figures["step_min_mhz"] == pytest.approx(45)
+    assert figures["step_max_mhz"] == pytest.approx(65)
+    low[0], low[3] = low[1] - 65e6, low[2] + 45e6
+    figures = rules.band_figures(low, {code: value / 1.25 for code, value in low.items()})
+    assert figures["step_min_mhz"] == pytest.approx(45)
+    assert figures["step_max_mhz"] == pytest.approx(65)
+
+
+def test_band_refuses_a_missing_high_tune_code():
+    low = linear(1.90, 50)
+    with pytest.raises(MeasurementError):
+        rules.band_figures(low, {0: 1.5e9})
+
+
+def test_expected_count_is_frequency_over_32_mhz():
+    assert rules.expected_count(1.952e9) == pytest.approx(61.0)
+    assert rules.expected_count(2.4e9) == pytest.approx(75.0)
+
+
+def test_first_decision_pass_and_fail():
+    print("first decision at code 7")
+    assert rules.first_decision(75, 3, 0, 2.4e9) == (1, pytest.approx(0.0))
+    assert rules.first_decision(75, 11, 0, 2.4e9)[0] == 0
+    assert rules.first_decision(56, 11, 0, 1.8e9)[0] == 1
+    assert rules.first_decision(56, 3, 0, 1.8e9)[0] == 0
+
+
+def test_first_decision_catches_a_dead_divider():
+    correct, error = rules.first_decision(0, 3, 1, 2.4e9)
+    assert correct == 0 and error == pytest.approx(75.0)
+
+
+def test_first_decision_catches_a_count_off_by_two():
+    correct, error = rules.first_decision(73, 3, 0, 2.4e9)
+    assert correct == 0 and error == pytest.approx(2.0)
+    correct, error = rules.first_decision(77, 3, 0, 2.4e9)
+    assert correct == 0 and error == pytest.approx(2.0)
+
+
+def test_first_decision_at_the_threshold_goes_either_way():
+    assert rules.first_decision(60, 11, 0, 1.94e9)[0] == 1
+    assert rules.first_decision(61, 3, 0, 1.94e9)[0] == 1
