@@ -15,10 +15,8 @@ vtune_source tune_in 0 dc 0.2
 * Device under test
 xbench vdd vlogic tune_in en_b d3_b d2_b d1_b d0_b lp ln outp outn fdiv en d3 d2 d1 d0 bench_kainic
 
-* Enable and kick
+* Enable at 1 ns
 ven en_b 0 pwl(0 {vdd} 1n {vdd} {1n+edge} 0)
-* 1 uA for 120 ps moves about 0.12 fC between lp and ln, about 60 uV differential.
-ikick lp ln pulse(0 1u {1n+edge} 10p 10p 120p 1)
 
 * Clock and reset sources
 vclk clk_source 0 pulse(0 {vdd} 20n 1n 1n {period/2-1n} {period})
@@ -43,21 +41,22 @@ set wr_singlescale
 set wr_vecnames
 option interp
 save lp ln d3 d2 d1 d0 busy_a err_a k6_a k5_a k4_a k3_a k2_a k1_a k0_a
-tran 5p 920n 0 4p
+tran 10p 920n
 let vd = v(lp) - v(ln)
 let b3 = v(d3)
 let b2 = v(d2)
 let b1 = v(d1)
 let b0 = v(d0)
-let busy = v(busy_a)
-let err = v(err_a)
-let k6 = v(k6_a)
-let k5 = v(k5_a)
-let k4 = v(k4_a)
-let k3 = v(k3_a)
-let k2 = v(k2_a)
-let k1 = v(k1_a)
-let k0 = v(k0_a)
-wrdata chip.txt vd b3 b2 b1 b0 busy err k6 k5 k4 k3 k2 k1 k0
+* Name the logic levels apart from the digital nodes, which shadow them
+let busy_level = v(busy_a)
+let err_level = v(err_a)
+let count_6 = v(k6_a)
+let count_5 = v(k5_a)
+let count_4 = v(k4_a)
+let count_3 = v(k3_a)
+let count_2 = v(k2_a)
+let count_1 = v(k1_a)
+let count_0 = v(k0_a)
+wrdata chip.txt vd b3 b2 b1 b0 busy_level err_level count_6 count_5 count_4 count_3 count_2 count_1 count_0
 .endc
 .end

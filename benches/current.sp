@@ -19,7 +19,7 @@ option interp
 save lp ln d3 d2 d1 d0 vdd#branch
 
 * Sweep at vtune 0.2 V
-tran 5p 800n 0 4p
+tran 10p 800n
 let vd = v(lp) - v(ln)
 let b3 = v(d3)
 let b2 = v(d2)

@@ -40,4 +40,12 @@ xinv_d3 d3_b d3 vlogic 0 bench_inverter
 xinv_d2 d2_b d2 vlogic 0 bench_inverter
 xinv_d1 d1_b d1 vlogic 0 bench_inverter
 xinv_d0 d0_b d0 vlogic 0 bench_inverter
+
+* Differential kicks at the thermal level
+* A symmetric deck keeps the tank and the divide-by-2 latches balanced, so
+* both get a kick just after enable rises at 1 ns: 1 uA for 120 ps moves
+* about 0.12 fC between lp and ln (about 60 uV), and 100 nA for 120 ps
+* unbalances the divider outputs.
+ikick_tank lp ln pulse(0 1u 1.2n 10p 10p 120p 1)
+ikick_divider outn outp pulse(0 100n 1.2n 10p 10p 120p 1)
 .ends bench_kainic

@@ -7,10 +7,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kainic import measure, rules, sweep  # noqa: E402
+from kainic import measure, nic, rules, sweep  # noqa: E402
 from kainic.measure import MeasurementError  # noqa: E402
 
 MEASURE_TIME = 20e-9
+ENABLE_TIME = 1.1e-9
 CHIP_PERIOD = 62.5e-9
 CHIP_RELEASE = 100e-9
 
@@ -72,10 +73,53 @@ def current(folder):
     print(f"ivdd_ma = {worst * 1e3:.4g}")
 
 
+def wave(folder):
+    print("wave: reading the sweep and the start-up runs")
+    columns, code = read_sweep(folder / "wave_sweep.txt")
+    frequencies, _ = sweep.sweep_frequencies(columns["time"], columns["vd"], code, MEASURE_TIME)
+    codes, _ = rules.calibrated_codes(frequencies)
+    expected = {(value, tune) for value in codes + [codes[-1] + 1] if value <= 15 for tune in (0.2, 1.6)}
+
+    # Read every start-up run
+    names = ["time", "vd", "codev", "tunev"] + [f"m1_{bit}" for bit in range(4)] + [f"tail_{bit}" for bit in range(4)]
+    runs = {}
+    for path in sorted(folder.glob("wave_run_*.txt")):
+        data = measure.read_columns(path, names)
+        key = (int(round(data["codev"][0])), round(float(data["tunev"][0]), 2))
+        runs[key] = data
+    if set(runs) != expected:
+        raise MeasurementError(f"deck ran {sorted(runs)}, the calibration rule asks for {sorted(expected)}")
+
+    # Measure each run
+    swings, harmonics, starts = [], [], []
+    for (value, tune), data in sorted(runs.items()):
+        t, vd = data["time"], data["vd"]
+        stop = t[-1]
+        f0 = measure.frequency(t, vd, stop - MEASURE_TIME, stop)
+        swing = measure.swing(t, vd, stop - MEASURE_TIME, stop, f0)
+        hd3 = measure.hd3_dbc(t, vd, stop - MEASURE_TIME, stop, f0)
+        start = measure.settle_time(t, vd, ENABLE_TIME, stop, f0)
+        print(f"code {value:2d}, vtune {tune} V: {f0 / 1e9:.4f} GHz, swing {swing * 1e3:.0f} mV, "
+              f"hd3 {hd3:.1f} dBc, t90 {start * 1e9:.1f} ns")
+        swings.append(swing)
+        harmonics.append(hd3)
+        starts.append(start)
+
+        # Report the smallest device voltages above the calibrated code
+        if value == codes[-1] + 1:
+            bit = value.bit_length() - 1
+            keep = t >= stop - MEASURE_TIME
+            print(f"code {value}, vtune {tune} V: smallest drain-source voltage of M1 "
+                  f"{np.min(data[f'm1_{bit}'][keep]):.3f} V, of its tail {np.min(data[f'tail_{bit}'][keep]):.3f} V")
+    print(f"swing_mv = {min(swings) * 1e3:.4g}")
+    print(f"hd3_dbc = {max(harmonics):.4g}")
+    print(f"t90_ns = {max(starts) * 1e9:.4g}")
+
+
 def chip(folder):
     print("chip: reading the whole-circuit run")
-    names = ["k6", "k5", "k4", "k3", "k2", "k1", "k0"]
-    columns, code = read_sweep(folder / "chip.txt", extra=("busy", "err", *names))
+    names = [f"count_{bit}" for bit in range(6, -1, -1)]
+    columns, code = read_sweep(folder / "chip.txt", extra=("busy_level", "err_level", *names))
     t, vdd = columns["time"], supply()
 
     # Find the first decision
@@ -93,7 +137,7 @@ def chip(folder):
         raise MeasurementError("run ends too soon after the decision")
     sample = after[0]
     count = int(sum((columns[name][sample] > vdd / 2) << (6 - index) for index, name in enumerate(names)))
-    err = int(columns["err"][sample] > vdd / 2)
+    err = int(columns["err_level"][sample] > vdd / 2)
     code_after = int(code[sample])
 
     # Measure the tank over the count window
@@ -105,7 +149,21 @@ def chip(folder):
     print(f"count_err = {count_error:.3f}")
 
 
-BENCHES = {"band": band, "current": current, "chip": chip}
+def nic_ac(folder):
+    print("nic_ac: reading the admittance of codes 0 to 15")
+    curves = {}
+    for code in range(16):
+        columns = measure.read_columns(folder / f"nic_{code}.txt", ["frequency", "g", "b"])
+        curves[code] = (columns["frequency"], columns["g"], columns["b"])
+    for code in range(1, 16):
+        low = (curves[code][2][0] - curves[0][2][0]) / (2 * np.pi * curves[0][0][0])
+        print(f"code {code:2d}: cancellation {low * 1e15:.1f} fF at {curves[0][0][0] / 1e6:.0f} MHz")
+    worst, worst_code, lowest_real = nic.flatness(curves)
+    print(f"worst code {worst_code}, lowest Re(Y_k - Y_0) at 1.9 GHz {lowest_real * 1e3:.2f} mS")
+    print(f"flat_pct = {worst:.4g}")
+
+
+BENCHES = {"band": band, "current": current, "wave": wave, "chip": chip, "nic_ac": nic_ac}
 
 
 def main(arguments):

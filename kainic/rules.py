@@ -44,12 +44,17 @@ def calibrated_codes(frequencies):
 
 
 def steps_mhz(frequencies, code):
-    """Frequency steps from code to each neighbour that exists, in MHz."""
+    """NIC steps per LSB between code and each neighbour that exists, in MHz.
+
+    A step is signed in the direction of a rising code, so a code that lowers
+    the frequency gives a negative step.
+    """
     _checked(frequencies)
     steps = []
-    for neighbour in (code - 1, code + 1):
-        if 0 <= neighbour <= 15:
-            steps.append(abs(frequencies[neighbour] - frequencies[code]) / 1e6)
+    if code >= 1:
+        steps.append((frequencies[code] - frequencies[code - 1]) / 1e6)
+    if code <= 14:
+        steps.append((frequencies[code + 1] - frequencies[code]) / 1e6)
     return steps
 
 

@@ -140,3 +140,53 @@ def test_mean_over_a_known_current():
     t = np.linspace(0, 10e-9, 1001)
     y = 5e-3 + 1e-3 * np.sin(2 * np.pi * 1e9 * t)
     assert sweep.mean_over(t, y, 0, 10e-9) == pytest.approx(5e-3, rel=1e-3)
+
+
+def nic_curves(cancel_low, cancel_high, fixed=150e-15, real_high=0.0):
+    from kainic import nic
+    frequency = np.linspace(nic.LOW_HZ, nic.HIGH_HZ, 19)
+    curves = {}
+    for code in range(16):
+        cap = fixed + code * np.interp(frequency, [nic.LOW_HZ, nic.HIGH_HZ], [cancel_low, cancel_high])
+        conductance = code * np.interp(frequency, [nic.LOW_HZ, nic.HIGH_HZ], [0.0, real_high])
+        curves[code] = (frequency, conductance, 2 * np.pi * frequency * cap)
+    return curves
+
+
+def test_nic_flatness_of_a_known_cancellation():
+    print("nic flatness of a cancellation that falls by 10 %")
+    from kainic import nic
+    worst, code, real = nic.flatness(nic_curves(-100e-15, -90e-15, real_high=-0.5e-3))
+    assert worst == pytest.approx(10.0, rel=1e-6)
+    assert real == pytest.approx(-7.5e-3)
+
+
+def test_nic_flatness_counts_a_rise_as_well_as_a_fall():
+    from kainic import nic
+    worst, _, _ = nic.flatness(nic_curves(-100e-15, -120e-15))
+    assert worst == pytest.approx(20.0, rel=1e-6)
+
+
+def test_nic_flatness_picks_the_worst_code_in_either_order():
+    from kainic import nic
+    for bad in (1, 15):
+        curves = nic_curves(-100e-15, -95e-15)
+        frequency, conductance, susceptance = curves[bad]
+        curves[bad] = (frequency, conductance, susceptance - 2 * np.pi * frequency * np.where(frequency > 1e9, 30e-15 * bad, 0.0))
+        worst, code, _ = nic.flatness(curves)
+        assert code == bad and worst > 5.0
+
+
+def test_nic_flatness_refuses_a_positive_cancellation():
+    from kainic import nic
+    with pytest.raises(MeasurementError):
+        nic.flatness(nic_curves(+100e-15, +100e-15))
+
+
+def test_nic_flatness_refuses_a_missing_point():
+    from kainic import nic
+    curves = nic_curves(-100e-15, -90e-15)
+    frequency, conductance, susceptance = curves[3]
+    curves[3] = (frequency[:-1], conductance[:-1], susceptance[:-1])
+    with pytest.raises(MeasurementError):
+        nic.flatness(curves)

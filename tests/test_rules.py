@@ -109,3 +109,11 @@ def test_first_decision_catches_a_count_off_by_two():
 def test_first_decision_at_the_threshold_goes_either_way():
     assert rules.first_decision(60, 11, 0, 1.94e9)[0] == 1
     assert rules.first_decision(61, 3, 0, 1.94e9)[0] == 1
+
+
+def test_steps_keep_their_sign():
+    print("a code that lowers the frequency gives a negative step")
+    falling = linear(2.0, -15)
+    assert rules.steps_mhz(falling, 3) == [pytest.approx(-15), pytest.approx(-15)]
+    figures = rules.band_figures(linear(1.90, 50), {code: 1.5e9 for code in range(16)})
+    assert figures["step_min_mhz"] == pytest.approx(50)

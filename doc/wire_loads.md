@@ -1,0 +1,47 @@
+# Estimated wire loads
+
+The cells are simulated as schematics until they are drawn and extracted. Each schematic therefore carries its estimated wire loads as capacitors to vss, named `cw_...`, next to its devices. A cell loses these loads once it has a layout and its extracted netlist is simulated instead.
+
+## How the estimates are made
+The estimates come from the area capacitances of the kit's Magic technology file and from a rough floorplan of each cell.
+
+| Source of load | Estimate |
+|---|---|
+| MIM bottom plate (metal 3) to substrate | 0.0124 fF/um2 of plate, plus about 0.04 fF/um of fringe |
+| Routing in metal 1 to metal 4 | about 0.2 fF/um |
+| n-well to substrate | about 0.09 fF/um2 |
+| p-well to deep n-well | about 0.1 fF/um2 of device area |
+
+The kit's cap_mim_m3_1 model has no bottom-plate parasitic, so every MIM that the cells use has its bottom plate loaded here. Bottom plates face the low-impedance or the less sensitive node wherever there is a choice.
+
+Every MOSFET also carries junction areas from one rule. With finger width Wf = W/nf, a device has ceil(nf/2) drain strips and floor(nf/2) + 1 source strips, each 0.29 um long, so ad = ceil(nf/2)·Wf·0.29 um2 and pd = ceil(nf/2)·2·(Wf + 0.29) um, and likewise for the source.
+
+## Loads per cell
+
+| Cell | Load | Node | Value | What it stands for |
+|---|---|---|---|---|
+| vco_tank | cw_bottom_p, cw_bottom_n | gp, gn | 0.12 pF each | Bottom plate of the 7,000 um2 Cc (87 fF), its fringe and the gate strap |
+| vco_tank | cw_top_p, cw_top_n | lp, ln | 15 fF each | Metal 4 from the pins to the plates |
+| vco_pair | cw_drain_p, cw_drain_n | lp, ln | 5 fF each | Cross-coupling straps |
+| vco_pair | cw_tail | tail | 5 fF | Common-source strap |
+| vco_nic | cw_cnp, cw_cnn | sp, sn | 1.14 fF each | Bottom plates of the two Cn halves |
+| vco_nic | cw_ccp, cw_ccn | dp, dn | 4.67 fF each | Bottom plates of the follower coupling capacitors |
+| vco_nic | cw_wellp, cw_welln | gn, gp | 3.76 fF each | Follower n-wells, tied to the follower sources |
+| vco_nic | cw_pwm1 to cw_pwm4 | sp, sn, dp, dn | 4.32 fF each | p-well to deep n-well of M1 to M4 |
+| vco_nic | cw_lp, cw_ln | lp, ln | 2 fF each | 10 um of routing to the tank bus |
+| vco_mirror | cw_tb0 to cw_tb3 | tb[b] | 4·2^b fF | Tail gate line over the units of bit b |
+| vco_mirror | cw_f0 to cw_f3 | f[b] | 4·2^b fF | Follower bias line over the units of bit b |
+| vco_mirror | cw_gb, cw_nbias | gb, nbias | 20 fF each | Bias lines to the units, pair, buffer and divider |
+| vco_buf | cw_lp, cw_ln | lp, ln | 2 fF each | Stubs to the tank nodes |
+| vco_buf | cw_bp, cw_bn | bp, bn | 5 fF each | Run to the divider |
+| vco_buf | cw_tail | tail | 1 fF | Tail node |
+| div2_cml | cw_plate_p, cw_plate_n | bp, bn | 1 fF each | Bottom plates of the 49 um2 clock coupling capacitors |
+| div2_cml | cw_clockp, cw_clockn | clock gates | 1 fF each | Clock gate nodes |
+| div2_cml | cw_masterp, cw_mastern | master outputs | 2 fF each | Latch-to-latch runs |
+| div2_cml | cw_outp, cw_outn | outp, outn | 3 fF each | Output run to div8_tspc |
+| div8_tspc | cw_plate_p, cw_plate_n | outp, outn | 0.5 fF each | Bottom plates of the 25 um2 input capacitors |
+| div8_tspc | cw_compare, cw_clock | converter | 1 and 2 fF | Comparator output and first clock node |
+| div8_tspc | cw_q1 to cw_q3 | stage outputs | 1 fF each | Runs between the stages |
+| div8_tspc | cw_fdiv | fdiv | 2 fF | Output run |
+
+The off-chip inductor's pads and traces (50 fF per end) belong to the bench, not to a cell.
