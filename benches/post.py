@@ -1,5 +1,6 @@
 """Figures from the bench waveforms"""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,6 +14,7 @@ from kainic.measure import MeasurementError  # noqa: E402
 MEASURE_TIME = 20e-9
 ENABLE_TIME = 1.1e-9
 CHIP_PERIOD = 62.5e-9
+SWEEP_LINE = re.compile(r"^sweep code (\S+) frequency (\S+)\s*$", re.MULTILINE)
 CHIP_RELEASE = 100e-9
 
 
@@ -73,11 +75,34 @@ def current(folder):
     print(f"ivdd_ma = {worst * 1e3:.4g}")
 
 
+def deck_frequencies(log_path):
+    """Sweep frequencies that the deck printed as it picked its codes."""
+    try:
+        text = Path(log_path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {log_path}: {error}") from error
+    found = {}
+    for match in SWEEP_LINE.finditer(text):
+        try:
+            found[int(match.group(1))] = float(match.group(2))
+        except ValueError as error:
+            raise MeasurementError(f"{log_path}: garbled sweep line {match.group(0)!r}") from error
+    if sorted(found) != list(range(16)):
+        raise MeasurementError(f"{log_path}: sweep frequencies for codes {sorted(found)}, need 0 to 15")
+    return found
+
+
 def wave(folder):
     print("wave: reading the sweep and the start-up runs")
     columns, code = read_sweep(folder / "wave_sweep.txt")
     frequencies, _ = sweep.sweep_frequencies(columns["time"], columns["vd"], code, MEASURE_TIME)
-    codes, _ = rules.calibrated_codes(frequencies)
+
+    # Check the deck's own sweep against this one, then judge its choice
+    printed = deck_frequencies(folder / "run.log")
+    for value in range(16):
+        if abs(printed[value] / frequencies[value] - 1) > 0.005:
+            raise MeasurementError(f"code {value}: deck measured {printed[value]:.5g} Hz, post {frequencies[value]:.5g} Hz")
+    codes, _ = rules.calibrated_codes(printed)
     expected = {(value, tune) for value in codes + [codes[-1] + 1] if value <= 15 for tune in (0.2, 1.6)}
 
     # Read every start-up run

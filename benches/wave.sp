@@ -28,16 +28,18 @@ let b0 = v(d0)
 wrdata wave_sweep.txt vd b3 b2 b1 b0
 
 * Frequency of each code over the last 20 ns of its 50 ns
-* The post script measures the same sweep again and fails if the codes
-* chosen below differ from the calibration rule.
+* The log lines carry these frequencies to the post script, which applies
+* the calibration rule to them and fails if the codes chosen below differ.
 let dwell = 50e-9
 let freq = vector(16)
 let k = 0
 while k < 16
   let from = (k + 1) * dwell - 21e-9
   meas tran first when vd=0 rise=1 td=$&from
-  meas tran last when vd=0 rise=21 td=$&from
-  let freq[k] = 20 / (last - first)
+  meas tran last when vd=0 rise=37 td=$&from
+  let frequency = 36 / (last - first)
+  let freq[k] = frequency
+  echo sweep code $&k frequency $&frequency
   let k = k + 1
 end
 
@@ -104,7 +106,7 @@ while slot < 3
         let tune = 0.2 + 1.4 * pass
         alter vtune_source dc = $&tune
         let run = run + 1
-        tran 10p 70n
+        tran 10p 100n
         let vd = v(lp) - v(ln)
         let codev = 0 * time + code
         let tunev = 0 * time + tune

@@ -8,8 +8,8 @@ XM3 lp lp dp dp sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32
 XM4 ln ln dn dn sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * Cross-coupled core
-XM1 dp gp sp sp sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ narrow for drain headroom and a light follower load
-XM2 dn gn sn sn sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM1 dp gp sp sp sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ gate drop against follower load
+XM2 dn gn sn sn sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * Cn, 0.11 pF as two crossed halves
 * Crossing the halves gives sp and sn equal bottom-plate load.
@@ -44,8 +44,8 @@ cw_wellp gn vss 3.76f
 cw_welln gp vss 3.76f
 cw_pwm3 dp vss 4.32f
 cw_pwm4 dn vss 4.32f
-cw_pwm1 sp vss 2.16f
-cw_pwm2 sn vss 2.16f
+cw_pwm1 sp vss 4.32f
+cw_pwm2 sn vss 4.32f
 cw_lp lp vss 2f
 cw_ln ln vss 2f
 .ends vco_nic
