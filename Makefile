@@ -23,6 +23,7 @@ $(COSIM): $(RTL)
 # VCO at typical: tuning curve and calibrated code
 typical: cosim
 	signoff sim $(CONFIG) band --corner tt
+	cat build/signoff/vco.sim.band/spec/band/tt/post.log
 
 # Project tests
 test:

@@ -18,7 +18,7 @@ option interp
 save lp ln d3 d2 d1 d0
 
 * Sweep at vtune 0.2 V
-tran 10p 800n
+tran 10p 850n
 let vd = v(lp) - v(ln)
 let b3 = v(d3)
 let b2 = v(d2)
@@ -29,7 +29,7 @@ destroy all
 
 * Sweep at vtune 1.6 V
 alter vtune_source dc = 1.6
-tran 10p 800n
+tran 10p 850n
 let vd = v(lp) - v(ln)
 let b3 = v(d3)
 let b2 = v(d2)

@@ -19,7 +19,7 @@ option interp
 save lp ln d3 d2 d1 d0 vdd#branch
 
 * Sweep at vtune 0.2 V
-tran 10p 800n
+tran 10p 850n
 let vd = v(lp) - v(ln)
 let b3 = v(d3)
 let b2 = v(d2)

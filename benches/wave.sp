@@ -18,7 +18,7 @@ option interp
 
 * Sweep at vtune 0.2 V
 save lp ln d3 d2 d1 d0 vdd
-tran 10p 800n
+tran 10p 850n
 let supply = v(vdd)[0]
 let vd = v(lp) - v(ln)
 let b3 = v(d3)
@@ -30,11 +30,12 @@ wrdata wave_sweep.txt vd b3 b2 b1 b0
 * Frequency of each code over the last 20 ns of its 50 ns
 * The log lines carry these frequencies to the post script, which applies
 * the calibration rule to them and fails if the codes chosen below differ.
+let lead = 50e-9
 let dwell = 50e-9
 let freq = vector(16)
 let k = 0
 while k < 16
-  let from = (k + 1) * dwell - 21e-9
+  let from = lead + (k + 1) * dwell - 21e-9
   meas tran first when vd=0 rise=1 td=$&from
   meas tran last when vd=0 rise=37 td=$&from
   let frequency = 36 / (last - first)

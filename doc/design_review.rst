@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan of the kainic VCO was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. Each finding below comes with the case that showed it. A second reading of the plan and the specification later added the cases R1 to R5. The status column gives the result of the whole sign-off run recorded in the README, on schematics with estimated wire loads. Where it says "open", the row or part stands in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Status
+   * - DR1
+     - Calibrated code, vtune 1.6 V: an NMOS-only pair with 1.6 mA gives about 0.26 V of differential peak swing.
+     - Serious
+     - The pair's tail was raised to about 3.5 mA in the plan. The first assembly then swung 0.9 V at vtune 0.2 V and drove the NIC units out of their linear range, so the tail is 3.2 mA now.
+     - Row swing (wave bench, both vtune ends)
+     - SWING_STATUS
+   * - DR2
+     - tt, code 3, vtune 0.2 V: a current-starved NIC slews and its in-phase current is a negative conductance larger than the tank loss.
+     - Serious
+     - 15 unit cells with their own Cn, diodes, followers and tails. A res_high_po between the drains of each unit nulls its residual Re(Y).
+     - Rows hd3 and swing at the calibrated code and code + 1, step_min, step_max, nic_flat
+     - Partly open: hd3 met, step_min open (8 to 13 MHz, doc/failures/nic-step-too-small.md)
+   * - DR3
+     - nic_ac at tt, code 1: a follower pole near 3.8 GHz bends Im(Y)/omega and gives a strongly negative Re(Y).
+     - Serious
+     - Unit cells keep gm/Cn and the follower pole the same at every code. The pole is still near 4 GHz, not above 10 GHz.
+     - nic_flat and nic_flat_mismatch (nic_ac bench, codes 1 to 15)
+     - NIC_STATUS
+   * - DR4
+     - ss, -40 C, 1.7 V with 0.55 V of swing: the NIC arm has no bias point.
+     - Serious
+     - Tails switched at their gates, gb from a replica of M1 and its tail, deep n-well under M1 to M4 with bodies on sources.
+     - Smallest drain-source voltages of M1 and its tail, printed by the wave bench at code + 1
+     - VDS_STATUS
+   * - DR5
+     - ff_hot, cap low: the tuning ratio falls below 1.22.
+     - Serious
+     - Cc of 14 pF per side with bottom plates on the varactor side, and a NIC that cancels the same at both vtune ends.
+     - Row tuning_ratio at ff_hot (band bench)
+     - RATIO_STATUS
+   * - DR6
+     - tt landing one code higher after a 1.5 % band error breaks the 10 mA row.
+     - Serious
+     - Typical calibrates at code 0 or 1, and the band bench prints the calibrated codes at every corner.
+     - Row supply_current, and the calibrated codes in the band bench's log
+     - CURRENT_STATUS
+   * - DR7
+     - A dead, relaxing or miscounting VCO at code 7 fails every trial and ends on untested code 15 with no error.
+     - Serious
+     - A count below 48 passes the trial and sets err. err is also set on a result of 15.
+     - tests/test_vco_cal.py (Icarus, dead, slow and normal fdiv)
+     - Met (pytest)
+   * - DR8
+     - Code 0 already above 1.952 GHz, or no code reaching it.
+     - Minor
+     - c_lo only when c_hi is 1 or more, steps only to neighbours that exist, the highest frequency printed when no code passes.
+     - tests/test_rules.py, band bench at every corner
+     - Met (pytest)
+   * - DR9
+     - Start-up waits for 100 uA to charge about 5 pF of mirror gates.
+     - Minor
+     - iref is 200 uA, the reference stays on, and en connects nbias and the NIC tail gates.
+     - Row startup
+     - STARTUP_STATUS
+   * - DR10
+     - Icarus reset test with the VCO off leaves the count unknown.
+     - Minor
+     - The fdiv flops reset asynchronously and leave reset through a synchroniser on fdiv.
+     - Row logic_reset
+     - Open: the reset test is not built yet. The Icarus test of DR7 runs a dead fdiv.
+   * - DR11
+     - A symmetric deck starts from round-off, so start-up time depends on numerics.
+     - Minor
+     - Every deck that starts the VCO kicks the tank (about 60 uV) and the divider just after enable (benches/fixture.spice).
+     - Row startup
+     - Done
+   * - DR12
+     - Reference noise reaches the frequency through the NIC tails. A 16-code sweep costs minutes a corner.
+     - Minor
+     - Codes are stepped inside one transient, at 10 ps trapezoidal steps. The nbias filter was dropped so that en can switch nbias quickly, which leaves reference noise unfiltered.
+     - Row phase_noise (stretch), run time in the README
+     - Open: no phase-noise model yet
+   * - DR13
+     - The first trial, code 7, runs its units beyond their linear range.
+     - Minor
+     - None needed so far: the first decision is correct at every corner.
+     - Row first_decision (chip bench)
+     - DECISION_STATUS
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Status
+   * - R1
+     - At ss_cold a dead divider counts 0, the logic takes code 7 as passing, and the plan's decision row calls that correct.
+     - Serious
+     - The chip bench scores a decision correct only when err is low, the count lies within 1 of the tank frequency over 32 MHz, and the next code follows from that count.
+     - Row first_decision at every corner, tests/test_rules.py
+     - Met
+   * - R2
+     - A search that starts while vtune is still near 1.6 V ends on a code too high, without err.
+     - Serious
+     - busy is high from reset until done, and the user must hold rst_n low until vtune has settled at 0.2 V (README).
+     - tests/test_vco_cal.py checks busy during reset
+     - Met (pytest)
+   * - R3
+     - With a fixed pair tail, the swing at vtune 0.2 V is about 1.5 times that at 1.6 V, so the NIC arm leaves saturation.
+     - Serious
+     - Not fixed. The tail is trimmed to 3.2 mA, which leaves about 0.6 V at vtune 0.2 V. A tail that follows vtune is on the pending list.
+     - Row swing, the wave bench's drain-source voltages
+     - Open (tail_trim)
+   * - R4
+     - At code 15 and mid-tune the units are current-starved, so the model cannot agree with the transistors.
+     - Serious
+     - Not built yet: the model and its five mid-tune runs come later. Trimming the pair's tail with the code is on the pending list.
+     - Row model_agreement
+     - Open
+   * - R5
+     - The assembled core is never extracted, so its lp, ln and bias wiring stays an estimate.
+     - Serious
+     - A vco_core cell with the 15 units, pair, tank and mirror is to be drawn, checked and extracted whole.
+     - layout_vco_core on the pending list
+     - Open

@@ -1,0 +1,23 @@
+# The NIC step per LSB is 8 to 13 MHz
+
+## What failed
+With the frequency rising with the code, the step at the calibrated code is 8 to 13 MHz at the three corners, against 40 to 70 MHz. Code 4 also runs below code 3 at tt.
+
+## Cause
+A unit cancels -80 to -100 fF at 100 MHz in the .ac bench, but only -50 to -73 fF at 1.9 GHz, and still less at the tank's swing of about 0.6 V. The lag of M1's source node and a follower gain below 1 eat the cancellation, and the unit adds negative conductance at large swing even when its small-signal Re(Y) is nulled.
+
+## Attempts
+Each attempt was run at tt with codes 0 to 4 at vtune 0.2 V, 40 ns per code, on the assembled core with the buffer as its load.
+
+| Attempt | Change | Steps, codes 0 to 4 (MHz) | Swing, code 0 to 4 (V) |
+|---|---|---|---|
+| 1 | Pair tail 2.5 mA, M1 16 um, 1.8 kohm between the drains | +10, +4, +24, -24 | 0.43 to 0.85 |
+| 2 | As 1, Cn 0.2 pF, 1 kohm between the drains | +13, +7, +29, -23 | 0.45 to 0.68 |
+| 3 | As 2, NIC tails twice as wide, gb 53 mV lower | +10, +5, +27, -25 | 0.45 to 0.74 |
+| 4 | As 1, pair tail 3.0 mA, 1 kohm between the drains | +10, +6, +24, -20 | 0.55 to 0.68 |
+| 5 | As 4, M1 back to 32 um, pair tail 3.2 mA, 48 varactor units | +13, +6, +35, -36 | 0.60 to 0.83 |
+
+Attempt 5 is the design now. Attempt 4 with 48 varactor units had put code 1 at 1.953 GHz, but M1 at 16 um made the cancellation 24 to 26 % less flat at 1.9 GHz, so M1 went back to 32 um.
+
+## Open
+The row step_min stays on the pending list. The next things to try are more tail current per unit with a narrower M1, and a Cn split between M1's source and a drain-side capacitor.
