@@ -123,7 +123,15 @@ def wave(folder):
         f0 = measure.frequency(t, vd, stop - MEASURE_TIME, stop)
         swing = measure.swing(t, vd, stop - MEASURE_TIME, stop, f0)
         hd3 = measure.hd3_dbc(t, vd, stop - MEASURE_TIME, stop, f0)
-        start = measure.settle_time(t, vd, ENABLE_TIME, stop, f0)
+        # Take the run length for a swing that has not settled
+        # It is a lower bound of t90 and fails the row, where no figure would
+        # leave swing and hd3 unmeasured too.
+        try:
+            start = measure.settle_time(t, vd, ENABLE_TIME, stop, f0)
+        except measure.NotSettledError:
+            start = stop - ENABLE_TIME
+            print(f"code {value}, vtune {tune} V: swing still growing at {stop * 1e9:.0f} ns, "
+                  f"t90 taken as the run length, a lower bound")
         print(f"code {value:2d}, vtune {tune} V: {f0 / 1e9:.4f} GHz, swing {swing * 1e3:.0f} mV, "
               f"hd3 {hd3:.1f} dBc, t90 {start * 1e9:.1f} ns")
         swings.append(swing)

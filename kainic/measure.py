@@ -6,6 +6,10 @@ class MeasurementError(ValueError):
     """A waveform that cannot give the figure asked for."""
 
 
+class NotSettledError(MeasurementError):
+    """A swing still growing at the end of its run."""
+
+
 def read_columns(path, names):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
@@ -114,5 +118,5 @@ def settle_time(t, v, t_enable, stop, f0, share=0.9, final_cycles=10):
     if len(low) == 0:
         return times[0] - t_enable
     if low[-1] >= len(peaks) - final_cycles:
-        raise MeasurementError("swing still below its share in the final cycles")
+        raise NotSettledError("swing still below its share in the final cycles")
     return times[low[-1] + 1] - t_enable

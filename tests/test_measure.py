@@ -81,8 +81,16 @@ def test_settle_time_doubles_with_tau():
 def test_settle_time_refuses_a_growing_tail():
     t = np.arange(0, 60e-9, 2e-12)
     v = (t / 60e-9) ** 4 * np.sin(2 * np.pi * F0 * t)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(measure.NotSettledError):
         measure.settle_time(t, v, 0.0, 60e-9, F0)
+
+
+def test_settle_time_refuses_a_dead_run_as_unmeasurable():
+    t = np.arange(0, 6e-9, 2e-12)
+    v = 0.4 * np.sin(2 * np.pi * F0 * t)
+    with pytest.raises(MeasurementError) as caught:
+        measure.settle_time(t, v, 0.0, 6e-9, F0)
+    assert not isinstance(caught.value, measure.NotSettledError)
 
 
 def test_read_columns(tmp_path):
