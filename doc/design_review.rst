@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the kainic VCO was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. Each finding below comes with the case that showed it. A second reading of the plan and the specification later added the cases R1 to R5. The status column gives the result of the whole sign-off run recorded in the README, on schematics with estimated wire loads. Where it says "open", the row or part stands in signoff/pending.
+The plan of the kainic VCO was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. Each finding below comes with the case that showed it. A second reading of the plan and the specification later added the cases R1 to R5. The status column gives the result of the clean-clone CI run of 2026-12-24 recorded in the README, on schematics with estimated wire loads. Where it says "open", the row or part stands in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
      - Serious
      - The pair's tail was raised to about 3.5 mA in the plan. The first assembly then swung 0.9 V at vtune 0.2 V and drove the NIC units out of their linear range, so the tail is 3.2 mA now.
      - Row swing (wave bench, both vtune ends)
-     - SWING_STATUS
+     - Open: 387 mV at tt and 330 mV at ff_hot at vtune 1.6 V; at ss_cold the swing is still growing at 100 ns
    * - DR2
      - tt, code 3, vtune 0.2 V: a current-starved NIC slews and its in-phase current is a negative conductance larger than the tank loss.
      - Serious
@@ -33,25 +33,25 @@ Findings of the first review
      - Serious
      - Unit cells keep gm/Cn and the follower pole the same at every code. The pole is still near 4 GHz, not above 10 GHz.
      - nic_flat and nic_flat_mismatch (nic_ac bench, codes 1 to 15)
-     - NIC_STATUS
+     - nic_flat met (14.7, 16.5 and 18.9 %); nic_flat_mismatch open (6 of 60 samples at 20.4 to 22.0 %)
    * - DR4
      - ss, -40 C, 1.7 V with 0.55 V of swing: the NIC arm has no bias point.
      - Serious
      - Tails switched at their gates, gb from a replica of M1 and its tail, deep n-well under M1 to M4 with bodies on sources.
      - Smallest drain-source voltages of M1 and its tail, printed by the wave bench at code + 1
-     - VDS_STATUS
+     - Printed: at ss_cold, code 2 (code + 1), M1 0.157 V and tail 0.115 V at vtune 0.2 V, M1 0.324 V and tail 0.184 V at vtune 1.6 V
    * - DR5
      - ff_hot, cap low: the tuning ratio falls below 1.22.
      - Serious
      - Cc of 14 pF per side with bottom plates on the varactor side, and a NIC that cancels the same at both vtune ends.
      - Row tuning_ratio at ff_hot (band bench)
-     - RATIO_STATUS
+     - Met: 1.271 at ff_hot
    * - DR6
      - tt landing one code higher after a 1.5 % band error breaks the 10 mA row.
      - Serious
      - Typical calibrates at code 0 or 1, and the band bench prints the calibrated codes at every corner.
      - Row supply_current, and the calibrated codes in the band bench's log
-     - CURRENT_STATUS
+     - Met: 8.14 mA at tt, calibrated codes 0 and 1
    * - DR7
      - A dead, relaxing or miscounting VCO at code 7 fails every trial and ends on untested code 15 with no error.
      - Serious
@@ -69,7 +69,7 @@ Findings of the first review
      - Minor
      - iref is 200 uA, the reference stays on, and en connects nbias and the NIC tail gates.
      - Row startup
-     - STARTUP_STATUS
+     - Met at tt (29.0 ns) and ff_hot (26.7 ns); open at ss_cold, where the swing at vtune 1.6 V still grows at 100 ns
    * - DR10
      - Icarus reset test with the VCO off leaves the count unknown.
      - Minor
@@ -93,7 +93,7 @@ Findings of the first review
      - Minor
      - None needed so far: the first decision is correct at every corner.
      - Row first_decision (chip bench)
-     - DECISION_STATUS
+     - Met at tt, ss_cold and ff_hot
 
 Cases of the second reading
 ---------------------------

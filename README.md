@@ -52,7 +52,24 @@ vco_cal takes clk_ref (16 MHz), rst_n and fdiv, and drives code[3:0], busy, done
 
 Every figure below is from the schematic with estimated wire loads (doc/wire_loads.md), simulated by the sign-off run named in the last column. Nothing is drawn or extracted yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| band_top, f at vtune 0.2 V | at least 1.92 GHz | 1.944 | 1.936 | 1.947 | met |
+| band_bottom, f at vtune 1.6 V | at most 1.72 GHz | 1.493 | 1.459 | 1.539 | met |
+| tuning_ratio | at least 1.22 | 1.311 | 1.343 | 1.271 | met |
+| step_min, NIC step per LSB | at least 40 MHz | 8.9 | 4.2 | 12.4 | missed |
+| step_max, NIC step per LSB | at most 70 MHz | 18.0 | 22.9 | 25.1 | met |
+| swing, differential peak | at least 400 mV | 387 | 32 (still growing at 100 ns) | 330 | missed |
+| hd3 | at most -20 dBc | -37.8 | -34.9 | -39.1 | met |
+| startup, enable to 90 % swing | at most 50 ns | 29.0 | 98.9 or more | 26.7 | missed at ss_cold |
+| nic_flat, worst code | at most 20 % | 14.7 | 16.5 | 18.9 | met |
+| nic_flat_mismatch, worst of 20 samples | at most 20 % | 17.1 | 22.0 (4 over) | 21.0 (2 over) | missed |
+| first_decision | 1 (correct) | 1 | 1 | 1 | met |
+| chip_count, first count against the tank | at most 1 count | 0.08 | | | met |
+| supply_current at the calibrated code | at most 10 mA | 8.14 | | | met |
+| Calibrated codes (c_lo, c_hi) | | 0, 1 | 0, 1 | 1, 2 | |
+
+The search, model, logic and flow rows (search_time, search_code, model_agreement, phase_noise, logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast) have no bench yet. All figures come from the clean-clone CI run of 2026-12-24 (`.ci/run`, whole sign-off run 16 min 11 s).
 
 The rows that are not met, and the parts that are not built, are listed in signoff/pending with their reasons.
 
@@ -68,7 +85,7 @@ To run the tests (pytest, then the whole sign-off run), run:
 
     make check
 
-`make check` calls `signoff run signoff/vco.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. A whole run RUN_TIME.
+`make check` calls `signoff run signoff/vco.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. A whole run took 16 min 11 s of wall time on 8 cores (99 core-minutes) in the clean-clone CI run of 2026-12-24. The band bench at one corner takes about 13 minutes on one core.
 
 ## Benches
 
