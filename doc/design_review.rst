@@ -27,7 +27,7 @@ Findings of the first review
      - Serious
      - 15 unit cells with their own Cn, diodes, followers and tails. A res_high_po between the drains of each unit nulls its residual Re(Y).
      - Rows hd3 and swing at the calibrated code and code + 1, step_min, step_max, nic_flat
-     - Partly open: hd3 met, step_min open (8 to 13 MHz, doc/failures/nic-step-too-small.md)
+     - Partly open: hd3 met, step_min open (4 to 12 MHz, doc/failures/nic-step-too-small.md)
    * - DR3
      - nic_ac at tt, code 1: a follower pole near 3.8 GHz bends Im(Y)/omega and gives a strongly negative Re(Y).
      - Serious

@@ -50,7 +50,7 @@ vco_cal takes clk_ref (16 MHz), rst_n and fdiv, and drives code[3:0], busy, done
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (doc/wire_loads.md), simulated by the sign-off run named in the last column. Nothing is drawn or extracted yet.
+Every figure below is from the schematic with estimated wire loads (doc/wire_loads.md), simulated in the run named below the table. Nothing is drawn or extracted yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The rows that are not met, and the parts that are not built, are listed in signo
 
 You need the tools of this machine: ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Python 3 with numpy, scipy, pytest and matplotlib, the SKY130 kit under PDK_ROOT, and the sign-off command `signoff`, which the project needs but does not contain.
 
-To run the VCO at typical and print its tuning curve and calibrated code, run:
+On a fresh machine, first install the Python packages (`python3 -m pip install numpy scipy pytest matplotlib`), which `.ci/run` also does. To run the VCO at typical and print its tuning curve and calibrated code, run:
 
     make typical
 
