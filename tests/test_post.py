@@ -60,3 +60,39 @@ def test_post_refuses_an_unset_run_folder(monkeypatch):
 
 def test_post_refuses_an_unknown_bench():
     assert post.main(["nonsense"]) == 2
+
+
+def write_sweep(path, currents, step=5e-12, dwell=40e-9):
+    """A 16-code sweep at 1.90 GHz + 10 MHz per code, with a current per code."""
+    import numpy as np
+    t = np.arange(0, 16 * dwell, step)
+    code = np.minimum((t // dwell).astype(int), 15)
+    phase = 2 * np.pi * np.cumsum(1.90e9 + 10e6 * code) * step
+    lines = ["time vd b3 b2 b1 b0 ivdd"]
+    for index in range(len(t)):
+        bits = [((code[index] >> b) & 1) * 1.8 for b in (3, 2, 1, 0)]
+        lines.append(f"{t[index]:.6e} {0.3 * np.sin(phase[index]):.6e} " + " ".join(f"{b:g}" for b in bits)
+                     + f" {currents[code[index]]:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("low, high", [(7e-3, 8e-3), (8e-3, 7e-3)])
+def test_current_takes_the_worse_calibrated_code(tmp_path, monkeypatch, capsys, low, high):
+    print("current at codes 5 and 6, in both orders")
+    currents = [5e-3] * 16
+    currents[5], currents[6] = low, high
+    write_sweep(tmp_path / "current_low.txt", currents)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    post.current(tmp_path)
+    output = capsys.readouterr().out
+    assert "ivdd_ma = 8\n" in output
+
+
+def test_current_refuses_a_sweep_without_current(tmp_path, monkeypatch):
+    currents = [5e-3] * 16
+    write_sweep(tmp_path / "current_low.txt", currents)
+    text = (tmp_path / "current_low.txt").read_text().replace("ivdd", "iother", 1)
+    (tmp_path / "current_low.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(MeasurementError):
+        post.current(tmp_path)

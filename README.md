@@ -91,7 +91,7 @@ To run the tests (pytest, then the whole sign-off run), run:
 
 | Bench | Deck | What it does |
 |---|---|---|
-| band | benches/band.sp | Steps codes 0 to 15 every 50 ns at vtune 0.2 V and again at 1.6 V, then applies the calibration rule to the measured frequencies |
+| band | benches/band.sp | Steps codes 0 to 15 every 50 ns, after 100 ns at code 0, at vtune 0.2 V and again at 1.6 V, then applies the calibration rule to the measured frequencies |
 | wave | benches/wave.sp | Sweeps the codes at vtune 0.2 V, picks the calibrated codes, and starts each of them and the code above from enable at both vtune ends |
 | current | benches/current.sp | Sweeps the codes at vtune 0.2 V and averages the supply current of the calibrated codes over 20 ns |
 | nic_ac | benches/nic_ac.sp | Runs .ac on the 15 units, the mirror and the pair at every code and measures the flatness of the switched cancellation |
