@@ -188,10 +188,10 @@ def nic_ac(folder):
     for code in range(16):
         columns = measure.read_columns(folder / f"nic_{code}.txt", ["frequency", "g", "b"])
         curves[code] = (columns["frequency"], columns["g"], columns["b"])
-    for code in range(1, 16):
-        low = (curves[code][2][0] - curves[0][2][0]) / (2 * np.pi * curves[0][0][0])
-        print(f"code {code:2d}: cancellation {low * 1e15:.1f} fF at {curves[0][0][0] / 1e6:.0f} MHz")
     worst, worst_code, lowest_real = nic.flatness(curves)
+    for code in range(1, 16):
+        low = nic.cancellation(curves, code, nic.LOW_HZ)
+        print(f"code {code:2d}: cancellation {low * 1e15:.1f} fF at {nic.LOW_HZ / 1e6:.0f} MHz")
     print(f"worst code {worst_code}, lowest Re(Y_k - Y_0) at 1.9 GHz {lowest_real * 1e3:.2f} mS")
     print(f"flat_pct = {worst:.4g}")
 

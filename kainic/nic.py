@@ -15,27 +15,35 @@ def admittance_at(frequency, conductance, susceptance, at):
     return complex(conductance[index[0]], susceptance[index[0]])
 
 
+def switched(curves, code, at):
+    """Admittance Y_k - Y_0 that code k switches in, at one frequency."""
+    return admittance_at(*curves[code], at) - admittance_at(*curves[0], at)
+
+
+def cancellation(curves, code, at):
+    """Capacitance dC_k = Im(Y_k - Y_0)/omega that code k switches in."""
+    return switched(curves, code, at).imag / (2 * np.pi * at)
+
+
 def flatness(curves):
     """Worst flatness of the cancellation that each code switches in.
 
-    curves maps code to (frequency, conductance, susceptance). The
-    cancellation of code k is dC_k = Im(Y_k - Y_0)/omega, so the fixed load of
-    the units and the pair drops out. Returns the largest
-    100 |dC_k(1.9 GHz) - dC_k(100 MHz)| / |dC_k(100 MHz)| over codes 1 to 15,
-    the code that sets it, and the most negative Re(Y_k - Y_0) at 1.9 GHz.
+    curves maps code to (frequency, conductance, susceptance). Taking
+    Y_k - Y_0 drops the fixed load of the units and the pair. Returns the
+    largest 100 |dC_k(1.9 GHz) - dC_k(100 MHz)| / |dC_k(100 MHz)| over codes
+    1 to 15, the code that sets it, and the most negative Re(Y_k - Y_0) at
+    1.9 GHz.
     """
     if sorted(curves) != list(range(16)):
         raise MeasurementError(f"need codes 0 to 15, have {sorted(curves)}")
-    base = {at: admittance_at(*curves[0], at) for at in (LOW_HZ, HIGH_HZ)}
     worst, worst_code, lowest_real = -1.0, None, np.inf
     for code in range(1, 16):
-        delta = {at: admittance_at(*curves[code], at) - base[at] for at in (LOW_HZ, HIGH_HZ)}
-        low = delta[LOW_HZ].imag / (2 * np.pi * LOW_HZ)
-        high = delta[HIGH_HZ].imag / (2 * np.pi * HIGH_HZ)
+        low = cancellation(curves, code, LOW_HZ)
+        high = cancellation(curves, code, HIGH_HZ)
         if low >= 0:
             raise MeasurementError(f"code {code} adds no negative capacitance ({low:.3g} F)")
         share = 100.0 * abs(high - low) / abs(low)
         if share > worst:
             worst, worst_code = share, code
-        lowest_real = min(lowest_real, delta[HIGH_HZ].real)
+        lowest_real = min(lowest_real, switched(curves, code, HIGH_HZ).real)
     return worst, worst_code, lowest_real
