@@ -169,6 +169,14 @@ def test_nic_flatness_of_a_known_cancellation():
     assert real == pytest.approx(-7.5e-3)
 
 
+def test_nic_cancellation_of_a_known_code():
+    print("nic cancellation of code 3 at both ends of the sweep")
+    from kainic import nic
+    curves = nic_curves(-100e-15, -90e-15)
+    assert nic.cancellation(curves, 3, nic.LOW_HZ) == pytest.approx(-300e-15, rel=1e-6)
+    assert nic.cancellation(curves, 3, nic.HIGH_HZ) == pytest.approx(-270e-15, rel=1e-6)
+
+
 def test_nic_flatness_counts_a_rise_as_well_as_a_fall():
     from kainic import nic
     worst, _, _ = nic.flatness(nic_curves(-100e-15, -120e-15))

@@ -2,6 +2,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from kainic.measure import MeasurementError
@@ -64,7 +65,6 @@ def test_post_refuses_an_unknown_bench():
 
 def write_sweep(path, currents, step=5e-12, dwell=40e-9):
     """A 16-code sweep at 1.90 GHz + 10 MHz per code, with a current per code."""
-    import numpy as np
     t = np.arange(0, 16 * dwell, step)
     code = np.minimum((t // dwell).astype(int), 15)
     phase = 2 * np.pi * np.cumsum(1.90e9 + 10e6 * code) * step
