@@ -196,7 +196,30 @@ def nic_ac(folder):
     print(f"flat_pct = {worst:.4g}")
 
 
+def nic_unit(folder):
+    from kainic import unit
+
+    print("nic_unit: reading the runs of one unit on and off")
+    runs = {}
+    for state in (1, 0):
+        for megahertz in unit.FREQUENCIES_MHZ:
+            for millivolts in unit.AMPLITUDES_MV:
+                path = folder / unit.file_name(state, megahertz, millivolts)
+                runs[(state, megahertz, millivolts)] = measure.read_columns(path, unit.COLUMNS)
+    points, headline = unit.figures(runs)
+    for (megahertz, millivolts), item in sorted(points.items()):
+        suffix = f"{megahertz}mhz_{millivolts}mv"
+        print(f"{megahertz} MHz, {millivolts} mV: on {item['c_on_ff']:.1f} fF, off {item['c_off_ff']:.1f} fF, "
+              f"G on {item['g_on_ms']:.3f} mS, smallest Vds of M1 {item['vds_m1_v']:.3f} V "
+              f"and of its tail {item['vds_tail_v']:.3f} V, {item['current_ma']:.2f} mA")
+        for name in ("step_ff", "c_on_ff", "c_off_ff", "g_on_ms"):
+            print(f"{name}_{suffix} = {item[name]:.4g}")
+    for name, value in headline.items():
+        print(f"{name} = {value:.4g}")
+
+
 BENCHES = {"band": band, "current": current, "wave": wave, "chip": chip, "nic_ac": nic_ac}
+BENCHES["nic_unit"] = nic_unit
 
 
 def main(arguments):

@@ -6,15 +6,17 @@ from devices import mim, nfet, number, pfet, resistor
 
 ROOT = Path(__file__).resolve().parent.parent
 
-TAIL_WIDTH = 48          # NIC tail per unit and side, L=0.5, 1.2 mA at nbias density
-TAIL_FINGERS = 8
-TAIL_DIODE_WIDTH = 0.8   # tail gate diode per unit, L=0.5, 1:60 to each tail
+TAIL_WIDTH = 180         # NIC tail per unit and side, 2.45 mA, 1.3 times the Cn current at 2.45 GHz and 0.6 V
+TAIL_LENGTH = 0.3
+TAIL_FINGERS = 12
+TAIL_DIODE_WIDTH = 1.5   # tail gate diode per unit, 18 uA at the tail density
 TAIL_SOURCE_WIDTH = 3.6  # pfet source per unit for the tail diode, L=0.5, 18 uA
 SINK_WIDTH = 2.0         # nfet sink per unit for the follower bias, L=0.5, 50 uA
 FOLLOWER_DIODE_WIDTH = 0.8  # pfet diode per unit at f[b], L=0.15
-FOLLOWER_REPLICA_WIDTH = 1.28
-M1_REPLICA_WIDTH = 0.53
-REPLICA_TAIL_LENGTH = 35.0  # 20 uA through about 23 kohm puts the replica source near sp
+FOLLOWER_REPLICA_WIDTH = 2.56  # 40 uA at the follower density
+M1_REPLICA_WIDTH = 0.8      # 40 uA at the M1 density
+REPLICA_TAIL_WIDTH = 4.2    # 40 uA is 0.8 of its saturated current, so it sits near Vdsat
+REPLICA_RESISTOR_LENGTH = 3.5  # about 4.5 kohm, the tail's share of the swing
 
 
 def mirror():
@@ -47,14 +49,19 @@ def mirror():
         pfet("XMPD", "pb", "pb", "vdd", "vdd", 4, 0.5, 1, "pb diode"),
         "",
         "* gb replica of M1 and its tail",
-        "* 40 uA into g, 20 uA through the M1 replica and 20 uA through the",
-        "* follower replica. A resistor stands in for the tail, since a saturated",
-        "* tail copy would leave the replica source undefined.",
-        pfet("XMGS", "g", "pb", "vdd", "vdd", 6.4, 0.5, 2, "40 uA"),
+        "* 80 uA into g, 40 uA through the M1 replica and 40 uA through the",
+        "* follower replica. The tail replica shares the tails' gate density but",
+        "* carries more than a saturated copy would allow at the same Vds, so it",
+        "* sits in triode just below Vdsat and its drop follows the tails' Vdsat.",
+        "* The resistor adds the tail's share of the swing.",
+        pfet("XMGS", "g", "pb", "vdd", "vdd", 12.8, 0.5, 4, "80 uA"),
         nfet("XMG1", "g", "g", "x", "x", M1_REPLICA_WIDTH, 0.15, 1, "M1 at its current density, body on source"),
-        resistor("XRGX", "x", "vss", "vss", 0.35, REPLICA_TAIL_LENGTH, "tail stand-in"),
-        pfet("XMGF", "gbr", "gbr", "g", "g", FOLLOWER_REPLICA_WIDTH, 0.15, 1, "follower at its current density"),
-        nfet("XMGK", "gbr", "iref", "vss", "vss", 0.8, 0.5, 1, "20 uA sink"),
+        resistor("XRGX", "x", "z", "vss", 0.35, REPLICA_RESISTOR_LENGTH, "swing share"),
+        nfet("XMRT", "z", "tr", "vss", "vss", REPLICA_TAIL_WIDTH, TAIL_LENGTH, 1, "tail replica"),
+        pfet("XMTS", "tr", "pb", "vdd", "vdd", TAIL_SOURCE_WIDTH, 0.5, 1, "18 uA"),
+        nfet("XMTD", "tr", "tr", "vss", "vss", TAIL_DIODE_WIDTH, TAIL_LENGTH, 1, "tail gate density"),
+        pfet("XMGF", "gbr", "gbr", "g", "g", FOLLOWER_REPLICA_WIDTH, 0.15, 2, "follower at its current density"),
+        nfet("XMGK", "gbr", "iref", "vss", "vss", 1.6, 0.5, 2, "40 uA sink"),
         "",
         "* gb filter",
         resistor("XRGB", "gbr", "gb", "vss", 0.35, 10.5, "10 kohm"),
@@ -73,10 +80,10 @@ def mirror():
             pfet(f"XPI{bit}", f"on{bit}", f"nb{bit}", "vdd", "vdd", 1, 0.15),
             pfet(f"XTS{bit}", f"ts{bit}", "pb", "vdd", "vdd", TAIL_SOURCE_WIDTH * units, 0.5, units, f"{18 * units} uA"),
             pfet(f"XTW{bit}", f"tb{bit}", f"nb{bit}", f"ts{bit}", "vdd", units, 0.15, 1, "switch"),
-            nfet(f"XTD{bit}", f"tb{bit}", f"tb{bit}", "vss", "vss", TAIL_DIODE_WIDTH * units, 0.5, units, "tail gate diode"),
+            nfet(f"XTD{bit}", f"tb{bit}", f"tb{bit}", "vss", "vss", TAIL_DIODE_WIDTH * units, TAIL_LENGTH, units, "tail gate diode"),
             nfet(f"XTP{bit}", f"tb{bit}", f"nb{bit}", "vss", "vss", 1, 0.15, 1, "pull-down when off"),
-            nfet(f"XT{bit}P", f"s{bit}p", f"tb{bit}", "vss", "vss", TAIL_WIDTH * units, 0.5, TAIL_FINGERS * units, "1.2 mA per unit"),
-            nfet(f"XT{bit}N", f"s{bit}n", f"tb{bit}", "vss", "vss", TAIL_WIDTH * units, 0.5, TAIL_FINGERS * units),
+            nfet(f"XT{bit}P", f"s{bit}p", f"tb{bit}", "vss", "vss", TAIL_WIDTH * units, TAIL_LENGTH, TAIL_FINGERS * units, "2.45 mA per unit"),
+            nfet(f"XT{bit}N", f"s{bit}n", f"tb{bit}", "vss", "vss", TAIL_WIDTH * units, TAIL_LENGTH, TAIL_FINGERS * units),
             nfet(f"XFS{bit}", f"fs{bit}", "iref", "vss", "vss", SINK_WIDTH * units, 0.5, units, f"{50 * units} uA"),
             nfet(f"XFW{bit}", f"f{bit}", f"on{bit}", f"fs{bit}", "vss", units, 0.15, 1, "switch"),
             pfet(f"XFD{bit}", f"f{bit}", f"f{bit}", "vdd", "vdd", FOLLOWER_DIODE_WIDTH * units, 0.15, units, "follower bias diode"),
