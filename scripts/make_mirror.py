@@ -6,16 +6,16 @@ from devices import mim, nfet, number, pfet, resistor
 
 ROOT = Path(__file__).resolve().parent.parent
 
-TAIL_WIDTH = 180         # NIC tail per unit and side, 2.45 mA, 1.3 times the Cn current at 2.45 GHz and 0.6 V
-TAIL_LENGTH = 0.3
-TAIL_FINGERS = 12
-TAIL_DIODE_WIDTH = 1.5   # tail gate diode per unit, 18 uA at the tail density
+TAIL_WIDTH = 300         # NIC tail per unit and side, 2.45 mA, 1.3 times the Cn current at 2.45 GHz and 0.6 V
+TAIL_LENGTH = 0.5        # long enough that the tail output resistance leaves the 100 MHz cancellation flat
+TAIL_FINGERS = 20
+TAIL_DIODE_WIDTH = 2.5   # tail gate diode per unit, 18 uA at the tail density
 TAIL_SOURCE_WIDTH = 3.6  # pfet source per unit for the tail diode, L=0.5, 18 uA
 SINK_WIDTH = 2.0         # nfet sink per unit for the follower bias, L=0.5, 50 uA
 FOLLOWER_DIODE_WIDTH = 0.8  # pfet diode per unit at f[b], L=0.15
 FOLLOWER_REPLICA_WIDTH = 2.56  # 40 uA at the follower density
 M1_REPLICA_WIDTH = 0.8      # 40 uA at the M1 density
-REPLICA_TAIL_WIDTH = 4.2    # 40 uA is 0.8 of its saturated current, so it sits near Vdsat
+REPLICA_TAIL_WIDTH = 7.0    # 40 uA is 0.8 of its saturated current, so it sits near Vdsat
 REPLICA_RESISTOR_LENGTH = 3.5  # about 4.5 kohm, the tail's share of the swing
 
 
@@ -78,18 +78,29 @@ def mirror():
             pfet(f"XPB{bit}", f"nb{bit}", "en", "vdd", "vdd", 1, 0.15),
             nfet(f"XNI{bit}", f"on{bit}", f"nb{bit}", "vss", "vss", 0.65, 0.15),
             pfet(f"XPI{bit}", f"on{bit}", f"nb{bit}", "vdd", "vdd", 1, 0.15),
-            pfet(f"XTS{bit}", f"ts{bit}", "pb", "vdd", "vdd", TAIL_SOURCE_WIDTH * units, 0.5, units, f"{18 * units} uA"),
             pfet(f"XTW{bit}", f"tb{bit}", f"nb{bit}", f"ts{bit}", "vdd", units, 0.15, 1, "switch"),
-            nfet(f"XTD{bit}", f"tb{bit}", f"tb{bit}", "vss", "vss", TAIL_DIODE_WIDTH * units, TAIL_LENGTH, units, "tail gate diode"),
             nfet(f"XTP{bit}", f"tb{bit}", f"nb{bit}", "vss", "vss", 1, 0.15, 1, "pull-down when off"),
-            nfet(f"XT{bit}P", f"s{bit}p", f"tb{bit}", "vss", "vss", TAIL_WIDTH * units, TAIL_LENGTH, TAIL_FINGERS * units, "2.45 mA per unit"),
-            nfet(f"XT{bit}N", f"s{bit}n", f"tb{bit}", "vss", "vss", TAIL_WIDTH * units, TAIL_LENGTH, TAIL_FINGERS * units),
-            nfet(f"XFS{bit}", f"fs{bit}", "iref", "vss", "vss", SINK_WIDTH * units, 0.5, units, f"{50 * units} uA"),
             nfet(f"XFW{bit}", f"f{bit}", f"on{bit}", f"fs{bit}", "vss", units, 0.15, 1, "switch"),
-            pfet(f"XFD{bit}", f"f{bit}", f"f{bit}", "vdd", "vdd", FOLLOWER_DIODE_WIDTH * units, 0.15, units, "follower bias diode"),
             pfet(f"XFP{bit}", f"f{bit}", f"on{bit}", "vdd", "vdd", 1, 0.15, 1, "pull-up when off"),
-            "",
         ]
+
+        # Repeat the unit devices
+        # Copies of one unit device keep every bit at the same finger geometry
+        # and give each copy its own mismatch draw.
+        for copy in range(units):
+            first = copy == 0
+            lines += [
+                pfet(f"XTS{bit}_{copy}", f"ts{bit}", "pb", "vdd", "vdd", TAIL_SOURCE_WIDTH, 0.5, 1, "18 uA" if first else ""),
+                nfet(f"XTD{bit}_{copy}", f"tb{bit}", f"tb{bit}", "vss", "vss", TAIL_DIODE_WIDTH, TAIL_LENGTH, 1,
+                     "tail gate diode" if first else ""),
+                nfet(f"XT{bit}P_{copy}", f"s{bit}p", f"tb{bit}", "vss", "vss", TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS,
+                     "2.45 mA" if first else ""),
+                nfet(f"XT{bit}N_{copy}", f"s{bit}n", f"tb{bit}", "vss", "vss", TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS),
+                nfet(f"XFS{bit}_{copy}", f"fs{bit}", "iref", "vss", "vss", SINK_WIDTH, 0.5, 1, "50 uA" if first else ""),
+                pfet(f"XFD{bit}_{copy}", f"f{bit}", f"f{bit}", "vdd", "vdd", FOLLOWER_DIODE_WIDTH, 0.15, 1,
+                     "follower bias diode" if first else ""),
+            ]
+        lines.append("")
     lines += [
         "* Wire loads",
         "* The filter MIM bottom plates sit on vss. Each tail gate and follower",
