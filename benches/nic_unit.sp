@@ -31,8 +31,10 @@ xinv_d3 d3_b d3 vlogic 0 bench_inverter
 
 * Mirror at code 1, and the unit on bit 0
 * The tails of bits 1 to 3 stay off, so their drains only need a path to vss.
-xmirror iref en d3 d2 d1 d0 s0p s0n s1p s1n s2p s2n s3p s3n f0 f1 f2 f3 nbias gb vdd 0 vco_mirror
+* A 0 V source senses the tail current on the lp side.
+xmirror iref en d3 d2 d1 d0 tail_p s0n s1p s1n s2p s2n s3p s3n f0 f1 f2 f3 nbias gb vdd 0 vco_mirror
 xnic lp ln s0p s0n f0 gb vdd_unit 0 vco_nic
+vtail s0p tail_p 0
 rs1p s1p 0 1meg
 rs1n s1n 0 1meg
 rs2p s2p 0 1meg
@@ -57,14 +59,16 @@ foreach state 1 0
       alterparam megahertz = $frequency
       alterparam millivolts = $amplitude
       reset
-      save v(lp) v(ln) i(vlp) i(vln) i(vunit) v(s0p) v(s0n) v(xnic.dp) v(xnic.dn)
+      save v(lp) v(ln) i(vlp) i(vln) i(vunit) i(vtail) v(s0p) v(s0n) v(xnic.dp) v(xnic.dn)
       tran 3p 8n
       let vds_m1p = v(xnic.dp) - v(s0p)
       let vds_m1n = v(xnic.dn) - v(s0n)
       let current_p = -i(vlp)
       let current_n = -i(vln)
       let current_unit = i(vunit)
-      wrdata nic_unit_{$state}_{$frequency}_{$amplitude}.txt v(lp) v(ln) current_p current_n current_unit vds_m1p vds_m1n v(s0p) v(s0n)
+      let current_tail = i(vtail)
+      let current_m1 =
+      wrdata nic_unit_{$state}_{$frequency}_{$amplitude}.txt v(lp) v(ln) current_p current_n current_unit vds_m1p vds_m1n v(s0p) v(s0n) current_tail
       destroy all
     end
   end

@@ -211,7 +211,8 @@ def nic_unit(folder):
         suffix = f"{megahertz}mhz_{millivolts}mv"
         print(f"{megahertz} MHz, {millivolts} mV: on {item['c_on_ff']:.1f} fF, off {item['c_off_ff']:.1f} fF, "
               f"G on {item['g_on_ms']:.3f} mS, smallest Vds of M1 {item['vds_m1_v']:.3f} V "
-              f"and of its tail {item['vds_tail_v']:.3f} V, {item['current_ma']:.2f} mA")
+              f"and of its tail {item['vds_tail_v']:.3f} V, {item['current_ma']:.2f} mA, "
+              f"tail {item['tail_ma']:.2f} mA, smallest diode current {item['diode_min_ma']:.2f} mA")
         for name in ("step_ff", "c_on_ff", "c_off_ff", "g_on_ms"):
             print(f"{name}_{suffix} = {item[name]:.4g}")
     for name, value in headline.items():

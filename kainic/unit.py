@@ -9,7 +9,7 @@ FREQUENCIES_MHZ = (1950, 2450)
 AMPLITUDES_MV = (50, 200, 450, 600)
 HEADLINE = (1950, 450)
 COLUMNS = ["time", "v(lp)", "v(ln)", "current_p", "current_n", "current_unit",
-           "vds_m1p", "vds_m1n", "v(s0p)", "v(s0n)"]
+           "vds_m1p", "vds_m1n", "v(s0p)", "v(s0n)", "current_tail"]
 
 
 def file_name(state, megahertz, millivolts):
@@ -71,6 +71,12 @@ def point(on, off, megahertz):
         admittances[name] = admittance(run["time"], run["v(lp)"], run["v(ln)"],
                                        run["current_p"], run["current_n"], frequency)
     t = on["time"]
+
+    # Estimate the arm currents
+    # lp carries the diode current. M1 carries the same swing on top of the
+    # tail's DC current, since the bleed is a DC source into the drain.
+    diode = on["current_p"]
+    tail = mean(t, on["current_tail"], frequency)
     return {
         "c_on_ff": capacitance(admittances["on"], frequency) * 1e15,
         "c_off_ff": capacitance(admittances["off"], frequency) * 1e15,
@@ -79,6 +85,9 @@ def point(on, off, megahertz):
         "vds_m1_v": min(smallest(t, on["vds_m1p"], frequency), smallest(t, on["vds_m1n"], frequency)),
         "vds_tail_v": min(smallest(t, on["v(s0p)"], frequency), smallest(t, on["v(s0n)"], frequency)),
         "current_ma": mean(t, on["current_unit"] + on["current_p"] + on["current_n"], frequency) * 1e3,
+        "tail_ma": tail * 1e3,
+        "diode_min_ma": smallest(t, diode, frequency) * 1e3,
+        "m1_min_ma": (smallest(t, diode, frequency) - mean(t, diode, frequency) + tail) * 1e3,
     }
 
 
@@ -109,4 +118,6 @@ def figures(runs):
     headline["c_off_max_ff"] = max(item["c_off_ff"] for item in points.values())
     headline["vds_m1_min_v"] = min(item["vds_m1_v"] for item in large)
     headline["vds_tail_min_v"] = min(item["vds_tail_v"] for item in large)
+    headline["diode_lowest_ma"] = min(item["diode_min_ma"] for item in points.values())
+    headline["m1_lowest_ma"] = min(item["m1_min_ma"] for item in points.values())
     return points, headline

@@ -6,16 +6,16 @@ from devices import mim, nfet, number, pfet, resistor
 
 ROOT = Path(__file__).resolve().parent.parent
 
-TAIL_WIDTH = 300         # NIC tail per unit and side, 2.45 mA, 1.3 times the Cn current at 2.45 GHz and 0.6 V
+TAIL_WIDTH = 330         # NIC tail per unit and side, 2.6 mA, 1.3 times the Cn current at 2.45 GHz and 0.6 V
 TAIL_LENGTH = 0.5        # long enough that the tail output resistance leaves the 100 MHz cancellation flat
-TAIL_FINGERS = 20
-TAIL_DIODE_WIDTH = 2.5   # tail gate diode per unit, 18 uA at the tail density
-TAIL_SOURCE_WIDTH = 3.6  # pfet source per unit for the tail diode, L=0.5, 18 uA
+TAIL_FINGERS = 22
+TAIL_DIODE_WIDTH = 2.75  # tail gate diode per unit, 20 uA at the tail density
+TAIL_SOURCE_WIDTH = 4.0  # pfet source per unit for the tail diode, L=0.5, 20 uA
 SINK_WIDTH = 2.0         # nfet sink per unit for the follower bias, L=0.5, 50 uA
 FOLLOWER_DIODE_WIDTH = 0.8  # pfet diode per unit at f[b], L=0.15
 FOLLOWER_REPLICA_WIDTH = 2.56  # 40 uA at the follower density
 M1_REPLICA_WIDTH = 0.8      # 40 uA at the M1 density
-REPLICA_TAIL_WIDTH = 7.0    # 40 uA is 0.8 of its saturated current, so it sits near Vdsat
+REPLICA_TAIL_WIDTH = 6.9    # 40 uA is 0.8 of its saturated current, so it sits near Vdsat
 REPLICA_RESISTOR_LENGTH = 3.5  # about 4.5 kohm, the tail's share of the swing
 
 
@@ -58,7 +58,7 @@ def mirror():
         nfet("XMG1", "g", "g", "x", "x", M1_REPLICA_WIDTH, 0.15, 1, "M1 at its current density, body on source"),
         resistor("XRGX", "x", "z", "vss", 0.35, REPLICA_RESISTOR_LENGTH, "swing share"),
         nfet("XMRT", "z", "tr", "vss", "vss", REPLICA_TAIL_WIDTH, TAIL_LENGTH, 1, "tail replica"),
-        pfet("XMTS", "tr", "pb", "vdd", "vdd", TAIL_SOURCE_WIDTH, 0.5, 1, "18 uA"),
+        pfet("XMTS", "tr", "pb", "vdd", "vdd", TAIL_SOURCE_WIDTH, 0.5, 1, "20 uA"),
         nfet("XMTD", "tr", "tr", "vss", "vss", TAIL_DIODE_WIDTH, TAIL_LENGTH, 1, "tail gate density"),
         pfet("XMGF", "gbr", "gbr", "g", "g", FOLLOWER_REPLICA_WIDTH, 0.15, 2, "follower at its current density"),
         nfet("XMGK", "gbr", "iref", "vss", "vss", 1.6, 0.5, 2, "40 uA sink"),
@@ -90,11 +90,11 @@ def mirror():
         for copy in range(units):
             first = copy == 0
             lines += [
-                pfet(f"XTS{bit}_{copy}", f"ts{bit}", "pb", "vdd", "vdd", TAIL_SOURCE_WIDTH, 0.5, 1, "18 uA" if first else ""),
+                pfet(f"XTS{bit}_{copy}", f"ts{bit}", "pb", "vdd", "vdd", TAIL_SOURCE_WIDTH, 0.5, 1, "20 uA" if first else ""),
                 nfet(f"XTD{bit}_{copy}", f"tb{bit}", f"tb{bit}", "vss", "vss", TAIL_DIODE_WIDTH, TAIL_LENGTH, 1,
                      "tail gate diode" if first else ""),
                 nfet(f"XT{bit}P_{copy}", f"s{bit}p", f"tb{bit}", "vss", "vss", TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS,
-                     "2.45 mA" if first else ""),
+                     "2.6 mA" if first else ""),
                 nfet(f"XT{bit}N_{copy}", f"s{bit}n", f"tb{bit}", "vss", "vss", TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS),
                 nfet(f"XFS{bit}_{copy}", f"fs{bit}", "iref", "vss", "vss", SINK_WIDTH, 0.5, 1, "50 uA" if first else ""),
                 pfet(f"XFD{bit}_{copy}", f"f{bit}", f"f{bit}", "vdd", "vdd", FOLLOWER_DIODE_WIDTH, 0.15, 1,

@@ -26,6 +26,7 @@ def run(megahertz, millivolts, capacitance=0.0, conductance=0.0, vds_low=(0.3, 0
         "current_unit": np.full_like(t, 1e-3),
         "vds_m1p": vds_low[0] + 0.2 * (1 + wave), "vds_m1n": vds_low[1] + 0.2 * (1 - wave),
         "v(s0p)": tail_low[0] + 0.1 * (1 - wave), "v(s0n)": tail_low[1] + 0.1 * (1 + wave),
+        "current_tail": np.full_like(t, 2e-3),
     }
 
 
@@ -64,6 +65,12 @@ def test_figures_give_step_and_current():
     assert headline["c_off_ff"] == pytest.approx(15, abs=0.5)
     assert headline["g_on_ms"] == pytest.approx(-0.2, abs=0.01)
     assert headline["current_ma"] == pytest.approx(3.0, rel=0.01)
+    assert headline["tail_ma"] == pytest.approx(2.0, rel=0.01)
+    swing = 0.45 * 2 * np.pi * 1.95e9 * 100e-15 * 1e3
+    assert headline["diode_min_ma"] == pytest.approx(1.0 - swing, abs=0.01)
+    assert headline["m1_min_ma"] == pytest.approx(2.0 - swing, abs=0.01)
+    largest = 0.6 * 2 * np.pi * 2.45e9 * 100e-15 * 1e3
+    assert headline["diode_lowest_ma"] == pytest.approx(1.0 - largest, abs=0.01)
     assert len(points) == len(unit.FREQUENCIES_MHZ) * len(unit.AMPLITUDES_MV)
 
 
