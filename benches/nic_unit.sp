@@ -67,7 +67,6 @@ foreach state 1 0
       let current_n = -i(vln)
       let current_unit = i(vunit)
       let current_tail = i(vtail)
-      let current_m1 =
       wrdata nic_unit_{$state}_{$frequency}_{$amplitude}.txt v(lp) v(ln) current_p current_n current_unit vds_m1p vds_m1n v(s0p) v(s0n) current_tail
       destroy all
     end
