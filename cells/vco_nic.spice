@@ -8,10 +8,10 @@ XM3 lp lp dp dp sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32
 XM4 ln ln dn dn sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * Diode bleeds
-* Each bleed carries about 0.9 mA of its tail past the diode, so the diode
-* runs near 1.5 mA with less gate-source drop and less gm. It is a current
-* source into the tank, and so a noise source like the tail.
-XM9 dp fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=28.8 nf=6 ad=4.176 as=5.568 pd=30.54 ps=40.72 $ 1.8 times the follower source
+* Each bleed carries about 1.3 mA of its tail past the diode, so the diode
+* runs near 1.25 mA with 0.1 V less gate-source drop and less gm. Its current
+* reaches the tank through the diode, so it is a noise source like the tail.
+XM9 dp fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=28.8 nf=6 ad=4.176 as=5.568 pd=30.54 ps=40.72 $ 1.8 times a follower source
 XM10 dn fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=28.8 nf=6 ad=4.176 as=5.568 pd=30.54 ps=40.72
 
 * Cross-coupled core
@@ -32,7 +32,7 @@ XRBN gb fin vss sky130_fd_pr__res_high_po W=0.35 L=108
 * Followers to the opposite gates
 XM5 vss fip gn gn sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ n-well on source
 XM6 vss fin gp gp sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XM7 gn fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 0.5 mA from fb
+XM7 gn fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 0.6 mA from fb
 XM8 gp fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * Residual trim

@@ -21,3 +21,16 @@ Attempt 5 is the design now. Attempt 4 with 48 varactor units had put code 1 at 
 
 ## Open
 The row step_min stays on the pending list. The next things to try are more tail current per unit with a narrower M1, and a Cn split between M1's source and a drain-side capacitor.
+
+## Rebalanced unit
+The unit was resized on the one-unit bench (nic_unit), which drives one unit at code 1 with a differential sine through 2 ohm per side and reads C and G from the fundamental. The first cut reproduced there at tt with -45.3 fF at 0.45 V and 1.95 GHz, against -46 fF in the earlier hand runs.
+
+The unit now has Cn = 0.2 pF, 2.6 mA tails at L = 0.5 um, M1 at 48 um, M3 at 32 um with a 1.3 mA pfet bleed beside it, 0.6 mA followers and a 1.2 kohm drain shunt. The table gives its step at 0.45 V and 1.95 GHz from `signoff sim signoff/vco.toml nic_unit --corner C --samples 0`.
+
+| Corner | Step | Expected step per LSB (2.22 pF tank) |
+|---|---|---|
+| tt | -136.5 fF | about 60 MHz |
+| ss_cold | -148.1 fF | about 65 MHz |
+| ff_hot | -86.1 fF | about 38 MHz |
+
+tt and ss_cold now fall inside the 91 to 160 fF that 40 to 70 MHz needs. ff_hot is still short, because the follower and M1 lose gain to output conductance at 85 C (loop gain 0.46 against 0.57 at tt in an .ac run) and the res_high_po shunt is about 9 % lower there. The row step_min stays pending until the band bench confirms it on the assembled VCO.
