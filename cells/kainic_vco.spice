@@ -5,8 +5,11 @@
 xmirror iref en d3 d2 d1 d0 s0p s0n s1p s1n s2p s2n s3p s3n f0 f1 f2 f3 nbias gb vdd vss vco_mirror
 
 * Core
-xpair lp ln nbias vss vco_pair
+xpair lp ln ptail vss vco_pair
 xtank lp ln vtune vdd vss vco_tank
+
+* Amplitude loop on the pair's tail
+xalc lp ln nbias en ptail vdd vss vco_alc
 
 * NIC units, 1, 2, 4 and 8 on bits 0 to 3
 xnic0  lp ln s0p s0n f0 gb vdd vss vco_nic

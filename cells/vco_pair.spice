@@ -1,16 +1,16 @@
 * vco_pair
-.subckt vco_pair lp ln nbias vss
+.subckt vco_pair lp ln ptail vss
 
 * Cross-coupled pair
 XM1 lp ln tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ -10 mS, start-up in 22 ns
 XM2 ln lp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ 0.12 pF with XM1
 
-* Tail from nbias
-* 3.2 mA keeps the swing at vtune 0.2 V near the NIC units' linear range.
-XM3 tail nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 $ 32 x the reference, 3.2 mA
+* Tail on the loop's gate line
+XM3 tail ptail vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ 5 mA at ss_cold near 0.95 V of gate
 
 * Wire loads
 cw_drain_p lp vss 5f
 cw_drain_n ln vss 5f
 cw_tail tail vss 5f
+cw_gate ptail vss 5f
 .ends vco_pair
