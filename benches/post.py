@@ -196,7 +196,37 @@ def nic_ac(folder):
     print(f"flat_pct = {worst:.4g}")
 
 
-BENCHES = {"band": band, "current": current, "wave": wave, "chip": chip, "nic_ac": nic_ac}
+def alc(folder):
+    # Import here, since the function shares the module's name
+    from kainic import alc as loop
+
+    print("alc: reading the code step and the vtune step")
+    figures = {}
+    for step, ends in (("code", ("code0", "code7")), ("tune", ("tune_low", "tune_high"))):
+        columns = measure.read_columns(folder / f"alc_{step}.txt", ["time", "vd", "control", "gate"])
+        t, vd = columns["time"], columns["vd"]
+        t_step = loop.step_time(t, columns["control"])
+
+        # Measure the settled swing before and after the step
+        windows = ((t_step - MEASURE_TIME, t_step), (t[-1] - MEASURE_TIME, t[-1]))
+        for end, (start, stop) in zip(ends, windows):
+            f0 = measure.frequency(t, vd, start, stop)
+            swing = measure.swing(t, vd, start, stop, f0)
+            gate = sweep.mean_over(t, columns["gate"], start, stop)
+            print(f"{step} step, {end}: {f0 / 1e9:.4f} GHz, swing {swing * 1e3:.1f} mV, gate {gate:.3f} V")
+            figures[f"swing_{end}_mv"] = swing * 1e3
+
+        # Measure the envelope's response
+        response = loop.step_response(t, vd, t_step)
+        print(f"{step} step at {t_step * 1e9:.1f} ns: settled envelope {response['settled'] * 1e3:.1f} mV, "
+              f"undershoot {response['undershoot_pct']:.1f} %")
+        figures[f"overshoot_{step}_pct"] = response["overshoot_pct"]
+        figures[f"settle_{step}_ns"] = response["settle_s"] * 1e9
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
+BENCHES = {"band": band, "current": current, "wave": wave, "chip": chip, "nic_ac": nic_ac, "alc": alc}
 
 
 def main(arguments):
