@@ -218,8 +218,11 @@ def alc(folder):
 
         # Measure the envelope's response
         response = loop.step_response(t, vd, t_step)
-        print(f"{step} step at {t_step * 1e9:.1f} ns: settled envelope {response['settled'] * 1e3:.1f} mV, "
+        print(f"{step} step at {t_step * 1e9:.1f} ns: final envelope {response['swing'] * 1e3:.1f} mV, "
               f"undershoot {response['undershoot_pct']:.1f} %")
+        if not response["settled"]:
+            print(f"{step} step: envelope not settled at the end of the run, so the settling is the run length "
+                  f"after the step, a lower bound, and the excursions are taken against the swing before the step")
         figures[f"overshoot_{step}_pct"] = response["overshoot_pct"]
         figures[f"settle_{step}_ns"] = response["settle_s"] * 1e9
     for name, value in figures.items():

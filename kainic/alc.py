@@ -1,7 +1,7 @@
 """Amplitude loop step response"""
 import numpy as np
 
-from kainic.measure import MeasurementError, NotSettledError
+from kainic.measure import MeasurementError
 
 
 def _checked(t, v):
@@ -65,6 +65,11 @@ def step_response(t, v, t_step, final_window=15e-9, band=0.02):
     overshoot and undershoot are the largest excursions above and below it
     after the step, in per cent, and never negative. The settling time runs
     from the step to the end of the last half cycle outside the band.
+
+    An envelope that drifts across the final window, or leaves the band in
+    it, has not settled. Its settling time is then taken as the run's length
+    after the step, a lower bound, its excursions are taken against the swing
+    before the step, which is the loop's own target, and "settled" is False.
     """
     times, peaks = envelope(t, v)
     stop = times[-1]
@@ -79,24 +84,28 @@ def step_response(t, v, t_step, final_window=15e-9, band=0.02):
     if settled <= 0.0:
         raise MeasurementError("no swing at the end of the run")
 
-    # Refuse an envelope that still drifts across the final window
+    # Check for a drift across the final window
     slope = np.polyfit(times[final], peaks[final], 1)[0]
-    if abs(slope) * final_window > band * settled:
-        raise NotSettledError(f"envelope drifts by {slope * final_window / settled * 100:.1f} % over the final window")
-
-    # Measure the excursions after the step
-    after = times > t_step
-    excursion = (peaks[after] - settled) / settled * 100.0
-    overshoot = max(0.0, float(np.max(excursion)))
-    undershoot = max(0.0, float(-np.min(excursion)))
+    drifting = abs(slope) * final_window > band * settled
 
     # Find the last half cycle outside the band
+    after = times > t_step
     outside = np.nonzero(np.abs(peaks[after] - settled) > band * settled)[0]
-    if len(outside) == 0:
-        settle = 0.0
-    else:
-        last = times[after][outside[-1]]
-        if last > stop - final_window:
-            raise NotSettledError(f"envelope still outside {band * 100:.0f} % of its settled value in the final window")
-        settle = last - t_step
-    return {"settled": settled, "overshoot_pct": overshoot, "undershoot_pct": undershoot, "settle_s": settle}
+    last = times[after][outside[-1]] if len(outside) else t_step
+    is_settled = not drifting and last <= stop - final_window
+    settle = last - t_step if is_settled else stop - t_step
+
+    # Take the swing before the step when the end has not settled
+    reference = settled
+    if not is_settled:
+        before = (times > t_step - final_window) & (times <= t_step)
+        if np.count_nonzero(before) < 8:
+            raise MeasurementError("fewer than 8 half cycles before the step")
+        reference = float(np.mean(peaks[before]))
+
+    # Measure the excursions after the step
+    excursion = (peaks[after] - reference) / reference * 100.0
+    overshoot = max(0.0, float(np.max(excursion)))
+    undershoot = max(0.0, float(-np.min(excursion)))
+    return {"swing": settled, "overshoot_pct": overshoot, "undershoot_pct": undershoot,
+            "settle_s": settle, "settled": is_settled}

@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from kainic import alc
-from kainic.measure import MeasurementError, NotSettledError
+from kainic.measure import MeasurementError
 
 F0 = 1.9e9
 STEP = 2e-12
@@ -64,7 +64,8 @@ def test_overshoot_and_settling_of_a_known_decay():
     print("overshoot and settling of a 1/3 jump that decays with 10 ns")
     t, v = oscillation(decay(100e-9, 0.15, 10e-9))
     result = alc.step_response(t, v, 100e-9)
-    assert result["settled"] == pytest.approx(0.45, rel=0.01)
+    assert result["swing"] == pytest.approx(0.45, rel=0.01)
+    assert result["settled"]
     assert result["overshoot_pct"] == pytest.approx(33.3, abs=0.5)
     assert result["undershoot_pct"] == pytest.approx(0.0, abs=0.5)
     assert result["settle_s"] == pytest.approx(10e-9 * np.log(0.15 / (0.02 * 0.45)), abs=0.5e-9)
@@ -101,10 +102,20 @@ def test_overshoot_takes_the_larger_bump_in_either_order():
         assert result["settle_s"] == pytest.approx(20e-9, abs=0.5e-9)
 
 
-def test_a_swing_still_moving_at_the_end_fails():
+def test_a_swing_still_moving_at_the_end_gives_a_lower_bound():
+    print("a swing still decaying at the end of the run")
     t, v = oscillation(decay(150e-9, 0.15, 20e-9))
-    with pytest.raises(NotSettledError):
-        alc.step_response(t, v, 150e-9)
+    result = alc.step_response(t, v, 150e-9)
+    assert not result["settled"]
+    assert result["settle_s"] == pytest.approx(t[-1] - 150e-9, abs=0.5e-9)
+
+
+def test_ringing_in_the_final_window_is_not_settled():
+    ringing = lambda t: 0.45 * (1 + 0.05 * np.sin(2 * np.pi * t / 10e-9) * (t > 100e-9))
+    t, v = oscillation(ringing)
+    result = alc.step_response(t, v, 100e-9)
+    assert not result["settled"]
+    assert result["overshoot_pct"] == pytest.approx(5.0, abs=0.5)
 
 
 def test_missing_and_garbled_inputs_fail():
