@@ -34,8 +34,8 @@ def envelope(t, v):
 
     # Take the peak between neighbouring crossings
     times, peaks = [], []
-    for first, last, left, right in zip(index[:-1], index[1:], crossings[:-1], crossings[1:]):
-        times.append(right)
+    for first, last, end in zip(index[:-1], index[1:], crossings[1:]):
+        times.append(end)
         peaks.append(np.max(np.abs(v[first + 1:last + 1])))
     return np.array(times), np.array(peaks)
 
