@@ -43,7 +43,7 @@ XMBN pbias nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.8 nf=1 ad=0.232 as=0.
 XMBP pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Cascode bias, 10 uA each
-* Each diode sits on about 0.4 V of res_high_po, which becomes the
+* Each diode sits on 0.4 to 0.5 V of res_high_po, which becomes the
 * drain-source voltage of the device under its cascode.
 XCNS cascode_n pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCND cascode_n cascode_n cascode_n_foot vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode density

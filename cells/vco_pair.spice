@@ -6,7 +6,7 @@ XM1 lp ln tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad=14.5 as=15.95 p
 XM2 ln lp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ 0.12 pF with XM1
 
 * Tail on the loop's gate line
-XM3 tail ptail vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ 5 mA at ss_cold near 0.95 V of gate
+XM3 tail ptail vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22 $ 5 mA at ss_cold near 1.05 V of gate, 3 mA at 0.96 V
 
 * Wire loads
 cw_drain_p lp vss 5f
