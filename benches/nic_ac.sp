@@ -52,7 +52,8 @@ set wr_vecnames
 * Step every code
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let c = $code
-  alterparam b0 = $&c % 2
+  let bit = c % 2
+  alterparam b0 = $&bit
   let bit = floor(c / 2) % 2
   alterparam b1 = $&bit
   let bit = floor(c / 4) % 2
