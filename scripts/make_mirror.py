@@ -10,7 +10,9 @@ TAIL_WIDTH = 330         # NIC tail per unit and side, 2.6 mA, 1.3 times the Cn 
 TAIL_LENGTH = 0.5        # long enough that the tail output resistance leaves the 100 MHz cancellation flat
 TAIL_FINGERS = 22
 TAIL_DIODE_WIDTH = 2.75  # tail gate diode per unit, 20 uA at the tail density
-TAIL_SOURCE_WIDTH = 4.0  # pfet source per unit for the tail diode, L=0.5, 20 uA
+TAIL_SOURCE_WIDTH = 4.0  # pfet source of the always-on tail replica, L=0.5, 20 uA
+GATE_SOURCE_WIDTH = 20.0  # pfet source per unit for the switched tail diode, L=0.5, 100 uA
+GATE_DIODE_WIDTH = 13.75  # switched tail diode per unit, 100 uA at the tail density
 SINK_WIDTH = 2.0         # nfet sink per unit for the follower bias, L=0.5, 50 uA
 FOLLOWER_DIODE_WIDTH = 0.8  # pfet diode per unit at f[b], L=0.15
 FOLLOWER_REPLICA_WIDTH = 2.56  # 40 uA at the follower density
@@ -78,20 +80,22 @@ def mirror():
             pfet(f"XPB{bit}", f"nb{bit}", "en", "vdd", "vdd", 1, 0.15),
             nfet(f"XNI{bit}", f"on{bit}", f"nb{bit}", "vss", "vss", 0.65, 0.15),
             pfet(f"XPI{bit}", f"on{bit}", f"nb{bit}", "vdd", "vdd", 1, 0.15),
-            pfet(f"XTW{bit}", f"tb{bit}", f"nb{bit}", f"ts{bit}", "vdd", units, 0.15, 1, "switch"),
-            nfet(f"XTP{bit}", f"tb{bit}", f"nb{bit}", "vss", "vss", 1, 0.15, 1, "pull-down when off"),
+            pfet(f"XTW{bit}", f"tb{bit}", f"nb{bit}", f"ts{bit}", "vdd", 5 * units, 0.15, 1, "switch"),
+            nfet(f"XTP{bit}", f"tb{bit}", f"nb{bit}", "vss", "vss", 2 * units, 0.15, 1, "pull-down when off"),
             nfet(f"XFW{bit}", f"f{bit}", f"on{bit}", f"fs{bit}", "vss", units, 0.15, 1, "switch"),
             pfet(f"XFP{bit}", f"f{bit}", f"on{bit}", "vdd", "vdd", 1, 0.15, 1, "pull-up when off"),
         ]
 
         # Repeat the unit devices
         # Copies of one unit device keep every bit at the same finger geometry
-        # and give each copy its own mismatch draw.
+        # and give each copy its own mismatch draw. Each unit's tail gate
+        # diode runs at 100 uA, since its two tails hold about 3 pF of gate:
+        # at 20 uA the gate took over 100 ns to charge after a code step.
         for copy in range(units):
             first = copy == 0
             lines += [
-                pfet(f"XTS{bit}_{copy}", f"ts{bit}", "pb", "vdd", "vdd", TAIL_SOURCE_WIDTH, 0.5, 1, "20 uA" if first else ""),
-                nfet(f"XTD{bit}_{copy}", f"tb{bit}", f"tb{bit}", "vss", "vss", TAIL_DIODE_WIDTH, TAIL_LENGTH, 1,
+                pfet(f"XTS{bit}_{copy}", f"ts{bit}", "pb", "vdd", "vdd", GATE_SOURCE_WIDTH, 0.5, 5, "100 uA" if first else ""),
+                nfet(f"XTD{bit}_{copy}", f"tb{bit}", f"tb{bit}", "vss", "vss", GATE_DIODE_WIDTH, TAIL_LENGTH, 5,
                      "tail gate diode" if first else ""),
                 nfet(f"XT{bit}P_{copy}", f"s{bit}p", f"tb{bit}", "vss", "vss", TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS,
                      "2.6 mA" if first else ""),
