@@ -15,6 +15,7 @@ module vco_cal #(
 
   localparam int WINDOW_LAST  = 8;
   localparam int DECIDE_STEP  = 9;
+  localparam int FIRST_TRIAL  = 7;
 
   // Reference-domain reset release
   logic [1:0] ref_reset_sync;
@@ -77,7 +78,6 @@ module vco_cal #(
       step      <= '0;
       bit_index <= 2'd3;
       result    <= '0;
-      code      <= 4'd7;
       window    <= 1'b0;
       clear     <= 1'b1;
       busy      <= 1'b1;
@@ -95,15 +95,26 @@ module vco_cal #(
         if (trial_dead) err <= 1'b1;
 
         if (bit_index == 2'd0) begin
-          code <= next_result;
           busy <= 1'b0;
           done <= 1'b1;
           if (next_result == 4'd15) err <= 1'b1;
         end else begin
           bit_index <= bit_index - 2'd1;
-          code      <= next_result + (4'd1 << (bit_index - 2'd1)) - 4'd1;
         end
       end
     end
+
+  // Trial code
+  // The code leaves reset on rst_n itself, so that code 7 lands on the edge
+  // that releases ref_rst_n and the VCO has a whole cycle before the first
+  // window. Its input is 0 on the first edge after release, which makes a
+  // recovery miss there harmless.
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n)
+      code <= 4'd0;
+    else if (ref_reset_sync == 2'b01)
+      code <= 4'(FIRST_TRIAL);
+    else if (busy && step == 4'(DECIDE_STEP))
+      code <= (bit_index == 2'd0) ? next_result : next_result + (4'd1 << (bit_index - 2'd1)) - 4'd1;
 
 endmodule

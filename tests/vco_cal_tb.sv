@@ -45,19 +45,31 @@ module vco_cal_tb;
   end
 
   // Reset and report
-  time released;
+  // Times are printed in ps from reset release.
+  time released = 0;
   initial begin
     #200000;
     if (busy !== 1'b1) $display("FAIL busy is %b during reset", busy);
     else $display("busy is high during reset");
+    if (code !== 4'd0) $display("FAIL code is %b during reset", code);
+    else $display("code is 0 during reset");
     #5000 rst_n = 1'b1;
     released = $time;
     wait (done === 1'b1);
-    $display("RESULT scenario=%s code=%0d err=%0d count=%0d busy=%0d time_ns=%0d",
-             scenario, code, err, count, busy, ($time - released) / 1000);
+    $display("RESULT scenario=%s code=%0d err=%0d count=%0d busy=%0d time_ps=%0d",
+             scenario, code, err, count, busy, $time - released);
     #100000;
     $finish;
   end
+
+  // Log every change of code after release
+  always @(code)
+    if (released != 0) $display("CODE time_ps=%0d code=%0d", $time - released, code);
+
+  // Check that busy holds until done
+  always @(posedge clk_ref)
+    if ($time > 100000 && busy !== 1'b1 && done !== 1'b1)
+      $display("FAIL busy is %b before done at %0t", busy, $time);
 
   // Bound the run
   initial begin
