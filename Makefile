@@ -2,36 +2,70 @@
 
 PYTHON ?= python3
 CONFIG := signoff/vco.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/vco_cal_cosim.so
 RTL := rtl/vco_cal_cosim.sv rtl/vco_cal.sv
+PACKAGES := numpy scipy pytest matplotlib
+TOOLS := ngspice verilator iverilog vvp signoff
+TYPICAL := build/typical
 
-.PHONY: all cosim typical test signoff check clean
+.PHONY: all setup cosim typical test signoff check clean
 
 all: cosim
+
+# Tools and Python packages
+# The simulators and signoff come with the machine; the Python packages are
+# installed here when they are missing, so a fresh clone needs no other step.
+setup:
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "setup: missing tool $$tool"; exit 1; }; \
+	done
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null || { \
+	  echo "setup: installing $(PACKAGES) for $(PYTHON)"; \
+	  PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install -q $(PACKAGES); }
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib"
+	@echo "setup: tools and Python packages are in place"
 
 # Search logic as a d_cosim library
 # vlnggen names its output after a .v file, and these sources are .sv, so the
 # library comes out as .so and is renamed here.
 cosim: $(COSIM)
 
-$(COSIM): $(RTL)
+$(COSIM): $(RTL) | setup
 	rm -rf build/cosim
 	mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- --top-module vco_cal_cosim $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
 	mv build/cosim/.so $@
 
-# VCO at typical: tuning curve and calibrated code
-typical: cosim
-	signoff sim $(CONFIG) band --corner tt
-	cat build/signoff/vco.sim.band/spec/band/tt/post.log
+# VCO at typical: tuning curve and calibrated codes
+# signoff sim exits 1 while a row is missed, which must not stop the printout.
+# A run that failed, or a row left without its figure, still fails the target.
+typical: setup
+	@mkdir -p build
+	@echo "typical: band bench at tt, two code sweeps in parallel, several minutes"
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) band --corner tt --samples 0 --out $(TYPICAL) > $(TYPICAL).log 2>&1; \
+	status=$$?; \
+	cat $(TYPICAL)/spec/band/tt/command.log 2>/dev/null; \
+	grep -E "^(band |row )" $(TYPICAL).log; \
+	elapsed=$$(( $$(date +%s) - start )); \
+	echo "typical: took $$((elapsed / 60)) min $$((elapsed % 60)) s"; \
+	if [ $$status -gt 1 ] || grep -q "not measured" $(TYPICAL).log || ! grep -q "^row " $(TYPICAL).log; then \
+	  echo "typical: the band bench gave no figures, see $(TYPICAL).log"; exit 1; \
+	fi
 
 # Project tests
-test:
+test: setup
 	$(PYTHON) -m pytest -v tests
 
-# Whole sign-off run
-signoff: cosim
-	signoff run $(CONFIG)
+# Whole sign-off run of every configuration
+signoff: setup cosim
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 check: test signoff
 

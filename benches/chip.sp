@@ -3,8 +3,9 @@
 .include benches/fixture.spice
 
 * Reference clock and reset
-* clk_ref is 16 MHz with 1 ns edges through 50 ohm; rst_n rises at 100 ns,
-* after the VCO has started at the first trial's code.
+* clk_ref is 16 MHz with 1 ns edges through 50 ohm. rst_n rises at 100 ns,
+* after the VCO has started at the reset code 0. The first trial sets code 7
+* two cycles later and decides ten cycles after that, near 833 ns.
 .param period=62.5n edge=0.2n release=100n
 
 * Supplies and tuning

@@ -1,6 +1,5 @@
 """Figures from the bench waveforms"""
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,11 +10,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kainic import measure, nic, rules, sweep  # noqa: E402
 from kainic.measure import MeasurementError  # noqa: E402
 
-MEASURE_TIME = 20e-9
+MEASURE_TIME = sweep.MEASURE
 ENABLE_TIME = 1.1e-9
+STARTUP_TIME = 100e-9
 CHIP_PERIOD = 62.5e-9
-SWEEP_LINE = re.compile(r"^sweep code (\S+) frequency (\S+)\s*$", re.MULTILINE)
 CHIP_RELEASE = 100e-9
+TUNES = {"low": 0.2, "high": 1.6}
+SWEEP_FOLDERS = {"low": "sweep_low", "high": "sweep_high"}
+
+# Inner nodes of the wave bench
+# Every probe below the top's ports is named here and nowhere else. When the
+# units and the tank move into another level of the top, change CORE.
+CORE = "xbench.xvco"
+UNIT_OF_BIT = {0: "xnic0", 1: "xnic1", 2: "xnic3", 3: "xnic7"}
+PROBES = {
+    **{f"m1_drain_{bit}": f"{CORE}.{unit}.dp" for bit, unit in UNIT_OF_BIT.items()},
+    **{f"m1_source_{bit}": f"{CORE}.s{bit}p" for bit in UNIT_OF_BIT},
+    "gate_p": f"{CORE}.xtank.gp",
+    "gate_n": f"{CORE}.xtank.gn",
+    "tune": "xbench.vtune",
+    "supply": "vdd",
+}
 
 
 def run_folder():
@@ -38,115 +53,164 @@ def read_sweep(path, extra=()):
     return columns, code
 
 
-def report_codes(label, frequencies):
-    for code in range(16):
-        print(f"{label} code {code:2d}: {frequencies[code] / 1e9:.4f} GHz")
+def sweep_path(folder, tune_name):
+    return Path(folder) / SWEEP_FOLDERS[tune_name] / "sweep.txt"
+
+
+def startup_folder(code, tune_name):
+    return f"startup_{code}_{tune_name}"
+
+
+def sweep_of(folder, tune_name, extra=()):
+    """Frequencies, stretches and columns of the code sweep at one vtune end."""
+    columns, code = read_sweep(sweep_path(folder, tune_name), extra)
+    frequencies, intervals = sweep.sweep_frequencies(columns["time"], columns["vd"], code, MEASURE_TIME)
+    return frequencies, intervals, columns
+
+
+def report_curve(curves):
+    """Print the frequency of each swept code at each vtune end."""
+    print("tuning curve")
+    for code in sorted(next(iter(curves.values()))):
+        print(f"code {code:2d}: " + ", ".join(f"{curves[name][code] / 1e9:.4f} GHz at vtune {TUNES[name]} V"
+                                         for name in curves))
+
+
+def report_rising(tune_name, frequencies):
+    """Print whether the frequency rises with the code; 1 if it does, else 0."""
+    rises, fall = rules.rising(frequencies)
+    if rises:
+        print(f"vtune {TUNES[tune_name]} V: the frequency rises with the code at every swept code")
+    else:
+        print(f"vtune {TUNES[tune_name]} V: the frequency first falls at code {fall}, "
+              f"from {frequencies[fall - 1] / 1e9:.4f} to {frequencies[fall] / 1e9:.4f} GHz")
+    return rises
+
+
+def report_codes(codes, reached, frequencies):
+    if not reached:
+        print(f"no swept code reaches 1.952 GHz; code {codes[0]}, the highest at "
+              f"{frequencies[codes[0]] / 1e9:.4f} GHz, stands for the calibrated code")
+    print("calibrated codes:", " ".join(str(code) for code in codes))
 
 
 def band(folder):
-    print("band: reading the sweeps at vtune 0.2 V and 1.6 V")
-    tunes = {}
-    for name in ("low", "high"):
-        columns, code = read_sweep(folder / f"band_{name}.txt")
-        tunes[name], _ = sweep.sweep_frequencies(columns["time"], columns["vd"], code, MEASURE_TIME)
-        report_codes(f"vtune {'0.2' if name == 'low' else '1.6'} V,", tunes[name])
-    figures = rules.band_figures(tunes["low"], tunes["high"])
-    if not figures["reached"]:
-        print("no code reaches 1.952 GHz; the highest frequency stands for fmax")
-    print("calibrated codes:", " ".join(str(code) for code in figures["codes"]))
+    print("band: reading the code sweeps at vtune 0.2 V and 1.6 V")
+    curves = {name: sweep_of(folder, name)[0] for name in TUNES}
+    report_curve(curves)
+    rises = report_rising("low", curves["low"])
+    report_rising("high", curves["high"])
+    figures = rules.band_figures(curves["low"], curves["high"])
+    report_codes(figures["codes"], figures["reached"], curves["low"])
     for name in ("fmax_ghz", "fmin_ghz", "ratio", "step_min_mhz", "step_max_mhz"):
         print(f"{name} = {figures[name]:.5g}")
+    print(f"rising = {rises}")
 
 
 def current(folder):
-    print("current: reading the sweep at vtune 0.2 V")
-    columns, code = read_sweep(folder / "current_low.txt", extra=("ivdd",))
-    frequencies, intervals = sweep.sweep_frequencies(columns["time"], columns["vd"], code, MEASURE_TIME)
-    report_codes("vtune 0.2 V,", frequencies)
-    codes, reached = rules.calibrated_codes(frequencies)
-    if not reached:
-        print("no code reaches 1.952 GHz; the code of the highest frequency stands")
-    worst = 0.0
-    for value in codes:
-        start, stop = intervals[value]
-        average = sweep.mean_over(columns["time"], columns["ivdd"], stop - 1e-9 - MEASURE_TIME, stop - 1e-9)
-        print(f"code {value}: {average * 1e3:.3f} mA")
-        worst = max(worst, average)
+    print("current: reading the code sweeps at vtune 0.2 V and 1.6 V")
+    sweeps = {name: sweep_of(folder, name, extra=("ivdd",)) for name in TUNES}
+    low = sweeps["low"][0]
+    codes, reached = rules.calibrated_codes(low)
+    report_codes(codes, reached, low)
+
+    # Average the supply current of each calibrated code at both ends
+    worst = None
+    for name, (_, intervals, columns) in sweeps.items():
+        for code in codes:
+            start, stop = intervals[code]
+            average = sweep.mean_over(columns["time"], columns["ivdd"], stop - 1e-9 - MEASURE_TIME, stop - 1e-9)
+            if not average > 0:
+                raise MeasurementError(f"code {code}, vtune {TUNES[name]} V: supply current {average:.4g} A is not positive")
+            print(f"code {code}, vtune {TUNES[name]} V: {average * 1e3:.3f} mA")
+            worst = average if worst is None else max(worst, average)
     print(f"ivdd_ma = {worst * 1e3:.4g}")
 
 
-def deck_frequencies(log_path):
-    """Sweep frequencies that the deck printed as it picked its codes."""
-    try:
-        text = Path(log_path).read_text()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {log_path}: {error}") from error
-    found = {}
-    for match in SWEEP_LINE.finditer(text):
-        try:
-            found[int(match.group(1))] = float(match.group(2))
-        except ValueError as error:
-            raise MeasurementError(f"{log_path}: garbled sweep line {match.group(0)!r}") from error
-    if sorted(found) != list(range(16)):
-        raise MeasurementError(f"{log_path}: sweep frequencies for codes {sorted(found)}, need 0 to 15")
-    return found
+def startup_codes(folder):
+    """Codes that the wave bench starts: the calibrated codes and the code above."""
+    frequencies = sweep_of(folder, "low")[0]
+    report_curve({"low": frequencies})
+    report_rising("low", frequencies)
+    codes, reached = rules.calibrated_codes(frequencies)
+    report_codes(codes, reached, frequencies)
+    return [code for code in codes + [codes[-1] + 1] if code <= 15]
+
+
+def read_startup(path):
+    """One start-up run: its columns, the code on the pins, and vtune at the tank."""
+    names = ["time", "vd", "b3", "b2", "b1", "b0", *PROBES.values()]
+    data = measure.read_columns(path, names)
+    if data["time"][-1] < STARTUP_TIME * (1 - 1e-3):
+        raise MeasurementError(f"{path}: run ends at {data['time'][-1] * 1e9:.1f} ns, not {STARTUP_TIME * 1e9:.0f} ns")
+    code = sweep.decode([data[name] for name in ("b3", "b2", "b1", "b0")], supply())
+    if np.any(code != code[-1]):
+        raise MeasurementError(f"{path}: the code changes during the run")
+    columns = {"time": data["time"], "vd": data["vd"]} | {role: data[node] for role, node in PROBES.items()}
+    return columns, int(code[-1]), round(float(np.mean(columns["tune"])), 1)
 
 
 def wave(folder):
-    print("wave: reading the sweep and the start-up runs")
-    columns, code = read_sweep(folder / "wave_sweep.txt")
-    frequencies, _ = sweep.sweep_frequencies(columns["time"], columns["vd"], code, MEASURE_TIME)
-
-    # Check the deck's own sweep against this one, then judge its choice
-    printed = deck_frequencies(folder / "run.log")
-    for value in range(16):
-        if abs(printed[value] / frequencies[value] - 1) > 0.005:
-            raise MeasurementError(f"code {value}: deck measured {printed[value]:.5g} Hz, post {frequencies[value]:.5g} Hz")
-    codes, _ = rules.calibrated_codes(printed)
-    expected = {(value, tune) for value in codes + [codes[-1] + 1] if value <= 15 for tune in (0.2, 1.6)}
+    print("wave: reading the start-up runs")
+    codes, _ = rules.calibrated_codes(sweep_of(folder, "low")[0])
+    above = codes[-1] + 1
+    expected = {(code, tune) for code in codes + [above] if code <= 15 for tune in TUNES.values()}
 
     # Read every start-up run
-    names = ["time", "vd", "codev", "tunev"] + [f"m1_{bit}" for bit in range(4)] + [f"tail_{bit}" for bit in range(4)]
     runs = {}
-    for path in sorted(folder.glob("wave_run_*.txt")):
-        data = measure.read_columns(path, names)
-        key = (int(round(data["codev"][0])), round(float(data["tunev"][0]), 2))
-        runs[key] = data
+    for path in sorted(Path(folder).glob("startup_*/startup.txt")):
+        columns, code, tune = read_startup(path)
+        if (code, tune) in runs:
+            raise MeasurementError(f"two runs at code {code}, vtune {tune} V")
+        runs[(code, tune)] = columns
     if set(runs) != expected:
-        raise MeasurementError(f"deck ran {sorted(runs)}, the calibration rule asks for {sorted(expected)}")
+        raise MeasurementError(f"runs at {sorted(runs)}, the calibration rule asks for {sorted(expected)}")
 
     # Measure each run
-    swings, harmonics, starts = [], [], []
-    for (value, tune), data in sorted(runs.items()):
+    swings, harmonics, starts, oxides, m1_margins, tail_margins = [], [], [], [], [], []
+    for (code, tune), data in sorted(runs.items()):
         t, vd = data["time"], data["vd"]
         stop = t[-1]
-        f0 = measure.frequency(t, vd, stop - MEASURE_TIME, stop)
-        swing = measure.swing(t, vd, stop - MEASURE_TIME, stop, f0)
-        hd3 = measure.hd3_dbc(t, vd, stop - MEASURE_TIME, stop, f0)
+        start = stop - MEASURE_TIME
+        f0 = measure.frequency(t, vd, start, stop)
+        swing = measure.swing(t, vd, start, stop, f0)
+        hd3 = measure.hd3_dbc(t, vd, start, stop, f0)
         # Take the run length for a swing that has not settled
         # It is a lower bound of t90 and fails the row, where no figure would
         # leave swing and hd3 unmeasured too.
         try:
-            start = measure.settle_time(t, vd, ENABLE_TIME, stop, f0)
+            settled = measure.settle_time(t, vd, ENABLE_TIME, stop, f0)
         except measure.NotSettledError:
-            start = stop - ENABLE_TIME
-            print(f"code {value}, vtune {tune} V: swing still growing at {stop * 1e9:.0f} ns, "
+            settled = stop - ENABLE_TIME
+            print(f"code {code}, vtune {tune} V: swing still growing at {stop * 1e9:.0f} ns, "
                   f"t90 taken as the run length, a lower bound")
-        print(f"code {value:2d}, vtune {tune} V: {f0 / 1e9:.4f} GHz, swing {swing * 1e3:.0f} mV, "
-              f"hd3 {hd3:.1f} dBc, t90 {start * 1e9:.1f} ns")
+        oxide = max(measure.largest_oxide_voltage(t, data[gate], data["supply"], data["tune"], start, stop)
+                    for gate in ("gate_p", "gate_n"))
+        print(f"code {code:2d}, vtune {tune} V: {f0 / 1e9:.4f} GHz, swing {swing * 1e3:.0f} mV, "
+              f"hd3 {hd3:.1f} dBc, t90 {settled * 1e9:.1f} ns, varactor oxide {oxide:.3f} V")
         swings.append(swing)
         harmonics.append(hd3)
-        starts.append(start)
+        starts.append(settled)
+        oxides.append(oxide)
 
         # Report the smallest device voltages above the calibrated code
-        if value == codes[-1] + 1:
-            bit = value.bit_length() - 1
-            keep = t >= stop - MEASURE_TIME
-            print(f"code {value}, vtune {tune} V: smallest drain-source voltage of M1 "
-                  f"{np.min(data[f'm1_{bit}'][keep]):.3f} V, of its tail {np.min(data[f'tail_{bit}'][keep]):.3f} V")
+        if code == above:
+            keep = t >= start
+            for bit in (bit for bit in range(4) if code >> bit & 1):
+                source = data[f"m1_source_{bit}"][keep]
+                m1 = float(np.min(data[f"m1_drain_{bit}"][keep] - source))
+                tail = float(np.min(source))
+                print(f"code {code}, vtune {tune} V, bit {bit}: smallest drain-source voltage "
+                      f"of M1 {m1:.3f} V, of its tail {tail:.3f} V")
+                m1_margins.append(m1)
+                tail_margins.append(tail)
     print(f"swing_mv = {min(swings) * 1e3:.4g}")
     print(f"hd3_dbc = {max(harmonics):.4g}")
     print(f"t90_ns = {max(starts) * 1e9:.4g}")
+    print(f"varactor_oxide_v = {max(oxides):.4g}")
+    if m1_margins:
+        print(f"m1_vds_v = {min(m1_margins):.4g}")
+        print(f"tail_vds_v = {min(tail_margins):.4g}")
 
 
 def chip(folder):
@@ -155,16 +219,22 @@ def chip(folder):
     columns, code = read_sweep(folder / "chip.txt", extra=("busy_level", "err_level", *names))
     t, vdd = columns["time"], supply()
 
-    # Find the first decision
-    # Reset holds the first trial's code 7; the first change of code after
-    # the window is the decision.
-    settled = t > CHIP_RELEASE + 2 * CHIP_PERIOD
-    if not np.any(code[settled] == 7):
-        raise MeasurementError("code 7 never held after reset release")
-    moved = np.nonzero(settled & (code != 7))[0]
+    # Find the first trial and its decision
+    # The code is 0 from enable until the first trial sets code 7 after reset
+    # release; the first change of code after that trial is the decision.
+    waiting = (t > ENABLE_TIME) & (t < CHIP_RELEASE)
+    if not np.any(waiting) or np.any(code[waiting] != 0):
+        raise MeasurementError("the code is not 0 between enable and reset release")
+    trial = np.nonzero((t > CHIP_RELEASE) & (code == rules.FIRST_TRIAL_CODE))[0]
+    if len(trial) == 0:
+        raise MeasurementError(f"the first trial, code {rules.FIRST_TRIAL_CODE}, never started after reset release")
+    started = t[trial[0]]
+    moved = np.nonzero((t > started) & (code != rules.FIRST_TRIAL_CODE))[0]
     if len(moved) == 0:
         raise MeasurementError("no decision before the run ended")
     decided = t[moved[0]]
+    print(f"first trial from {started * 1e9:.1f} ns, {(started - CHIP_RELEASE) / CHIP_PERIOD:.2f} reference cycles "
+          f"after reset release, for {(decided - started) / CHIP_PERIOD:.2f} cycles")
     after = np.nonzero(t >= decided + 5e-9)[0]
     if len(after) == 0:
         raise MeasurementError("run ends too soon after the decision")

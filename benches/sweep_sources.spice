@@ -1,8 +1,9 @@
 * Code sweep sources
-* Code ascends 0 to 15, one step per dwell, after a lead that lets the VCO
-* start at code 0; the complements feed the bench inverters. Enable rises
-* at 1 ns.
-.param lead=50n dwell=50n edge=0.2n
+* The code ascends from 0, one step every dwell after a lead at code 0, and
+* the run ends on the last code that the deck sweeps. Enable rises at 1 ns,
+* and the complements feed the bench inverters. lead and dwell come from the
+* driver (kainic/sweep.py holds their values).
+.param edge=0.2n
 ven en_b 0 pwl(0 {vdd} 1n {vdd} {1n+edge} 0)
 vd0 d0_b 0 pulse({vdd} 0 {lead+dwell} {edge} {edge} {dwell-edge} {2*dwell})
 vd1 d1_b 0 pulse({vdd} 0 {lead+2*dwell} {edge} {edge} {2*dwell-edge} {4*dwell})

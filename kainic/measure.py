@@ -15,7 +15,6 @@ def read_columns(path, names):
     try:
         with open(path) as handle:
             header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
 
@@ -26,10 +25,10 @@ def read_columns(path, names):
 
     # Parse every row
     try:
-        data = np.array(rows, dtype=float)
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
         raise MeasurementError(f"{path}: garbled row: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 2:
+    if data.shape[1] != len(header) or len(data) < 2:
         raise MeasurementError(f"{path}: expected {len(header)} columns and two rows at least")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: value that is not a number")
@@ -120,3 +119,17 @@ def settle_time(t, v, t_enable, stop, f0, share=0.9, final_cycles=10):
     if low[-1] >= len(peaks) - final_cycles:
         raise NotSettledError("swing still below its share in the final cycles")
     return times[low[-1] + 1] - t_enable
+
+
+def largest_oxide_voltage(t, gate, well, channel, start, stop):
+    """Largest gate-oxide voltage of a MOS varactor between start and stop.
+
+    The oxide sees the gate against the well and against the channel, whose
+    potential the source and drain set, so the figure is the larger of
+    |gate - well| and |gate - channel| over the window.
+    """
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 8:
+        raise MeasurementError(f"fewer than 8 samples between {start:.4g} and {stop:.4g} s")
+    gate, well, channel = (np.asarray(values)[keep] for values in (gate, well, channel))
+    return float(max(np.max(np.abs(gate - well)), np.max(np.abs(gate - channel))))

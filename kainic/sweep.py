@@ -3,6 +3,16 @@ import numpy as np
 
 from .measure import MeasurementError, frequency
 
+# Sweep timing
+# Each code dwells for the amplitude loop to settle (one reference cycle)
+# and then for the measurement. The decks take these values from here.
+LEAD = 50e-9
+SETTLE = 62.5e-9
+MEASURE = 20e-9
+DWELL = SETTLE + MEASURE
+CODES = 8
+STOP = LEAD + CODES * DWELL
+
 
 def decode(bits, vdd):
     """Code from the d3..d0 pin voltages, MSB first."""
@@ -28,11 +38,11 @@ def code_intervals(t, code, shortest):
     return intervals
 
 
-def sweep_frequencies(t, vd, code, measure_time, guard=1e-9):
-    """Frequency of each code over the last measure_time of its stretch."""
+def sweep_frequencies(t, vd, code, measure_time, count=CODES, guard=1e-9):
+    """Frequency of each of codes 0 to count - 1 over the last measure_time of its stretch."""
     intervals = code_intervals(t, code, measure_time + guard)
-    if sorted(intervals) != list(range(16)):
-        raise MeasurementError(f"sweep holds codes {sorted(intervals)}, need 0 to 15")
+    if sorted(intervals) != list(range(count)):
+        raise MeasurementError(f"sweep holds codes {sorted(intervals)}, need 0 to {count - 1}")
     result = {}
     for value, (start, stop) in intervals.items():
         result[value] = frequency(t, vd, stop - guard - measure_time, stop - guard)

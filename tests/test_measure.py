@@ -120,27 +120,46 @@ def test_read_columns_refuses_a_missing_file(tmp_path):
 
 
 def test_sweep_finds_each_code_and_its_frequency():
-    print("sweep of 16 codes, 20 MHz apart")
+    print("sweep of codes 0 to 7, 20 MHz apart")
     from kainic import sweep
     dwell, step = 20e-9, 2e-12
-    t = np.arange(0, 16 * dwell, step)
-    code = np.minimum((t // dwell).astype(int), 15)
+    t = np.arange(0, 8 * dwell, step)
+    code = np.minimum((t // dwell).astype(int), 7)
     f = 1.8e9 + 20e6 * code
     phase = 2 * np.pi * np.cumsum(f) * step
     bits = [((code >> b) & 1) * 1.8 for b in (3, 2, 1, 0)]
     decoded = sweep.decode(bits, 1.8)
     assert np.array_equal(decoded, code)
     result, _ = sweep.sweep_frequencies(t, np.sin(phase), decoded, 10e-9)
-    for value in (0, 7, 15):
+    assert sorted(result) == list(range(8))
+    for value in (0, 3, 7):
         assert result[value] == pytest.approx(1.8e9 + 20e6 * value, rel=2e-4)
+
+
+def test_sweep_of_16_codes_when_asked():
+    from kainic import sweep
+    dwell, step = 20e-9, 2e-12
+    t = np.arange(0, 16 * dwell, step)
+    code = np.minimum((t // dwell).astype(int), 15)
+    phase = 2 * np.pi * np.cumsum(1.8e9 + 20e6 * code) * step
+    result, _ = sweep.sweep_frequencies(t, np.sin(phase), code, 10e-9, count=16)
+    assert result[15] == pytest.approx(2.1e9, rel=2e-4)
+    with pytest.raises(MeasurementError):
+        sweep.sweep_frequencies(t, np.sin(phase), code, 10e-9)
 
 
 def test_sweep_refuses_a_missing_code():
     from kainic import sweep
-    t = np.arange(0, 300e-9, 2e-12)
-    code = np.minimum((t // 20e-9).astype(int), 14)
+    t = np.arange(0, 160e-9, 2e-12)
+    code = np.minimum((t // 20e-9).astype(int), 6)
     with pytest.raises(MeasurementError):
         sweep.sweep_frequencies(t, np.sin(2e10 * t), code, 10e-9)
+
+
+def test_sweep_timing_leaves_the_loop_one_reference_cycle():
+    from kainic import sweep
+    assert sweep.DWELL == pytest.approx(62.5e-9 + sweep.MEASURE)
+    assert sweep.STOP == pytest.approx(sweep.LEAD + 8 * sweep.DWELL)
 
 
 def test_mean_over_a_known_current():
@@ -206,3 +225,35 @@ def test_nic_flatness_refuses_a_missing_point():
     curves[3] = (frequency[:-1], conductance[:-1], susceptance[:-1])
     with pytest.raises(MeasurementError):
         nic.flatness(curves)
+
+
+def varactor(gate_offset=0.0, gate_swing=0.3, well=1.9, channel=0.2, stop=20e-9, step=2e-12):
+    t = np.arange(0.0, stop, step)
+    gate = gate_offset + gate_swing * np.sin(2 * np.pi * F0 * t)
+    return t, gate, np.full_like(t, well), np.full_like(t, channel)
+
+
+def test_oxide_voltage_against_the_well():
+    print("varactor oxide: gate at 0 V with 0.3 V of swing, well at 1.9 V")
+    t, gate, well, channel = varactor()
+    assert measure.largest_oxide_voltage(t, gate, well, channel, 2e-9, 18e-9) == pytest.approx(2.2, abs=2e-3)
+    t, gate, well, channel = varactor(gate_offset=0.1)
+    assert measure.largest_oxide_voltage(t, gate, well, channel, 2e-9, 18e-9) == pytest.approx(2.1, abs=2e-3)
+
+
+def test_oxide_voltage_takes_the_larger_side_in_either_order():
+    t, gate, well, channel = varactor(well=0.5, channel=1.6)
+    assert measure.largest_oxide_voltage(t, gate, well, channel, 2e-9, 18e-9) == pytest.approx(1.9, abs=2e-3)
+    t, gate, well, channel = varactor(well=1.6, channel=0.5)
+    assert measure.largest_oxide_voltage(t, gate, well, channel, 2e-9, 18e-9) == pytest.approx(1.9, abs=2e-3)
+
+
+def test_oxide_voltage_with_the_gate_above_the_well():
+    t, gate, well, channel = varactor(gate_offset=2.0, well=0.0, channel=0.0)
+    assert measure.largest_oxide_voltage(t, gate, well, channel, 2e-9, 18e-9) == pytest.approx(2.3, abs=2e-3)
+
+
+def test_oxide_voltage_refuses_a_window_outside_the_run():
+    t, gate, well, channel = varactor()
+    with pytest.raises(MeasurementError):
+        measure.largest_oxide_voltage(t, gate, well, channel, 30e-9, 40e-9)

@@ -117,3 +117,81 @@ def test_steps_keep_their_sign():
     assert rules.steps_mhz(falling, 3) == [pytest.approx(-15), pytest.approx(-15)]
     figures = rules.band_figures(linear(1.90, 50), {code: 1.5e9 for code in range(16)})
     assert figures["step_min_mhz"] == pytest.approx(50)
+
+
+def sweep_of_eight(base_ghz, step_mhz):
+    return {code: base_ghz * 1e9 + code * step_mhz * 1e6 for code in range(8)}
+
+
+def test_rule_on_codes_0_to_7():
+    print("c_lo and c_hi from a sweep of codes 0 to 7")
+    codes, reached = rules.calibrated_codes(sweep_of_eight(1.90, 50))
+    assert reached and codes == [1, 2]
+    figures = rules.band_figures(sweep_of_eight(1.90, 50), {code: 1.5e9 for code in range(8)})
+    assert figures["step_min_mhz"] == pytest.approx(50)
+
+
+def test_band_takes_c_hi_6_when_code_7_is_swept():
+    low = sweep_of_eight(1.66, 50)
+    figures = rules.band_figures(low, {code: value / 1.25 for code, value in low.items()})
+    assert figures["codes"] == [6]
+    assert figures["fmax_ghz"] == pytest.approx(1.96)
+
+
+def test_band_refuses_c_hi_at_the_top_of_the_sweep():
+    print("c_hi = 7 needs code 8, which the sweep of codes 0 to 7 lacks")
+    low = sweep_of_eight(1.61, 50)
+    assert rules.calibrated_codes(low)[0] == [7]
+    with pytest.raises(MeasurementError, match="code 8"):
+        rules.band_figures(low, {code: value / 1.25 for code, value in low.items()})
+
+
+def test_band_without_a_passing_code_takes_the_highest():
+    low = sweep_of_eight(1.70, 20)
+    figures = rules.band_figures(low, {code: value / 1.25 for code, value in low.items()})
+    assert figures["codes"] == [7] and not figures["reached"]
+    assert figures["fmax_ghz"] == pytest.approx(1.84)
+    assert figures["step_min_mhz"] == pytest.approx(20)
+    assert figures["step_max_mhz"] == pytest.approx(20)
+
+
+def test_rule_refuses_a_gap_in_the_sweep():
+    frequencies = sweep_of_eight(1.9, 50)
+    del frequencies[3]
+    with pytest.raises(MeasurementError):
+        rules.calibrated_codes(frequencies)
+    with pytest.raises(MeasurementError):
+        rules.calibrated_codes({0: 2.0e9})
+
+
+def test_steps_refuse_a_code_outside_the_sweep():
+    with pytest.raises(MeasurementError):
+        rules.steps_mhz(sweep_of_eight(1.9, 50), 8)
+
+
+def test_rising_sweep():
+    print("a sweep that rises at every code")
+    assert rules.rising(sweep_of_eight(1.9, 50)) == (1, None)
+
+
+def test_rising_names_the_first_fall_in_either_order():
+    print("the first code whose frequency falls")
+    frequencies = sweep_of_eight(1.9, 50)
+    frequencies[4] = frequencies[3] - 30e6
+    assert rules.rising(frequencies) == (0, 4)
+    frequencies[2] = frequencies[1] - 1e6
+    assert rules.rising(frequencies) == (0, 2)
+    frequencies = sweep_of_eight(1.9, 50)
+    frequencies[6] = frequencies[5] - 1e6
+    assert rules.rising(frequencies) == (0, 6)
+
+
+def test_rising_catches_a_sweep_that_falls_throughout():
+    assert rules.rising(sweep_of_eight(2.0, -10)) == (0, 1)
+
+
+def test_rising_refuses_a_dead_code():
+    frequencies = sweep_of_eight(1.9, 50)
+    frequencies[5] = float("nan")
+    with pytest.raises(MeasurementError):
+        rules.rising(frequencies)
