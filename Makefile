@@ -51,7 +51,8 @@ typical: setup
 	elapsed=$$(( $$(date +%s) - start )); \
 	echo "typical: took $$((elapsed / 60)) min $$((elapsed % 60)) s"; \
 	if [ $$status -gt 1 ] || grep -q "not measured" $(TYPICAL).log || ! grep -q "^row " $(TYPICAL).log; then \
-	  echo "typical: the band bench gave no figures, see $(TYPICAL).log"; exit 1; \
+	  tail -n 5 $(TYPICAL).log; \
+	  echo "typical: the band bench failed, see $(TYPICAL).log"; exit 1; \
 	fi
 
 # Project tests

@@ -14,6 +14,7 @@ import post  # noqa: E402
 from kainic import sweep  # noqa: E402
 from kainic.measure import MeasurementError  # noqa: E402
 
+# Run the two vtune ends of a sweep side by side
 PARALLEL = 2
 
 # Lines of an ngspice log that void its run
