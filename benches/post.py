@@ -127,14 +127,19 @@ def current(folder):
     print(f"ivdd_ma = {worst * 1e3:.4g}")
 
 
+def with_code_above(codes):
+    """The calibrated codes and the code above them, up to code 15."""
+    return [code for code in codes + [codes[-1] + 1] if code <= 15]
+
+
 def startup_codes(folder):
-    """Codes that the wave bench starts: the calibrated codes and the code above."""
+    """Codes that the wave bench starts from enable."""
     frequencies = sweep_of(folder, "low")[0]
     report_curve({"low": frequencies})
     report_rising("low", frequencies)
     codes, reached = rules.calibrated_codes(frequencies)
     report_codes(codes, reached, frequencies)
-    return [code for code in codes + [codes[-1] + 1] if code <= 15]
+    return with_code_above(codes)
 
 
 def read_startup(path):
@@ -154,7 +159,7 @@ def wave(folder):
     print("wave: reading the start-up runs")
     codes, _ = rules.calibrated_codes(sweep_of(folder, "low")[0])
     above = codes[-1] + 1
-    expected = {(code, tune) for code in codes + [above] if code <= 15 for tune in TUNES.values()}
+    expected = {(code, tune) for code in with_code_above(codes) for tune in TUNES.values()}
 
     # Read every start-up run
     runs = {}
