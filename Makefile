@@ -9,7 +9,7 @@ PACKAGES := numpy scipy pytest matplotlib
 TOOLS := ngspice verilator iverilog vvp signoff
 TYPICAL := build/typical
 
-.PHONY: all setup cosim typical test signoff check clean
+.PHONY: all setup cosim layout typical test signoff check clean
 
 all: cosim
 
@@ -36,6 +36,12 @@ $(COSIM): $(RTL) | setup
 	mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- --top-module vco_cal_cosim $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
 	mv build/cosim/.so $@
+
+# Layout of the core
+# Magic's generators draw the kit devices into build/layout/devices, and the
+# project's klayout.db script places and wires them into build/gds.
+layout: setup
+	$(PYTHON) layout/draw.py
 
 # VCO at typical: tuning curve and calibrated codes
 # signoff sim exits 1 while a row is missed, which must not stop the printout.
