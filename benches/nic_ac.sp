@@ -24,26 +24,12 @@ xinv_d1 d1_b d1 vlogic 0 bench_inverter
 xinv_d2 d2_b d2 vlogic 0 bench_inverter
 xinv_d3 d3_b d3 vlogic 0 bench_inverter
 
-* Mirror, and the pair as the load on nbias
-xmirror iref en d3 d2 d1 d0 s0p s0n s1p s1n s2p s2n s3p s3n f0 f1 f2 f3 nbias gb vdd 0 vco_mirror
-xpair lp ln nbias 0 vco_pair
-
-* NIC units as the top wires them
-xnic0  lp ln s0p s0n f0 gb vdd 0 vco_nic
-xnic1  lp ln s1p s1n f1 gb vdd 0 vco_nic
-xnic2  lp ln s1p s1n f1 gb vdd 0 vco_nic
-xnic3  lp ln s2p s2n f2 gb vdd 0 vco_nic
-xnic4  lp ln s2p s2n f2 gb vdd 0 vco_nic
-xnic5  lp ln s2p s2n f2 gb vdd 0 vco_nic
-xnic6  lp ln s2p s2n f2 gb vdd 0 vco_nic
-xnic7  lp ln s3p s3n f3 gb vdd 0 vco_nic
-xnic8  lp ln s3p s3n f3 gb vdd 0 vco_nic
-xnic9  lp ln s3p s3n f3 gb vdd 0 vco_nic
-xnic10 lp ln s3p s3n f3 gb vdd 0 vco_nic
-xnic11 lp ln s3p s3n f3 gb vdd 0 vco_nic
-xnic12 lp ln s3p s3n f3 gb vdd 0 vco_nic
-xnic13 lp ln s3p s3n f3 gb vdd 0 vco_nic
-xnic14 lp ln s3p s3n f3 gb vdd 0 vco_nic
+* Core, with the pair's tail gate on nbias
+* The tank and the pair are linear here and drop out of Y_k - Y_0, so the
+* switched admittance is that of the units with their wiring in the core.
+vtune_source tune_in 0 0.2
+rtune tune_in vtune 1k
+xcore lp ln vtune iref en d3 d2 d1 d0 nbias nbias vdd 0 vco_core
 
 .control
 set wr_singlescale

@@ -21,7 +21,7 @@ SWEEP_FOLDERS = {"low": "sweep_low", "high": "sweep_high"}
 # Inner nodes of the wave bench
 # Every probe below the top's ports is named here and nowhere else. When the
 # units and the tank move into another level of the top, change CORE.
-CORE = "xbench.xvco"
+CORE = "xbench.xvco.xcore"
 UNIT_OF_BIT = {0: "xnic0", 1: "xnic1", 2: "xnic3", 3: "xnic7"}
 PROBES = {
     **{f"m1_drain_{bit}": f"{CORE}.{unit}.dp" for bit, unit in UNIT_OF_BIT.items()},
