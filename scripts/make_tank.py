@@ -27,11 +27,12 @@ def tank(units, unit_width, unit_fingers, res_length):
         f"* Varactors, {units} units of W={unit_width:g} nf={unit_fingers} per side",
         "* The kit model's series resistance is set per instance, so the varactor",
         f"* is split into units: one unit of W={unit_width:g} keeps its Q near {27500 / unit_width:.0f} at 1.9 GHz.",
-        "* Minimum L gives the lowest Cmax/Cmin, closest to the budget.",
+        "* The units of a side are one instance with m, which keeps each unit's",
+        "* resistance and simulates as one device. Minimum L gives the lowest",
+        "* Cmax/Cmin, closest to the budget.",
     ]
     for arm, gate in (("P", "gp"), ("N", "gn")):
-        for k in range(units):
-            lines.append(pfet(f"XV{arm}{k}", "vtune", gate, "vtune", "vdd", unit_width, 0.15, unit_fingers))
+        lines.append(pfet(f"XV{arm}", "vtune", gate, "vtune", "vdd", unit_width, 0.15, unit_fingers, copies=units))
     lines += [
         "",
         "* Gate bias to vss, 22 kohm, tau 0.43 to 0.63 us",
@@ -52,7 +53,7 @@ def tank(units, unit_width, unit_fingers, res_length):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--units", type=int, default=54)
+    parser.add_argument("--units", type=int, default=44)
     parser.add_argument("--unit-width", type=float, default=200)
     parser.add_argument("--unit-fingers", type=int, default=40)
     parser.add_argument("--res-length", type=float, default=21)
