@@ -2,7 +2,7 @@
 .include benches/fixture.spice
 
 * Drive settings, stepped by alterparam
-.param enabled=1 millivolts=450 megahertz=1950
+.param enabled=1 switched=0 millivolts=450 megahertz=1950
 
 * Supplies and reference
 vdd vdd 0 {vdd}
@@ -18,7 +18,9 @@ rlp drive_p lp 2
 rln drive_n ln 2
 
 * Logic inputs through kit inverters
-ven en_b 0 0
+* With switched=1, en rises at 1 ns as in the oscillator's decks, so the
+* unit's bias starts from off under full drive.
+ven en_b 0 pwl(0 {switched * vdd} 1n {switched * vdd} 1.2n 0)
 vd0 d0_b 0 {vdd - enabled * vdd}
 vd1 d1_b 0 {vdd}
 vd2 d2_b 0 {vdd}
@@ -71,6 +73,29 @@ foreach state 1 0
       destroy all
     end
   end
+end
+
+* Switch the unit on under drive
+* A code step turns a unit on while the tank swings. Its tail gate, its
+* follower inputs (100 kohm on 0.4 pF) and gb then take tens of ns to settle,
+* and the oscillator sees the unit during that time. These runs last one
+* reference cycle (62.5 ns) after en rises.
+alterparam enabled = 1
+alterparam switched = 1
+alterparam millivolts = 450
+foreach frequency 1950 2450
+  alterparam megahertz = $frequency
+  reset
+  save v(lp) v(ln) i(vlp) i(vln) i(vunit) i(vtail) v(s0p) v(s0n) v(xnic.dp) v(xnic.dn)
+  tran 3p 63.5n
+  let vds_m1p = v(xnic.dp) - v(s0p)
+  let vds_m1n = v(xnic.dn) - v(s0n)
+  let current_p = -i(vlp)
+  let current_n = -i(vln)
+  let current_unit = i(vunit)
+  let current_tail = i(vtail)
+  wrdata nic_unit_switch_{$frequency}.txt v(lp) v(ln) current_p current_n current_unit vds_m1p vds_m1n v(s0p) v(s0n) current_tail
+  destroy all
 end
 .endc
 .end

@@ -293,6 +293,20 @@ def nic_unit(folder):
     for name, value in headline.items():
         print(f"{name} = {value:.4g}")
 
+    # Follow the unit after it is switched on
+    # The oscillator sees the unit while its bias still settles, so these
+    # figures, not the settled ones, predict a code step.
+    print(f"nic_unit: reading the switch-on runs at {unit.SWITCH_MILLIVOLTS} mV")
+    for megahertz in unit.FREQUENCIES_MHZ:
+        switched = measure.read_columns(folder / unit.switch_file_name(megahertz), unit.COLUMNS)
+        settling = unit.switch_on(switched, runs[(0, megahertz, unit.SWITCH_MILLIVOLTS)], megahertz)
+        for delay, item in settling.items():
+            print(f"{megahertz} MHz, {delay:g} ns after switch-on: on {item['c_on_ff']:.1f} fF, "
+                  f"step {item['step_ff']:.1f} fF, G on {item['g_on_ms']:.3f} mS")
+            suffix = f"{megahertz}mhz_{unit.delay_label(delay)}ns"
+            for name in ("step_ff", "g_on_ms"):
+                print(f"switch_{name}_{suffix} = {item[name]:.4g}")
+
 
 
 def alc(folder):

@@ -8,6 +8,9 @@ POINTS_PER_CYCLE = 128
 FREQUENCIES_MHZ = (1950, 2450)
 AMPLITUDES_MV = (50, 200, 450, 600)
 HEADLINE = (1950, 450)
+SWITCH_ENABLE_NS = 1.0
+SWITCH_DELAYS_NS = (20.0, 40.0, 62.5)
+SWITCH_MILLIVOLTS = 450
 COLUMNS = ["time", "v(lp)", "v(ln)", "current_p", "current_n", "current_unit",
            "vds_m1p", "vds_m1n", "v(s0p)", "v(s0n)", "current_tail"]
 
@@ -16,29 +19,41 @@ def file_name(state, megahertz, millivolts):
     return f"nic_unit_{state}_{megahertz}_{millivolts}.txt"
 
 
-def last_cycles(t, frequency, cycles=CYCLES):
-    """Uniform time grid over the last whole cycles of a run."""
+def switch_file_name(megahertz):
+    return f"nic_unit_switch_{megahertz}.txt"
+
+
+def delay_label(delay):
+    """Name part of a delay in ns, 62.5 as 62p5."""
+    return f"{delay:g}".replace(".", "p")
+
+
+def last_cycles(t, frequency, cycles=CYCLES, end=None):
+    """Uniform time grid over the whole cycles that end at end, or at the run's end."""
     period = 1.0 / frequency
-    if t[-1] - t[0] < cycles * period:
-        raise MeasurementError(f"run of {(t[-1] - t[0]) * 1e9:.3g} ns holds fewer than {cycles} cycles")
+    end = t[-1] if end is None else end
+    if end > t[-1] * (1 + 1e-9):
+        raise MeasurementError(f"window end {end * 1e9:.3g} ns lies past the run's {t[-1] * 1e9:.3g} ns")
+    if end - t[0] < cycles * period:
+        raise MeasurementError(f"run of {(end - t[0]) * 1e9:.3g} ns holds fewer than {cycles} cycles")
     count = cycles * POINTS_PER_CYCLE
-    return t[-1] - cycles * period + np.arange(count) * period / POINTS_PER_CYCLE
+    return end - cycles * period + np.arange(count) * period / POINTS_PER_CYCLE
 
 
-def phasor(t, x, frequency, cycles=CYCLES):
+def phasor(t, x, frequency, cycles=CYCLES, end=None):
     """Complex amplitude of the fundamental, x = Re(X exp(j w t))."""
-    grid = last_cycles(t, frequency, cycles)
+    grid = last_cycles(t, frequency, cycles, end)
     samples = np.interp(grid, t, x)
     return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
 
 
-def admittance(t, v_p, v_n, i_p, i_n, frequency, cycles=CYCLES):
+def admittance(t, v_p, v_n, i_p, i_n, frequency, cycles=CYCLES, end=None):
     """Differential admittance from the currents into lp and ln.
 
     A capacitor C between lp and ln gives j w C.
     """
-    voltage = phasor(t, v_p - v_n, frequency, cycles)
-    current = phasor(t, (i_p - i_n) / 2.0, frequency, cycles)
+    voltage = phasor(t, v_p - v_n, frequency, cycles, end)
+    current = phasor(t, (i_p - i_n) / 2.0, frequency, cycles, end)
     if abs(voltage) < 1e-4:
         raise MeasurementError(f"differential drive of {abs(voltage) * 1e3:.3g} mV is too small")
     return current / voltage
@@ -121,3 +136,24 @@ def figures(runs):
     headline["diode_lowest_ma"] = min(item["diode_min_ma"] for item in points.values())
     headline["m1_lowest_ma"] = min(item["m1_min_ma"] for item in points.values())
     return points, headline
+
+
+def switch_on(switched, off, megahertz):
+    """Figures of a unit switched on at SWITCH_ENABLE_NS, at each delay after it.
+
+    switched is the run that enables the unit, off the settled run with the
+    unit off at the same drive. Returns a dict keyed by delay in ns.
+    """
+    frequency = megahertz * 1e6
+    idle = admittance(off["time"], off["v(lp)"], off["v(ln)"], off["current_p"], off["current_n"], frequency)
+    result = {}
+    for delay in SWITCH_DELAYS_NS:
+        end = (SWITCH_ENABLE_NS + delay) * 1e-9
+        value = admittance(switched["time"], switched["v(lp)"], switched["v(ln)"],
+                           switched["current_p"], switched["current_n"], frequency, end=end)
+        result[delay] = {
+            "c_on_ff": capacitance(value, frequency) * 1e15,
+            "g_on_ms": value.real * 1e3,
+            "step_ff": capacitance(value - idle, frequency) * 1e15,
+        }
+    return result

@@ -30,6 +30,19 @@ def run(megahertz, millivolts, capacitance=0.0, conductance=0.0, vds_low=(0.3, 0
     }
 
 
+def switch_run(megahertz, before, after, change_ns, conductance=0.0):
+    """Run whose capacitance changes from before to after at change_ns."""
+    t = np.arange(0.0, 64e-9, STEP)
+    omega = 2 * np.pi * megahertz * 1e6
+    half = unit.SWITCH_MILLIVOLTS * 0.5e-3
+    differential = 2 * half * np.sin(omega * t)
+    slope = 2 * half * omega * np.cos(omega * t)
+    capacitance = np.where(t < change_ns * 1e-9, before, after)
+    current = conductance * differential + capacitance * slope
+    return {"time": t, "v(lp)": 1.8 + differential / 2, "v(ln)": 1.8 - differential / 2,
+            "current_p": current, "current_n": -current}
+
+
 def every_run(on, off=None):
     """Runs at every point with one on and one off admittance."""
     off = off or {"capacitance": 15e-15}
@@ -127,8 +140,43 @@ def test_post_refuses_a_garbled_file(tmp_path):
         rows = np.column_stack([data[name] for name in names])
         text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows)
         (tmp_path / unit.file_name(state, megahertz, millivolts)).write_text(text + "\n")
+    for megahertz in unit.FREQUENCIES_MHZ:
+        data = dict(switch_run(megahertz, 40e-15, -110e-15, 30))
+        for name in unit.COLUMNS[5:]:
+            data[name] = np.zeros_like(data["time"])
+        rows = np.column_stack([data[name] for name in unit.COLUMNS])
+        text = " ".join(unit.COLUMNS) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows)
+        (tmp_path / unit.switch_file_name(megahertz)).write_text(text + "\n")
     post.nic_unit(tmp_path)
     broken = tmp_path / unit.file_name(1, 1950, 450)
     broken.write_text(broken.read_text().replace("e-", "e-x", 1))
     with pytest.raises(MeasurementError):
         post.nic_unit(tmp_path)
+
+
+def test_switch_on_follows_the_settling():
+    print("a unit that cancels +40 fF until 30 ns and -110 fF after")
+    for megahertz in unit.FREQUENCIES_MHZ:
+        switched = switch_run(megahertz, 40e-15, -110e-15, 30, conductance=-0.8e-3)
+        off = run(megahertz, unit.SWITCH_MILLIVOLTS, capacitance=15e-15)
+        settling = unit.switch_on(switched, off, megahertz)
+        assert settling[20.0]["c_on_ff"] == pytest.approx(40, abs=1)
+        assert settling[20.0]["step_ff"] == pytest.approx(25, abs=1)
+        assert settling[62.5]["c_on_ff"] == pytest.approx(-110, abs=1)
+        assert settling[62.5]["step_ff"] == pytest.approx(-125, abs=1)
+        assert settling[62.5]["g_on_ms"] == pytest.approx(-0.8, abs=0.01)
+
+
+def test_switch_on_past_the_run_fails():
+    print("a switch-on run shorter than its last delay")
+    switched = switch_run(1950, 40e-15, -110e-15, 30)
+    keep = switched["time"] < 50e-9
+    short = {name: values[keep] for name, values in switched.items()}
+    off = run(1950, unit.SWITCH_MILLIVOLTS, capacitance=15e-15)
+    with pytest.raises(MeasurementError):
+        unit.switch_on(short, off, 1950)
+
+
+def test_delay_label():
+    assert unit.delay_label(62.5) == "62p5"
+    assert unit.delay_label(20.0) == "20"
