@@ -19,6 +19,8 @@ FOLLOWER_REPLICA_WIDTH = 2.56  # 40 uA at the follower density
 M1_REPLICA_WIDTH = 0.8      # 40 uA at the M1 density
 REPLICA_TAIL_WIDTH = 6.9    # 40 uA is 0.8 of its saturated current, so it sits near Vdsat
 REPLICA_RESISTOR_LENGTH = 3.5  # about 4.5 kohm, the tail's share of the swing
+BUFFER_DIODE_WIDTH = 2.0    # gb buffer level shift, 20 uA, L=0.5 against DIBL
+BUFFER_FOLLOWER_WIDTH = 15.0  # 200 uA at 1.3 times the diode density, against the DIBL of a drain at vdd
 
 
 def mirror():
@@ -63,10 +65,17 @@ def mirror():
         pfet("XMTS", "tr", "pb", "vdd", "vdd", TAIL_SOURCE_WIDTH, 0.5, 1, "20 uA"),
         nfet("XMTD", "tr", "tr", "vss", "vss", TAIL_DIODE_WIDTH, TAIL_LENGTH, 1, "tail gate density"),
         pfet("XMGF", "gbr", "gbr", "g", "g", FOLLOWER_REPLICA_WIDTH, 0.15, 2, "follower at its current density"),
-        nfet("XMGK", "gbr", "iref", "vss", "vss", 1.6, 0.5, 2, "40 uA sink"),
+        nfet("XMGK", "gbr", "iref", "vss", "vss", 2.4, 0.5, 3, "40 uA, and 20 uA of the buffer diode"),
         "",
-        "* gb filter",
-        resistor("XRGB", "gbr", "gb", "vss", 0.35, 10.5, "10 kohm"),
+        "* gb buffer",
+        "* Every unit switched on drops its drains by about 0.7 V, and its",
+        "* follower input capacitors draw that charge from gb. An nfet follower",
+        "* sources it at about 0.35 kohm, where the replica alone gave about",
+        "* 18 kohm and held M1's gate low for over 100 ns after a code step.",
+        pfet("XMHS", "h", "pb", "vdd", "vdd", 3.2, 0.5, 1, "20 uA"),
+        nfet("XMHD", "h", "h", "gbr", "vss", BUFFER_DIODE_WIDTH, 0.5, 1, "level shift, body on vss like the follower"),
+        nfet("XMHF", "vdd", "h", "gb", "vss", BUFFER_FOLLOWER_WIDTH, 0.5, 10, "gb follower"),
+        nfet("XMHK", "gb", "iref", "vss", "vss", 8, 0.5, 10, "200 uA sink"),
         mim("XCGB", "gb", "vss", 22.2, 22.2, "1 pF"),
         "",
     ]
