@@ -39,12 +39,10 @@ XM7 gn fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17
 XM8 gp fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * Residual trim
-* About 0.6 kohm between the drains holds Re(Y) near zero at 2.45 GHz,
-* where the follower and source lags make it most negative, so that the
-* seven units of the first search trial leave the tank to the pair. It
-* carries no DC current, but it is a thermal noise source across the tank
-* whenever the unit is on.
-XRS dp dn vss sky130_fd_pr__res_high_po W=1.41 L=2
+* About 1.2 kohm between the drains cancels the negative Re(Y) that the
+* follower and source lags leave at 1.95 GHz. It carries no DC current, but
+* it is a thermal noise source across the tank whenever the unit is on.
+XRS dp dn vss sky130_fd_pr__res_high_po W=1.41 L=4
 
 * Wire loads
 * MIM bottom plates, follower n-wells, deep n-well junctions at about
