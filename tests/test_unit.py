@@ -148,6 +148,12 @@ def test_post_refuses_a_garbled_file(tmp_path):
         text = " ".join(unit.COLUMNS) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows)
         (tmp_path / unit.switch_file_name(megahertz)).write_text(text + "\n")
     post.nic_unit(tmp_path)
+    switched = tmp_path / unit.switch_file_name(2450)
+    text = switched.read_text()
+    switched.unlink()
+    with pytest.raises(MeasurementError):
+        post.nic_unit(tmp_path)
+    switched.write_text(text)
     broken = tmp_path / unit.file_name(1, 1950, 450)
     broken.write_text(broken.read_text().replace("e-", "e-x", 1))
     with pytest.raises(MeasurementError):
