@@ -24,3 +24,21 @@ Attempts 4 to 7 meet the conductance target near tt but leave -86 to -107 fF at 
 
 ## Open
 With these sizes the step and Re(Y) at 2.45 GHz cannot both be met at about 6 mA a unit. The first search trial at code 7 must therefore be checked on the assembled VCO (first_decision at every corner). The next things to try are a faster M1 source (more tail current, or a smaller tail drain), and a lower amplitude-loop level during trials at code 6 or more.
+
+## In the assembled VCO
+Once a unit settles within 40 ns of switch-on (see nic-switch-on-settling.md), the VCO shows this conductance directly. The committed band bench at tt, vtune 0.2 V, gives the results below. Swing is the largest differential voltage over each code's last 20 ns.
+
+| Code | Frequency | Swing | Supply |
+|---|---|---|---|
+| 0 | 1.9941 GHz | 470 mV | 5.0 mA |
+| 1 | 2.0637 GHz | 470 mV | 11.1 mA |
+| 2 | 2.1399 GHz | 489 mV | 16.9 mA |
+| 3 | 2.2157 GHz | 560 mV | 22.6 mA |
+| 4 | 2.2021 GHz | 709 mV | 27.8 mA |
+| 5 | 2.1415 GHz | 910 mV | 33.2 mA |
+| 6 | 2.1126 GHz | 1021 mV | 38.7 mA |
+| 7 | 2.0926 GHz | 1099 mV | 44.2 mA |
+
+Codes 0 to 2 regulate at the loop's level. From code 3 on, the units' negative Re(Y) at 2.2 GHz and above exceeds what the loop can take back by lowering the pair's tail, and the swing runs away. A static code 7 deck at tt gives 2.157 GHz at 1.0 V with the pair's tail gate at 0.05 V. A lower loop level for trials at code 6 or more would not help, since a unit's Re(Y) at 2.45 GHz is -0.87 mS at 50 mV and -1.0 mS at 450 mV. Seven units give about -6 to -7 mS against a tank loss near 1.8 mS at 2.4 GHz, so each unit must keep Re(Y) above about -0.2 mS up to 2.5 GHz.
+
+A 0.6 kohm shunt reaches that (-0.17 mS at 2.45 GHz, code 7 at 2.48 GHz and 0.52 V in the VCO), but it costs about 25 fF of cancellation and makes the two units of bit 1 oscillate against each other (see nic-shared-bit-oscillation.md). A flat shunt is therefore not the fix. The lag itself must shrink: a faster M1 source node (less tail drain capacitance, or more M1 gm per unit of Cn) or a lead that grows with frequency in the follower path.
