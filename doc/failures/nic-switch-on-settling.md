@@ -17,18 +17,28 @@ The bench reproduces the oscillator once en rises under drive. These runs are at
 | Bench, en rising at 1 ns | 75 to 90 ns | -94 fF | -1.35 mS |
 | Bench, settled start | 95 to 100 ns | -115 fF | -0.32 mS |
 
-## Fix
-The unit bench now also switches the unit on under a 450 mV drive and prints the step and G on 20, 40 and 62.5 ns after en rises (switch_step_ff and switch_g_on_ms). The unit's follower bias resistors went from 100 to 10 kohm. The mirror drives gb through an nfet follower of 200 uA with about 0.35 kohm of source impedance, so gb holds within about 20 mV through a switch-on.
+## Fix, partial
+The unit bench now also switches the unit on under a 450 mV drive and prints the step and G on 20, 40 and 62.5 ns after en rises (switch_step_ff and switch_g_on_ms). The mirror drives gb through an nfet follower of 200 uA with about 0.35 kohm of source impedance, so gb no longer sags when units switch on.
 
-| Change, bench at tt, 2.094 GHz, 0.562 V, en at 1 ns | C at 15 to 21 ns | C, G at 57 to 64 ns | gb at the end |
+Shorter follower bias resistors settle the unit, but they break the nic_ac flatness, whose low end at 100 MHz needs the follower coupling corner well below it. The resistors therefore stay at 100 kohm, and the switch-on settling is still open.
+
+| Bias resistors, with the nfet follower on gb | Step and G on at 1.95 GHz, 62.5 ns after switch-on (tt) | nic_ac flatness tt, ss_cold, ff_hot |
+|---|---|---|
+| 100 kohm, replica alone (first cut) | -34 fF, -2.27 mS | 19.9 % at ff_hot |
+| 100 kohm | -92 fF, -2.14 mS | 5.2 %, 4.0 %, 20.1 % |
+| 30 kohm | not run | 18.1 %, not run, 36.4 % |
+| 10 kohm | -139 fF, -0.19 mS (-140 fF, -0.22 mS at 40 ns) | 32.2 %, 15.1 %, 50.3 % |
+
+The scratch runs below, at tt, 2.094 GHz, 0.562 V with en rising at 1 ns, led to the gb follower.
+
+| Change | C at 15 to 21 ns | C, G at 57 to 64 ns | gb at the end |
 |---|---|---|---|
-| 100 kohm, replica with 10 kohm filter | not run | -19 fF, -2.27 mS (1.95 GHz, 0.45 V) | 0.21 V |
-| 10 kohm, same replica | not run | -129 fF, -0.58 mS (at 35 to 40 ns: -125 fF, -0.87 mS) | 0.17 V |
+| 10 kohm, replica with 10 kohm filter | not run | -129 fF, -0.58 mS | 0.17 V |
 | 10 kohm, replica scaled to 400 uA, 1 kohm filter | +5 fF | -125 fF, -0.36 mS | 0.21 V |
 | 10 kohm, nfet follower at L = 0.15 um | -114 fF | -106 fF, -0.15 mS | 0.34 V |
 | 10 kohm, nfet follower at L = 0.5 um, 15 um wide | -80 fF | -115 fF, -0.21 mS | 0.28 V |
 
-The last row is the design now. The remaining settling is the tail gate, which takes about 20 ns to charge from its 100 uA feed. At tt the nic_unit bench gives a step of -140 fF and G on of -0.22 mS 40 ns after switch-on (1.95 GHz), against -138 fF and -0.18 mS settled. The static code 2 deck then senses -125 fF and -0.22 mS at 2.147 GHz, as the bench predicts.
+With 10 kohm the remaining settling is the tail gate, which takes about 20 ns to charge from its 100 uA feed, and the static code 2 deck senses -125 fF and -0.22 mS at 2.147 GHz, as the bench predicts. The committed band bench at tt, vtune 0.2 V, then rose by 70, 76 and 76 MHz over codes 1 to 3 (see nic-unit-conductance.md for codes 4 to 7).
 
-## Noise
-The 10 kohm resistors load each drain by about 0.1 mS through the coupling capacitor, and their thermal noise reaches M1's gate above the 40 MHz corner. They are small beside the 1.2 kohm drain shunt.
+## Open
+The fix that keeps both figures is to remove the kick rather than shorten its decay. The follower coupling capacitors must hold the charge of the on state while the unit is off, for example by a switch that ties the follower gates to a level near vdd minus the diode's gate-source drop while the bit is off. That needs a per-unit off signal, which the unit's ports do not carry now.
