@@ -8,9 +8,10 @@ The two units of bit 1 oscillated against each other near 0.3 GHz, with 0.36 V a
 
 | Static code 2 deck at tt, vtune 0.2 V, 90 ns | Shunt | Bias resistors | Frequency | xnic1 at 75 to 90 ns |
 |---|---|---|---|---|
-| Design now | 1.2 kohm | 10 kohm | 2.147 GHz | -125 fF, -0.22 mS, clean |
+| Trial | 1.2 kohm | 10 kohm | 2.147 GHz | -125 fF, -0.22 mS, clean |
+| Trial at ss_cold | 1.2 kohm | 10 kohm | 1.954 GHz | +50 fF, +0.82 mS, mode near 0.13 GHz |
 | Trial | 0.6 kohm | 10 kohm | 2.008 GHz | -8 fF, +0.54 mS, 0.3 GHz mode |
 | Trial | 0.6 kohm | 100 kohm | 1.978 GHz | +24 fF, +0.73 mS, mode below 50 MHz |
 
 ## Fix
-The shunt went back to 1.2 kohm. The mode is still a hazard of any unit that shares its source nodes with another, and the one-unit bench cannot show it. Check codes 2, 4 and 8 on the assembled VCO after every change to the unit.
+The shunt went back to 1.2 kohm and the bias resistors to 100 kohm. With 10 kohm the mode also appeared at ss_cold with the 1.2 kohm shunt, and code 2 fell below code 1 at ff_hot in the static deck (2.011 against 2.023 GHz), so the mode is a hazard of any unit that shares its source nodes with another, and the one-unit bench cannot show it. Check codes 2, 4 and 8 on the assembled VCO after every change to the unit.
