@@ -26,6 +26,9 @@ XCN2 sn sp sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
 * Follower inputs, AC-coupled
 XCCP fip dp sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.4 pF, bottom plate on the drain
 XCCN fin dn sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+* The unit's drains fall by about 0.7 V when it is switched on, and these
+* capacitors carry that step onto the follower gates for about 100 ns.
+* A shorter RC breaks the 100 MHz end of the nic_ac flatness.
 XRBP gb fip vss sky130_fd_pr__res_high_po W=0.35 L=108 $ 100 kohm, corner near 4 MHz
 XRBN gb fin vss sky130_fd_pr__res_high_po W=0.35 L=108
 
