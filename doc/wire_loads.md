@@ -24,10 +24,16 @@ Every MOSFET also carries junction areas from one rule. With finger width Wf = W
 | vco_tank | cw_top_p, cw_top_n | lp, ln | 15 fF each | Metal 4 from the pins to the plates |
 | vco_pair | cw_drain_p, cw_drain_n | lp, ln | 5 fF each | Cross-coupling straps |
 | vco_pair | cw_tail | tail | 5 fF | Common-source strap |
-| vco_nic | cw_cnp, cw_cnn | sp, sn | 1.14 fF each | Bottom plates of the two Cn halves |
+| vco_pair | cw_gate | ptail | 5 fF | Tail gate strap |
+| vco_alc | cw_lp, cw_ln | lp, ln | 4 fF each | Runs to the detector's coupling capacitors |
+| vco_alc | cw_gate_p, cw_gate_n | detector gates | 2.8 fF each | Bottom plates of the 0.2 pF coupling capacitors |
+| vco_alc | cw_peak, cw_replica | hold nodes | 2 fF each | Detector and replica hold nodes |
+| vco_alc | cw_ptail | ptail | 10 fF | Run to the pair's tail gate |
+| vco_nic | cw_cnp, cw_cnn | sp, sn | 1.75 fF each | Bottom plates of the two Cn halves |
 | vco_nic | cw_ccp, cw_ccn | dp, dn | 4.67 fF each | Bottom plates of the follower coupling capacitors |
-| vco_nic | cw_wellp, cw_welln | gn, gp | 3.76 fF each | Follower n-wells, tied to the follower sources |
-| vco_nic | cw_pwm1 to cw_pwm4 | sp, sn, dp, dn | 4.32 fF each | p-well to deep n-well of M1 to M4 |
+| vco_nic | cw_wellp, cw_welln | gn, gp | 7.52 fF each | Follower n-wells, tied to the follower sources |
+| vco_nic | cw_pwm1, cw_pwm2 | sp, sn | 6.48 fF each | p-well to deep n-well of M1 and M2 |
+| vco_nic | cw_pwm3, cw_pwm4 | dp, dn | 4.32 fF each | p-well to deep n-well of M3 and M4 |
 | vco_nic | cw_lp, cw_ln | lp, ln | 2 fF each | 10 um of routing to the tank bus |
 | vco_mirror | cw_tb0 to cw_tb3 | tb[b] | 4·2^b fF | Tail gate line over the units of bit b |
 | vco_mirror | cw_f0 to cw_f3 | f[b] | 4·2^b fF | Follower bias line over the units of bit b |
