@@ -5,8 +5,8 @@ from kainic import rules
 from kainic.measure import MeasurementError
 
 
-def linear(base_ghz, step_mhz):
-    return {code: base_ghz * 1e9 + code * step_mhz * 1e6 for code in range(16)}
+def linear(base_ghz, step_mhz, codes=16):
+    return {code: base_ghz * 1e9 + code * step_mhz * 1e6 for code in range(codes)}
 
 
 def test_rule_takes_both_codes_that_one_count_allows():
@@ -120,7 +120,7 @@ def test_steps_keep_their_sign():
 
 
 def sweep_of_eight(base_ghz, step_mhz):
-    return {code: base_ghz * 1e9 + code * step_mhz * 1e6 for code in range(8)}
+    return linear(base_ghz, step_mhz, codes=8)
 
 
 def test_rule_on_codes_0_to_7():
