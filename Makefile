@@ -9,7 +9,7 @@ PACKAGES := numpy scipy pytest matplotlib
 TOOLS := ngspice verilator iverilog vvp signoff
 TYPICAL := build/typical
 
-.PHONY: all setup cosim layout typical test signoff check clean
+.PHONY: all setup cosim layout typical crossings test signoff check clean
 
 all: cosim
 
@@ -60,6 +60,12 @@ typical: setup
 	  tail -n 5 $(TYPICAL).log; \
 	  echo "typical: the band bench failed, see $(TYPICAL).log"; exit 1; \
 	fi
+
+# Crossings of the ranges, outside CI
+# Each block's shortest bench runs once at every crossing corner of
+# crossings/crossings.toml, and the tables go to doc/crossings.md.
+crossings: setup cosim
+	$(PYTHON) scripts/crossings.py
 
 # Project tests
 test: setup
