@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the kainic VCO was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. Each finding below comes with the case that showed it. A second reading of the plan and the specification later added the cases R1 to R5. The status column gives the result of the clean-clone CI run of 2026-12-24 recorded in the README, on schematics with estimated wire loads. Where it says "open", the row or part stands in signoff/pending.
+The plan of the kainic VCO was reviewed before any design work by reviewers who had no part in it and read only the specification and the plan. Each finding below comes with the case that showed it. A second reading of the plan and the specification later added the cases R1 to R5. The status columns of the first two tables give the result of the clean-clone CI run of 2026-12-24, on the first cut's schematics, and were not run again since. Revision 2 of the plan replaced the fixed pair tail of DR1 and R3 by an amplitude loop; the third table, for the findings FC1 to FC16, gives the newer run. Where a status says "open", the row or part stands in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -138,3 +138,115 @@ Cases of the second reading
      - A vco_core cell with the 15 units, pair, tank and mirror is to be drawn, checked and extracted whole.
      - layout_vco_core on the pending list
      - Open
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut's figures and revision 2 of the plan were reviewed once more. The findings FC1 to FC16 below are in the project's own words. The status column gives the result of the clean-clone run of commit f494cad (2026-12-25, whole .ci/run 46 min; the wave bench, which passed signoff's 30-minute limit there, was run again on its own), on schematics with estimated wire loads. Nothing is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Status
+   * - FC1
+     - tt, calibrated codes, vtune 0.2 V: the first-cut unit cancels 46 fF at 0.45 V, and with a fixed pair tail the swing grows with the code.
+     - Serious
+     - Amplitude loop vco_alc on the pair's tail. Unit rebalanced (Cn 0.2 pF, M1 48 um, 2.6 mA tails, diode bleeds, 1.2 kohm drain shunt), gb from a replica through an nfet follower. Each unit's tail gate is fed from 100 uA.
+     - Rows step_min, step_max (band bench); benches/nic_unit.sp
+     - Partly open: step from code 0 to 1 is 58.1 MHz at tt, 38.3 MHz at ff_hot and -6.0 MHz at ss_cold, where two or more units take the swing out of the loop
+   * - FC2
+     - With the loop, the supply current is highest at vtune 1.6 V, which the current bench did not run.
+     - Serious
+     - The current bench takes the worse of both vtune ends at the calibrated codes.
+     - Row supply_current, tests/test_post.py
+     - Met: 6.06 mA at tt, at vtune 1.6 V
+   * - FC3
+     - make typical ran 13 minutes and then stopped with a make error, so the tuning curve never printed.
+     - Serious
+     - make typical runs the band bench at tt only, prints the curve and the rows whether or not a row is met, fails only on a failed run, and prints its time.
+     - make typical
+     - Done
+   * - FC4
+     - The varactor's gate oxide sees about 2.2 V at ff_hot.
+     - Minor
+     - The wave bench prints the largest gate-oxide voltage over a cycle (varactor_oxide_v).
+     - Wave bench, README
+     - Printed: 1.98 V (tt), 1.89 V (ss_cold), 2.08 V (ff_hot); the comparison with the oxide's reliability limit is open
+   * - FC5
+     - The frequency falls at some codes, and a binary search would return a wrong code without err.
+     - Serious
+     - The band bench prints whether the frequency rises at every swept code (rising) and where it first falls.
+     - Band bench, search_code (not built)
+     - Open: the frequency falls at code 2 at tt and at code 1 at ss_cold (rising = 0); it rises at every swept code at ff_hot
+   * - FC6
+     - The drain shunts put res_high_po across the tank whenever a unit is on.
+     - Minor
+     - The shunt stays (1.2 kohm), since it nulls the unit's Re(Y) near 1.95 GHz. Its noise is not yet shown in a .noise run.
+     - phase_noise (not built)
+     - Open
+   * - FC7
+     - A unit fast enough for -120 fF breaks the 10 mA row if typical calibrates at code 1.
+     - Serious
+     - The tank has 44 varactor units per side, so typical calibrates at code 0 and the current row carries no unit.
+     - Rows supply_current, band_top; calibrated codes in the band bench
+     - Met: every corner calibrates at code 0, band_top 1.979 to 1.995 GHz on the schematic
+   * - FC8
+     - A loop level made from iref and a resistor spreads past the swing window.
+     - Serious
+     - The level is a res_high_po ratio of vdd, and the replica detector runs at six times the detector's density so that it tracks the detector's drop with temperature.
+     - Row swing at every corner
+     - Met: swing 451 mV (tt), 433 mV (ss_cold), 492 mV (ff_hot)
+   * - FC9
+     - A high start tail meets the seven units of the reset code.
+     - Serious
+     - vco_cal resets the code to 0 and applies code 7 two reference cycles after release.
+     - tests/test_vco_cal.py, row first_decision
+     - Done in the logic (pytest); first_decision met at tt and ss_cold, missed at ff_hot
+   * - FC10
+     - Units sized at 1.95 GHz carry up to 2.45 GHz in the first trial.
+     - Serious
+     - Not fixed. A unit gives about -1.1 mS at 2.45 GHz, so seven units hold the tank at the first trial and the loop loses control (doc/failures/nic-unit-conductance.md). A lower loop level does not help, since the conductance is negative at small swing too.
+     - Row first_decision, alc bench
+     - Open: first_decision missed at ff_hot; at tt and ss_cold code 7 runs collapsed but still counts above 61
+   * - FC11
+     - CI time grows past 30 minutes.
+     - Serious
+     - Codes 0 to 7 only, two parallel decks in the band bench, varactors as one instance with m per side (35 % faster).
+     - The run time in the README
+     - Open: 46 min for the whole of .ci/run on 8 cores
+   * - FC12
+     - The loop gain spreads about four times, so the loop may be stable at one end only.
+     - Minor
+     - The alc bench steps the code at vtune 0.2 V and vtune at code 0, at every corner, and prints overshoot and settling.
+     - Rows alc_settle_code, alc_overshoot_code, alc_settle_tune, alc_overshoot_tune
+     - Vtune step met at every corner (settles in 17.5 to 28.3 ns); code step missed (61.5, 69.4 and over 99.9 ns) because the units hold the tank at code 7
+   * - FC13
+     - Extraction is capacitance only, so the lp and ln bus resistance is unseen.
+     - Minor
+     - The layout script is to print the bus resistance from its squares.
+     - layout_vco_core
+     - Open (not drawn)
+   * - FC14
+     - A fresh machine needed three commands.
+     - Minor
+     - make typical and make check install the Python packages they use and check for the simulators.
+     - .ci/run on a clean clone with an empty HOME
+     - Done
+   * - FC15
+     - The off units' capacitance eats the tuning ratio.
+     - Minor
+     - The unit off is 15.6 fF at tt (nic_unit bench).
+     - Row tuning_ratio at ff_hot, nic_unit bench
+     - Met: tuning_ratio 1.276 at ff_hot
+   * - FC16
+     - The extracted core would simulate about 70 times slower.
+     - Minor
+     - The project's own extraction with merged fingers is planned for the drawn cells.
+     - The run time in the README
+     - Open (not drawn)

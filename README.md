@@ -54,34 +54,40 @@ vco_cal takes clk_ref (16 MHz), rst_n and fdiv, and drives code[3:0], busy, done
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (doc/wire_loads.md), simulated in the run named below the table. Nothing is drawn or extracted yet.
+Every figure below is from the schematic with estimated wire loads (doc/wire_loads.md). Nothing is drawn or extracted yet. The figures come from the clean-clone run of `.ci/run` on commit f494cad (2026-12-25), except the swing, hd3 and start-up rows, whose wave bench passed signoff's 30-minute limit under that run's load and was run again on its own (`signoff sim signoff/vco.toml wave --samples 0`, same circuit).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| band_top, f at vtune 0.2 V | at least 1.92 GHz | 1.944 | 1.936 | 1.947 | met |
-| band_bottom, f at vtune 1.6 V | at most 1.72 GHz | 1.493 | 1.459 | 1.539 | met |
-| tuning_ratio | at least 1.22 | 1.311 | 1.343 | 1.271 | met |
-| step_min, NIC step per LSB | at least 40 MHz | 8.9 | 4.2 | 12.4 | missed |
-| step_max, NIC step per LSB | at most 70 MHz | 18.0 | 22.9 | 25.1 | met |
-| swing, differential peak | at least 400 mV | 387 | 32 (still growing at 100 ns) | 330 | missed |
-| hd3 | at most -20 dBc | -37.8 | -34.9 | -39.1 | met |
-| startup, enable to 90 % swing | at most 50 ns | 29.0 | 98.9 or more | 26.7 | missed at ss_cold |
-| nic_flat, worst code | at most 20 % | 14.7 | 16.5 | 18.9 | met |
-| nic_flat_mismatch, worst of 20 samples | at most 20 % | 17.1 | 22.0 (4 over) | 21.0 (2 over) | missed |
-| first_decision | 1 (correct) | 1 | 1 | 1 | met |
-| chip_count, first count against the tank | at most 1 count | 0.08 | | | met |
-| supply_current at the calibrated code | at most 10 mA | 8.14 | | | met |
-| Calibrated codes (c_lo, c_hi) | | 0, 1 | 0, 1 | 1, 2 | |
+| band_top, f at vtune 0.2 V | at least 1.92 GHz | 1.995 | 1.992 | 1.979 | met |
+| band_bottom, f at vtune 1.6 V | at most 1.72 GHz | 1.514 | 1.481 | 1.552 | met |
+| tuning_ratio | at least 1.22 | 1.318 | 1.345 | 1.276 | met |
+| step_min, NIC step per LSB | at least 40 MHz | 58.1 | -6.0 | 38.3 | missed |
+| step_max, NIC step per LSB | at most 70 MHz | 58.1 | -6.0 | 38.3 | met |
+| swing, differential peak | at least 400 mV | 451 | 433 | 492 | met |
+| hd3 | at most -20 dBc | -39.3 | -38.7 | -40.0 | met |
+| startup, enable to 90 % swing | at most 50 ns | 27.8 | 86.0 | 27.7 | missed at ss_cold |
+| nic_flat, worst code | at most 20 % | 5.2 | 4.0 | 20.05 | missed at ff_hot |
+| nic_flat_mismatch, worst of 20 samples | at most 20 % | | | 25.7 | missed (15 of 60 over) |
+| first_decision | 1 (correct) | 1 | 1 | 0 | missed at ff_hot |
+| chip_count, first count against the tank | at most 1 count | 0.27 | | | met |
+| supply_current at the calibrated code | at most 10 mA | 6.06 | | | met |
+| alc_settle_code, code step 0 to 7 | at most 62.5 ns | 61.5 | 69.4 | 99.9 or more | missed |
+| alc_overshoot_code | at most 15 % | 0.09 | 0.48 | 127.8 | missed at ff_hot |
+| alc_settle_tune, vtune step 0.2 to 1.6 V | at most 62.5 ns | 22.8 | 28.3 | 17.5 | met |
+| alc_overshoot_tune | at most 15 % | 0.17 | 1.19 | 0.04 | met |
+| Calibrated code | | 0 | 0 | 0 | |
 
-The search, model, logic and flow rows (search_time, search_code, model_agreement, phase_noise, logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast) have no bench yet. All figures come from the clean-clone CI run of 2026-12-24 (`.ci/run`, whole sign-off run 16 min 11 s).
+Every corner calibrates at code 0, so each step row is the step from code 0 to code 1. The alc rows are the project's own rows for the amplitude loop's stability; the others are the specification's. The tuning curves at both vtune ends for codes 0 to 7 are in the band bench's log. At tt and ss_cold the frequency falls at code 2 and again at code 4, because two or more units switched on take the swing out of the loop: the first search trial, code 7, then runs at about 1 V of swing with the pair's tail off. The first decision is still scored correct at tt and ss_cold, since the collapsed code 7 counts 62 and 64, above the pass threshold. doc/failures/ holds the causes found so far.
 
-The rows that are not met, and the parts that are not built, are listed in signoff/pending with their reasons.
+The wave bench also printed the largest gate-oxide voltage of a varactor over a cycle: 1.98 V at tt, 1.89 V at ss_cold and 2.08 V at ff_hot. These are above the 1.8 V nominal supply of pfet_01v8, and the comparison with the kit's reliability limit for that oxide has not been made yet. It printed the smallest drain-source voltage of a NIC M1 at the code above the calibrated one as 0.31 V (tt), 0.12 V (ss_cold) and 0.46 V (ff_hot), and of its tail as 0.048, 0.024 and 0.117 V, so the tails pass through triode at the swing's trough. The ss_cold start-up miss is at code 1, vtune 1.6 V, where the unit switched on at enable settles slowly (doc/failures/nic-switch-on-settling.md).
+
+The search, model, logic and flow rows (search_time, search_code, model_agreement, phase_noise, logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast) have no bench yet. The rows that are not met, and the parts that are not built, are listed in signoff/pending with their reasons.
 
 ## Getting started
 
 You need the tools of this machine: ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Python 3 with numpy, scipy, pytest and matplotlib, the SKY130 kit under PDK_ROOT, and the sign-off command `signoff`, which the project needs but does not contain.
 
-On a fresh machine, first install the Python packages (`python3 -m pip install numpy scipy pytest matplotlib`), which `.ci/run` also does. To run the VCO at typical and print its tuning curve and calibrated code, run:
+On a fresh machine the make targets check for the simulators and install the Python packages that they use. To run the VCO at typical and print its tuning curve and calibrated code, run:
 
     make typical
 
@@ -89,16 +95,20 @@ To run the tests (pytest, then the whole sign-off run), run:
 
     make check
 
-`make check` calls `signoff run signoff/vco.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. A whole run took 16 min 11 s of wall time on 8 cores (99 core-minutes) in the clean-clone CI run of 2026-12-24. The band bench at one corner takes about 13 minutes on one core.
+`make check` runs pytest, then `signoff run` on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 46 min (2777 s) on 8 cores in the clean-clone run of f494cad. `make typical` runs the band bench at tt alone and took about 19 minutes on two cores (a run on 2026-12-25 while other benches ran beside it). It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
+
+`make layout` draws the cells that have a drawing in layout/ (none yet) with Magic's device generators and klayout.db. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml and writes doc/crossings.md; it has not been run yet.
 
 ## Benches
 
 | Bench | Deck | What it does |
 |---|---|---|
-| band | benches/band.sp | Steps codes 0 to 15 every 50 ns, after 100 ns at code 0, at vtune 0.2 V and again at 1.6 V, then applies the calibration rule to the measured frequencies |
-| wave | benches/wave.sp | Sweeps the codes at vtune 0.2 V, picks the calibrated codes, and starts each of them and the code above from enable at both vtune ends |
-| current | benches/current.sp | Sweeps the codes at vtune 0.2 V and averages the supply current of the calibrated codes over 20 ns |
-| nic_ac | benches/nic_ac.sp | Runs .ac on the 15 units, the mirror and the pair at every code and measures the flatness of the switched cancellation |
+| band | benches/drive.py band, benches/band.sp | Steps codes 0 to 7 every 82.5 ns after a 50 ns lead, at vtune 0.2 V and 1.6 V in two parallel decks, then applies the calibration rule |
+| current | benches/drive.py current | The same two sweeps, with the supply current of the calibrated codes at both vtune ends; the figure is the worse |
+| wave | benches/drive.py wave, benches/wave.sp | Sweeps codes 0 to 7 at vtune 0.2 V, picks the calibrated codes, and starts each of them and the code above from enable at both vtune ends; prints the smallest drain-source voltages of a NIC M1 and its tail and the largest varactor gate-oxide voltage |
+| nic_ac | benches/nic_ac.sp | Runs .ac on vco_core at every code and measures the flatness of the switched cancellation |
+| nic_unit | benches/nic_unit.sp | One unit with the mirror under a 1.95 and 2.45 GHz differential sine at 50 to 600 mV, on and off, and switched on under drive; prints C, G and device voltages (no row) |
+| alc | benches/alc.sp | The whole circuit with a code step from 0 to 7 at vtune 0.2 V and a vtune step from 0.2 to 1.6 V at code 0; prints the swing's overshoot and settling |
 | chip | benches/chip.sp | Runs every block with vco_cal through d_cosim from reset through the first search decision |
 
 The benches share a fixture (benches/fixture.spice): the off-chip inductor as two 1.5 nH halves with Q 10 and 50 fF per end, the 200 uA reference with 1 Mohm and 1 pF, kit-transistor inverters on every logic input, 30 fF on outp and outn, vtune through 1 kohm, and thermal-level kicks on the tank (about 60 uV) and the divider just after enable. benches/post.py turns the waveforms into figures with the measurements in kainic/.
