@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kainic import measure, nic, rules, sweep  # noqa: E402
+from kainic import measure, nic, rules, sweep, unit  # noqa: E402
 from kainic.measure import MeasurementError  # noqa: E402
 
 MEASURE_TIME = sweep.MEASURE
@@ -272,8 +272,6 @@ def nic_ac(folder):
 
 
 def nic_unit(folder):
-    from kainic import unit
-
     print("nic_unit: reading the runs of one unit on and off")
     runs = {}
     for state in (1, 0):
@@ -306,7 +304,6 @@ def nic_unit(folder):
             suffix = f"{megahertz}mhz_{unit.delay_label(delay)}ns"
             for name in ("step_ff", "g_on_ms"):
                 print(f"switch_{name}_{suffix} = {item[name]:.4g}")
-
 
 
 def alc(folder):

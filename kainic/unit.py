@@ -59,6 +59,12 @@ def admittance(t, v_p, v_n, i_p, i_n, frequency, cycles=CYCLES, end=None):
     return current / voltage
 
 
+def run_admittance(run, frequency, end=None):
+    """Differential admittance of one bench run, read from its columns."""
+    return admittance(run["time"], run["v(lp)"], run["v(ln)"], run["current_p"], run["current_n"],
+                      frequency, end=end)
+
+
 def capacitance(value, frequency):
     """Im(Y)/omega."""
     return value.imag / (2 * np.pi * frequency)
@@ -81,10 +87,7 @@ def mean(t, x, frequency, cycles=CYCLES):
 def point(on, off, megahertz):
     """Figures of one drive point from the runs with the unit on and off."""
     frequency = megahertz * 1e6
-    admittances = {}
-    for name, run in (("on", on), ("off", off)):
-        admittances[name] = admittance(run["time"], run["v(lp)"], run["v(ln)"],
-                                       run["current_p"], run["current_n"], frequency)
+    admittances = {"on": run_admittance(on, frequency), "off": run_admittance(off, frequency)}
     t = on["time"]
 
     # Estimate the arm currents
@@ -145,12 +148,11 @@ def switch_on(switched, off, megahertz):
     unit off at the same drive. Returns a dict keyed by delay in ns.
     """
     frequency = megahertz * 1e6
-    idle = admittance(off["time"], off["v(lp)"], off["v(ln)"], off["current_p"], off["current_n"], frequency)
+    idle = run_admittance(off, frequency)
     result = {}
     for delay in SWITCH_DELAYS_NS:
         end = (SWITCH_ENABLE_NS + delay) * 1e-9
-        value = admittance(switched["time"], switched["v(lp)"], switched["v(ln)"],
-                           switched["current_p"], switched["current_n"], frequency, end=end)
+        value = run_admittance(switched, frequency, end=end)
         result[delay] = {
             "c_on_ff": capacitance(value, frequency) * 1e15,
             "g_on_ms": value.real * 1e3,
