@@ -34,8 +34,8 @@ xinv_d3 d3_b d3 vlogic 0 bench_inverter
 * Mirror at code 1, and the unit on bit 0
 * The tails of bits 1 to 3 stay off, so their drains only need a path to vss.
 * A 0 V source senses the tail current on the lp side.
-xmirror iref en d3 d2 d1 d0 tail_p s0n s1p s1n s2p s2n s3p s3n f0 f1 f2 f3 nbias gb vdd 0 vco_mirror
-xnic lp ln s0p s0n f0 gb vdd_unit 0 vco_nic
+xmirror iref en d3 d2 d1 d0 tail_p s0n s1p s1n s2p s2n s3p s3n f0 f1 f2 f3 h0 h1 h2 h3 nbias gb vdd 0 vco_mirror
+xnic lp ln s0p s0n f0 h0 gb vdd_unit 0 vco_nic
 vtail s0p tail_p 0
 rs1p s1p 0 1meg
 rs1n s1n 0 1meg

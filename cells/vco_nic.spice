@@ -1,5 +1,5 @@
 * vco_nic
-.subckt vco_nic lp ln sp sn fb gb vdd vss
+.subckt vco_nic lp ln sp sn fb hold gb vdd vss
 
 * Diodes from the tank
 * M1 to M4 sit in deep n-well with bodies on their sources, which saves about
@@ -26,11 +26,17 @@ XCN2 sn sp sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
 * Follower inputs, AC-coupled
 XCCP fip dp sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.4 pF, bottom plate on the drain
 XCCN fin dn sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-* The unit's drains fall by about 0.7 V when it is switched on, and these
-* capacitors carry that step onto the follower gates for about 100 ns.
-* A shorter RC breaks the 100 MHz end of the nic_ac flatness.
 XRBP gb fip vss sky130_fd_pr__res_high_po W=0.35 L=108 $ 100 kohm, corner near 4 MHz
 XRBN gb fin vss sky130_fd_pr__res_high_po W=0.35 L=108
+
+* Follower input hold
+* The drains fall by about 0.6 V when the unit is switched on, and the
+* coupling capacitors would carry that step onto the follower gates for
+* 100 ns. hold ties the gates to gb while the unit is off and for about
+* 25 ns after it is switched on, so the capacitors take the on charge at once.
+* A shorter bias RC would break the 100 MHz end of the nic_ac flatness.
+XHP fip hold gb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.6 kohm held
+XHN fin hold gb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Followers to the opposite gates
 XM5 vss fip gn gn sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ n-well on source
