@@ -37,6 +37,7 @@ Every MOSFET also carries junction areas from one rule. With finger width Wf = W
 | vco_nic | cw_lp, cw_ln | lp, ln | 2 fF each | 10 um of routing to the tank bus |
 | vco_mirror | cw_tb0 to cw_tb3 | tb[b] | 4·2^b fF | Tail gate line over the units of bit b |
 | vco_mirror | cw_f0 to cw_f3 | f[b] | 4·2^b fF | Follower bias line over the units of bit b |
+| vco_mirror | cw_h0 to cw_h3 | h[b] | 4·2^b fF | Hold line over the units of bit b |
 | vco_mirror | cw_gb, cw_nbias | gb, nbias | 20 fF each | Bias lines to the units, pair, buffer and divider |
 | vco_buf | cw_lp, cw_ln | lp, ln | 2 fF each | Stubs to the tank nodes |
 | vco_buf | cw_bp, cw_bn | bp, bn | 5 fF each | Run to the divider |

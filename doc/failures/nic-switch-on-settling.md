@@ -40,5 +40,13 @@ The scratch runs below, at tt, 2.094 GHz, 0.562 V with en rising at 1 ns, led to
 
 With 10 kohm the remaining settling is the tail gate, which takes about 20 ns to charge from its 100 uA feed, and the static code 2 deck senses -125 fF and -0.22 mS at 2.147 GHz, as the bench predicts. The committed band bench at tt, vtune 0.2 V, then rose by 70, 76 and 76 MHz over codes 1 to 3 (see nic-unit-conductance.md for codes 4 to 7).
 
-## Open
-The fix that keeps both figures is to remove the kick rather than shorten its decay. The follower coupling capacitors must hold the charge of the on state while the unit is off, for example by a switch that ties the follower gates to a level near vdd minus the diode's gate-source drop while the bit is off. That needs a per-unit off signal, which the unit's ports do not carry now.
+## Fix
+The kick is now removed rather than shortened. The mirror gives each bit a hold line h0 to h3, the bit's off signal delayed by 100 kohm and 0.3 pF (XHR and XHC in scripts/make_mirror.py). In each unit two 1 um nfets (XHP and XHN) tie the follower inputs to gb while hold is high. When a bit is switched on, hold falls with a 30 ns time constant and releases the inputs about 25 ns later, after the tails have started and the drains have fallen. The coupling capacitors take the on charge through the switches, and the 100 kohm bias resistors stay, so the nic_ac flatness keeps its 100 MHz end.
+
+| nic_unit bench, 450 mV, commit e1d6a7f | 20 ns after switch-on | 40 ns | 62.5 ns | Settled |
+|---|---|---|---|---|
+| tt, 1.95 GHz, step and G on | -133.4 fF, -0.07 mS | -130.1 fF, -0.18 mS | -133.1 fF, -0.21 mS | -136.7 fF, -0.27 mS |
+| ss_cold, 1.95 GHz | -156.1 fF, +0.03 mS | -117.9 fF, -0.36 mS | -128.6 fF, -0.40 mS | -147.1 fF, -0.48 mS |
+| ff_hot, 1.95 GHz | -85.9 fF, +0.18 mS | -85.7 fF, +0.14 mS | -85.9 fF, +0.13 mS | -86.1 fF, +0.12 mS |
+
+Before the hold, the same bench gave -91.9 fF and -2.14 mS at tt 62.5 ns after switch-on. The band bench at tt (commit e1d6a7f, vtune 0.2 V) now rises at codes 1 to 4 by 65.6, 69.9, 79.4 and 44.0 MHz, where it fell at code 2 before. The switches add about 0.8 fF to each unit's off capacitance (16.4 fF against 15.6 fF at tt). Codes 5 to 7 still lose the swing to the units' Re(Y) at 2.2 GHz and above (nic-unit-conductance.md).
