@@ -15,13 +15,13 @@ XM9 dp fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=28.8 nf=6 ad=4.176 as=5.568 p
 XM10 dn fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=28.8 nf=6 ad=4.176 as=5.568 pd=30.54 ps=40.72
 
 * Cross-coupled core
-XM1 dp gp sp sp sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ gm against the 0.4 pF at its source
-XM2 dn gn sn sn sky130_fd_pr__nfet_01v8 L=0.15 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XM1 dp gp sp sp sky130_fd_pr__nfet_01v8 L=0.2 W=64 nf=8 ad=9.28 as=11.6 pd=65.9 ps=82.4 $ L=0.2 cuts gds at ff_hot from 1.85 to 0.71 mS
+XM2 dn gn sn sn sky130_fd_pr__nfet_01v8 L=0.2 W=64 nf=8 ad=9.28 as=11.6 pd=65.9 ps=82.4
 
-* Cn, 0.2 pF as two crossed halves
+* Cn, 0.185 pF as two crossed halves
 * Crossing the halves gives sp and sn equal bottom-plate load.
-XCN1 sp sn sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
-XCN2 sn sp sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+XCN1 sp sn sky130_fd_pr__cap_mim_m3_1 W=6.78 L=6.78
+XCN2 sn sp sky130_fd_pr__cap_mim_m3_1 W=6.78 L=6.78
 
 * Follower inputs, AC-coupled
 XCCP fip dp sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.4 pF, bottom plate on the drain
@@ -53,16 +53,16 @@ XRS dp dn vss sky130_fd_pr__res_high_po W=1.41 L=4
 * Wire loads
 * MIM bottom plates, follower n-wells, deep n-well junctions at about
 * 0.135 fF per um of device width, and 10 um of routing on each tank pin.
-cw_cnp sp vss 1.75f
-cw_cnn sn vss 1.75f
+cw_cnp sp vss 1.61f
+cw_cnn sn vss 1.61f
 cw_ccp dp vss 4.67f
 cw_ccn dn vss 4.67f
 cw_wellp gn vss 7.52f
 cw_welln gp vss 7.52f
 cw_pwm3 dp vss 4.32f
 cw_pwm4 dn vss 4.32f
-cw_pwm1 sp vss 6.48f
-cw_pwm2 sn vss 6.48f
+cw_pwm1 sp vss 8.64f
+cw_pwm2 sn vss 8.64f
 cw_lp lp vss 2f
 cw_ln ln vss 2f
 .ends vco_nic

@@ -29,10 +29,10 @@ Every MOSFET also carries junction areas from one rule. With finger width Wf = W
 | vco_alc | cw_gate_p, cw_gate_n | detector gates | 2.8 fF each | Bottom plates of the 0.2 pF coupling capacitors |
 | vco_alc | cw_peak, cw_replica | hold nodes | 2 fF each | Detector and replica hold nodes |
 | vco_alc | cw_ptail | ptail | 10 fF | Run to the pair's tail gate |
-| vco_nic | cw_cnp, cw_cnn | sp, sn | 1.75 fF each | Bottom plates of the two Cn halves |
+| vco_nic | cw_cnp, cw_cnn | sp, sn | 1.61 fF each | Bottom plates of the two Cn halves |
 | vco_nic | cw_ccp, cw_ccn | dp, dn | 4.67 fF each | Bottom plates of the follower coupling capacitors |
 | vco_nic | cw_wellp, cw_welln | gn, gp | 7.52 fF each | Follower n-wells, tied to the follower sources |
-| vco_nic | cw_pwm1, cw_pwm2 | sp, sn | 6.48 fF each | p-well to deep n-well of M1 and M2 |
+| vco_nic | cw_pwm1, cw_pwm2 | sp, sn | 8.64 fF each | p-well to deep n-well of M1 and M2 |
 | vco_nic | cw_pwm3, cw_pwm4 | dp, dn | 4.32 fF each | p-well to deep n-well of M3 and M4 |
 | vco_nic | cw_lp, cw_ln | lp, ln | 2 fF each | 10 um of routing to the tank bus |
 | vco_mirror | cw_tb0 to cw_tb3 | tb[b] | 4·2^b fF | Tail gate line over the units of bit b |
