@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kainic import measure, nic, rules, sweep, unit  # noqa: E402
+from kainic import measure, nic, noise, rules, sweep, unit  # noqa: E402
 from kainic.measure import MeasurementError  # noqa: E402
 
 MEASURE_TIME = sweep.MEASURE
@@ -38,6 +38,13 @@ def run_folder():
     if not folder:
         raise MeasurementError("SIGNOFF_DIR is not set")
     return Path(folder)
+
+
+def temperature():
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None:
+        raise MeasurementError("SIGNOFF_TEMP is not set")
+    return float(value)
 
 
 def supply():
@@ -306,6 +313,38 @@ def nic_unit(folder):
                 print(f"switch_{name}_{suffix} = {item[name]:.4g}")
 
 
+def nic_noise(folder):
+    print(f"nic_noise: reading the .noise runs of one unit on and off at {noise.FREQUENCY / 1e9:.2f} GHz")
+    runs = {state: noise.read_densities(folder / f"nic_noise_{number}.txt")
+            for state, number in (("on", 1), ("off", 0))}
+    celsius = temperature()
+    result = noise.figures(runs["on"], runs["off"], celsius)
+    tank = result["on"]["tank"]
+    print(f"tank loss: {tank:.4g} A^2/Hz ({tank ** 0.5 * 1e12:.3f} pA/rtHz), "
+          f"4kT Re(1/Z) of the fixture inductor at {celsius:g} C gives {result['expected_tank']:.4g} A^2/Hz")
+
+    # Print each group against the unit and the tank
+    for state in ("on", "off"):
+        item = result[state]
+        print(f"unit {state}: {item['unit']:.4g} A^2/Hz ({item['unit'] ** 0.5 * 1e12:.3f} pA/rtHz), "
+              f"{100 * item['unit'] / tank:.2f} % of the tank loss ({item['unit'] / tank:.3g} times)")
+        for group in noise.UNIT_GROUPS:
+            density = item["groups"][group]
+            print(f"  {group:10s} {density:10.4g} A^2/Hz  {item['shares'][group]:6.2f} % of the unit  "
+                  f"{100 * density / tank:8.3f} % of the tank loss")
+        print(f"  {noise.BENCH_GROUP:10s} {item['groups'][noise.BENCH_GROUP]:10.4g} A^2/Hz, bench parts")
+
+    # Print the figures
+    print(f"tank_loss_pa = {tank ** 0.5 * 1e12:.4g}")
+    for state in ("on", "off"):
+        item = result[state]
+        print(f"unit_{state}_pa = {item['unit'] ** 0.5 * 1e12:.4g}")
+        print(f"unit_{state}_over_tank_pct = {100 * item['unit'] / tank:.4g}")
+        print(f"shunt_{state}_over_tank_pct = {100 * item['groups']['shunt'] / tank:.4g}")
+        for group in noise.UNIT_GROUPS:
+            print(f"share_{state}_{group}_pct = {round(item['shares'][group], 3):.4g}")
+
+
 def alc(folder):
     # Import here, since the function shares the module's name
     from kainic import alc as loop
@@ -340,7 +379,7 @@ def alc(folder):
 
 
 BENCHES = {"band": band, "current": current, "wave": wave, "chip": chip, "nic_ac": nic_ac,
-           "nic_unit": nic_unit, "alc": alc}
+           "nic_unit": nic_unit, "nic_noise": nic_noise, "alc": alc}
 
 
 def main(arguments):
