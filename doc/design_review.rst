@@ -187,9 +187,9 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
    * - FC6
      - The drain shunts put res_high_po across the tank whenever a unit is on.
      - Minor
-     - The shunt stays (1.2 kohm), since it nulls the unit's Re(Y) near 1.95 GHz. Its noise is not yet shown in a .noise run.
-     - phase_noise (not built)
-     - Open
+     - The shunt stays (1.2 kohm), since it nulls the unit's Re(Y) near 1.95 GHz. At 1.95 GHz it adds 39 % (tt), 40 % (ss_cold) and 37 % (ff_hot) of the fixture inductor's loss noise with its unit on, and about 1.3 % with its unit off. The whole unit on adds 18.4, 21.6 and 14.8 times the inductor's loss noise, mostly from its tails and followers, and the shunt gives 1.9 to 2.5 % of that.
+     - nic_noise bench at tt, ss_cold and ff_hot on commit f0b2a20 (no row); phase_noise (not built) for the effect on the frequency
+     - Done for the shunt. The unit's own noise is open until the phase-noise model uses it
    * - FC7
      - A unit fast enough for -120 fF breaks the 10 mA row if typical calibrates at code 1.
      - Serious

@@ -108,8 +108,25 @@ To run the tests (pytest, then the whole sign-off run), run:
 | wave | benches/drive.py wave, benches/wave.sp | Sweeps codes 0 to 7 at vtune 0.2 V, picks the calibrated codes, and starts each of them and the code above from enable at both vtune ends; prints the smallest drain-source voltages of a NIC M1 and its tail and the largest varactor gate-oxide voltage |
 | nic_ac | benches/nic_ac.sp | Runs .ac on vco_core at every code and measures the flatness of the switched cancellation |
 | nic_unit | benches/nic_unit.sp | One unit with the mirror under a 1.95 and 2.45 GHz differential sine at 50 to 600 mV, on and off, and switched on under drive; prints C, G and device voltages (no row) |
+| nic_noise | benches/nic_noise.sp | Runs .noise on one unit with the mirror at bit 0, on and off, across the fixture inductor, and prints at 1.95 GHz the noise current that the unit injects into the tank, the share of each device group and both against the inductor's loss noise (no row) |
 | alc | benches/alc.sp | The whole circuit with a code step from 0 to 7 at vtune 0.2 V and a vtune step from 0.2 to 1.6 V at code 0; prints the swing's overshoot and settling |
 | chip | benches/chip.sp | Runs every block with vco_cal through d_cosim from reset through the first search decision |
+
+The nic_noise bench refers every device's noise to a current source across lp and ln, so each figure is a differential noise current density across the tank and does not depend on the load. It checks the inductor's part against 4kT Re(1/Z) of the fixture inductor and fails when the two differ by more than 2 %. The deck turns KLU off, since KLU gives wrong noise densities. The runs at each corner on commit f0b2a20 gave the figures below. One unit switched on injects 15 to 22 times the inductor's loss noise, mostly from its tails and followers, and its drain shunt gives about 2 % of that. A unit switched off adds about 1.3 %, nearly all from its shunt. A scratch .noise deck of the whole vco_core at code 0 (tt, commit f0b2a20, ptail on nbias as in the nic_ac bench) gave 19.4 % for the 15 off units together, 18.8 % from their shunts. The figures are small-signal at the operating point with no swing. In the oscillator the tails pass through triode at the swing's trough, so their noise there differs.
+
+| Figure at 1.95 GHz | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Inductor loss noise, pA/rtHz | 6.46 | 5.69 | 7.06 |
+| One unit on, pA/rtHz | 27.7 | 26.5 | 27.1 |
+| One unit on, against the inductor loss | 18.4 times | 21.6 times | 14.8 times |
+| Drain shunt with its unit on, against the inductor loss | 39 % | 40 % | 37 % |
+| Tails, share of the unit on | 54.3 % | 55.0 % | 55.1 % |
+| Followers M5 to M8 with their bias resistors, share | 27.2 % | 25.7 % | 26.6 % |
+| Bleeds, share | 7.4 % | 6.6 % | 8.9 % |
+| M1 and M2, share | 7.3 % | 8.3 % | 6.3 % |
+| Drain shunt, share | 2.1 % | 1.9 % | 2.5 % |
+| Diodes, share | 1.7 % | 2.6 % | 0.6 % |
+| One unit off, against the inductor loss | 1.29 % | 1.30 % | 1.18 % |
 
 The benches share a fixture (benches/fixture.spice): the off-chip inductor as two 1.5 nH halves with Q 10 and 50 fF per end, the 200 uA reference with 1 Mohm and 1 pF, kit-transistor inverters on every logic input, 30 fF on outp and outn, vtune through 1 kohm, and thermal-level kicks on the tank (about 60 uV) and the divider just after enable. benches/post.py turns the waveforms into figures with the measurements in kainic/.
 
