@@ -37,8 +37,8 @@ xinv_d3 d3_b d3 vlogic 0 bench_inverter
 
 * Mirror at code 1, and the unit on bit 0
 * The same wiring as the nic_unit bench, without its current sense source.
-xmirror iref en d3 d2 d1 d0 s0p s0n s1p s1n s2p s2n s3p s3n f0 f1 f2 f3 nbias gb vdd 0 vco_mirror
-xnic lp ln s0p s0n f0 gb vdd 0 vco_nic
+xmirror iref en d3 d2 d1 d0 s0p s0n s1p s1n s2p s2n s3p s3n f0 f1 f2 f3 h0 h1 h2 h3 nbias gb vdd 0 vco_mirror
+xnic lp ln s0p s0n f0 h0 gb vdd 0 vco_nic
 rs1p s1p 0 1meg
 rs1n s1n 0 1meg
 rs2p s2p 0 1meg

@@ -22,7 +22,7 @@ GROUPS = (
     ("tails", ("xmirror.xt0p_0", "xmirror.xt0n_0")),
     ("core", ("xnic.xm1", "xnic.xm2")),
     ("diodes", ("xnic.xm3", "xnic.xm4")),
-    ("followers", ("xnic.xm5", "xnic.xm6", "xnic.xm7", "xnic.xm8", "xnic.xrbp", "xnic.xrbn")),
+    ("followers", ("xnic.xm5", "xnic.xm6", "xnic.xm7", "xnic.xm8", "xnic.xrbp", "xnic.xrbn", "xnic.xhp", "xnic.xhn")),
     ("unit_other", ("xnic",)),
     ("mirror", ("xmirror",)),
     ("tank", ("xinductor",)),
