@@ -26,4 +26,4 @@ M1 and M2 are now 64 um at L = 0.2 um (gds 0.71 mS at ff_hot) and Cn is 0.185 pF
 
 The cost is Re(Y): -0.50 mS at 1.95 GHz and -1.67 mS at 2.45 GHz at tt, against -0.27 and -1.09 mS before. Fewer units can then be on before the units alone hold the tank (nic-unit-conductance.md).
 
-The band bench then gave these steps from code 0 to 1 at vtune 0.2 V: 63.6 MHz at tt, 50.5 MHz at ss_cold and 51.3 MHz at ff_hot. The ff_hot run is on commit 9fa99e8; the tt and ss_cold runs used the same unit with the earlier wire loads on sp and sn (6.48 and 1.75 fF instead of 8.64 and 1.61 fF). The frequency rises up to code 3 at tt and ss_cold and up to code 4 at ff_hot, one code less than with the L = 0.15 um core at tt and ss_cold. The wave bench at ss_cold gave a start-up of 43.7 ns on the same unit.
+The band bench then gave these steps from code 0 to 1 at vtune 0.2 V: 63.6 MHz at tt, 50.5 MHz at ss_cold and 51.3 MHz at ff_hot. The ff_hot run is on commit 9fa99e8; the tt and ss_cold runs used the same unit with the earlier wire loads on sp and sn (6.48 and 1.75 fF instead of 8.64 and 1.61 fF). The frequency rises up to code 3 at tt and ss_cold and up to code 4 at ff_hot. With the L = 0.15 um core it rose up to code 4 at tt, code 3 at ss_cold and code 7 at ff_hot (commit e1d6a7f). The wave bench at ss_cold gave a start-up of 43.7 ns on the same unit.
