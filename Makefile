@@ -40,8 +40,12 @@ $(COSIM): $(RTL) | setup
 # Layout of the core
 # Magic's generators draw the kit devices into build/layout/devices, and the
 # project's klayout.db script places and wires them into build/gds.
+# LVS compares a drawn cell with its schematic less the estimated wire
+# loads, which extraction replaces.
 layout: setup
 	$(PYTHON) layout/draw.py
+	@mkdir -p build/layout
+	grep -v '^cw_' cells/vco_nic.spice > build/layout/vco_nic.spice
 
 # VCO at typical: tuning curve and calibrated codes
 # signoff sim exits 1 while a row is missed, which must not stop the printout.

@@ -278,6 +278,14 @@ def nic_ac(folder):
     print(f"flat_pct = {worst:.4g}")
 
 
+def nic_off(folder):
+    print("nic_off: reading the unit switched off at 1.95 GHz")
+    columns = measure.read_columns(folder / "nic_off.txt", ["frequency", "c_off", "g_off"])
+    capacitance, conductance = nic.off_capacitance(columns)
+    print(f"conductance across the tank {conductance * 1e6:.2f} uS")
+    print(f"c_off_ff = {capacitance * 1e15:.4g}")
+
+
 def nic_unit(folder):
     print("nic_unit: reading the runs of one unit on and off")
     runs = {}
@@ -378,7 +386,7 @@ def alc(folder):
         print(f"{name} = {value:.4g}")
 
 
-BENCHES = {"band": band, "current": current, "wave": wave, "chip": chip, "nic_ac": nic_ac,
+BENCHES = {"band": band, "current": current, "wave": wave, "chip": chip, "nic_ac": nic_ac, "nic_off": nic_off,
            "nic_unit": nic_unit, "nic_noise": nic_noise, "alc": alc}
 
 
