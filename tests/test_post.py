@@ -273,3 +273,41 @@ def test_post_refuses_an_unset_run_folder(monkeypatch):
 
 def test_post_refuses_an_unknown_bench():
     assert post.main(["nonsense"]) == 2
+
+
+def write_alc(folder, step, before, after, gate_before, gate_after, stop=220e-9, t_step=120e-9, sample=5e-12):
+    """A step run as benches/alc.sp writes it: swing, control, ptail, damper gate, top node."""
+    t = np.arange(0, stop, sample)
+    amplitude = np.where(t < t_step, before, after)
+    vd = amplitude * np.sin(2 * np.pi * 2.0e9 * t + 0.3)
+    control = np.where(t < t_step, 0.0, VDD)
+    ptail = np.full_like(t, 0.8)
+    damper = np.where(t < t_step, gate_before, gate_after)
+    top = VDD + np.abs(vd) / 2
+    np.savetxt(folder / f"alc_{step}.txt", np.column_stack([t, vd, control, ptail, damper, top]),
+               header="time vd control gate damper top", comments="")
+
+
+def test_alc_prints_the_damper_gate_and_drive(tmp_path, supply, capsys):
+    print("alc with a 0.45 V swing, the damper gate at vdd before the code step and at 0.6 V after")
+    write_alc(tmp_path, "code", 0.45, 0.45, VDD, 0.6)
+    write_alc(tmp_path, "tune", 0.45, 0.45, VDD, VDD)
+    post.alc(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["damper_gate_code0_v"] == pytest.approx(VDD, abs=1e-6)
+    assert found["damper_gate_code7_v"] == pytest.approx(0.6, abs=1e-6)
+    assert found["damper_drive_code0_v"] == pytest.approx(0.225, abs=0.002)
+    assert found["damper_drive_code7_v"] == pytest.approx(VDD + 0.225 - 0.6, abs=0.002)
+    assert found["damper_drive_tune_high_v"] == pytest.approx(0.225, abs=0.002)
+    assert found["overshoot_code_pct"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_alc_refuses_a_run_without_the_damper_gate(tmp_path, supply):
+    write_alc(tmp_path, "code", 0.45, 0.45, VDD, 0.6)
+    write_alc(tmp_path, "tune", 0.45, 0.45, VDD, VDD)
+    path = tmp_path / "alc_code.txt"
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("damper", "spare")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        post.alc(tmp_path)
