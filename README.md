@@ -1,6 +1,6 @@
 # kainic
 
-kainic is a self-calibrating LC VCO for the 860 to 960 MHz PLL of a sub-GHz radio, built on SKY130 at 1.7 to 1.9 V over -40 to 85 C. It runs at 1.72 to 1.92 GHz and its divided-by-2 output feeds the PLL. The tank is an external 3 nH, Q 10 inductor with inversion-mode PMOS varactors. A balanced negative-impedance converter (NIC), built from 15 binary-weighted unit cells, cancels part of the tank's fixed capacitance, and a 4-bit code switches the units on through their tails. An amplitude loop holds the tank's swing near a quarter of vdd by driving the tail of the cross-coupled pair. At start-up, the search logic finds the smallest code whose frequency at vtune 0.2 V clears the top of the band, by counting the divided output against a 16 MHz reference.
+kainic is a self-calibrating LC VCO for the 860 to 960 MHz PLL of a sub-GHz radio, built on SKY130 at 1.7 to 1.9 V over -40 to 85 C. It runs at 1.72 to 1.92 GHz and its divided-by-2 output feeds the PLL. The tank is an external 3 nH, Q 10 inductor with inversion-mode PMOS varactors. A balanced negative-impedance converter (NIC), built from 15 binary-weighted unit cells, cancels part of the tank's fixed capacitance, and a 4-bit code switches the units on through their tails. An amplitude loop holds the tank's swing near a quarter of vdd by driving the tail of the cross-coupled pair. When the switched units alone would hold the tank, the same loop turns on a damper across it. At start-up, the search logic finds the smallest code whose frequency at vtune 0.2 V clears the top of the band, by counting the divided output against a 16 MHz reference.
 
 ## Block diagram
 
@@ -54,7 +54,7 @@ vco_cal takes clk_ref (16 MHz), rst_n and fdiv, and drives code[3:0], busy, done
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (doc/wire_loads.md). Nothing is drawn or extracted yet. The figures come from the clean-clone run of `.ci/run` on commit f494cad (2026-12-25), except the swing, hd3 and start-up rows, whose wave bench passed signoff's 30-minute limit under that run's load and was run again on its own (`signoff sim signoff/vco.toml wave --samples 0`, same circuit).
+Every figure below is from the schematic with estimated wire loads (doc/wire_loads.md). Nothing is drawn or extracted yet. The figures come from the clean-clone run of `.ci/run` on commit f494cad (2026-12-25), except the swing, hd3 and start-up rows, whose wave bench passed signoff's 30-minute limit under that run's load and was run again on its own (`signoff sim signoff/vco.toml wave --samples 0`, same circuit). The four alc rows come from `signoff sim signoff/vco.toml alc --corner C --samples 0` on commit 2f651e3, which added the damper. The damper's off capacitance lowers the code 0 frequency by about 0.7 % (14 MHz at ff_hot), so the band rows above it are due for a new run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -71,13 +71,13 @@ Every figure below is from the schematic with estimated wire loads (doc/wire_loa
 | first_decision | 1 (correct) | 1 | 1 | 0 | missed at ff_hot |
 | chip_count, first count against the tank | at most 1 count | 0.27 | | | met |
 | supply_current at the calibrated code | at most 10 mA | 6.06 | | | met |
-| alc_settle_code, code step 0 to 7 | at most 62.5 ns | 61.5 | 69.4 | 99.9 or more | missed |
-| alc_overshoot_code | at most 15 % | 0.09 | 0.48 | 127.8 | missed at ff_hot |
-| alc_settle_tune, vtune step 0.2 to 1.6 V | at most 62.5 ns | 22.8 | 28.3 | 17.5 | met |
-| alc_overshoot_tune | at most 15 % | 0.17 | 1.19 | 0.04 | met |
+| alc_settle_code, code step 0 to 7 | at most 62.5 ns | 78.3 | 69.2 | 54.1 | missed at tt and ss_cold |
+| alc_overshoot_code | at most 15 % | 87.2 | 121.6 | 74.5 | missed |
+| alc_settle_tune, vtune step 0.2 to 1.6 V | at most 62.5 ns | 24.0 | 28.9 | 18.9 | met |
+| alc_overshoot_tune | at most 15 % | 0.26 | 1.19 | 0.04 | met |
 | Calibrated code | | 0 | 0 | 0 | |
 
-Every corner calibrates at code 0, so each step row is the step from code 0 to code 1. The alc rows are the project's own rows for the amplitude loop's stability; the others are the specification's. The tuning curves at both vtune ends for codes 0 to 7 are in the band bench's log. At tt and ss_cold the frequency falls at code 2 and again at code 4, because two or more units switched on take the swing out of the loop: the first search trial, code 7, then runs at about 1 V of swing with the pair's tail off. The first decision is still scored correct at tt and ss_cold, since the collapsed code 7 counts 62 and 64, above the pass threshold. doc/failures/ holds the causes found so far.
+Every corner calibrates at code 0, so each step row is the step from code 0 to code 1. The alc rows are the project's own rows for the amplitude loop's stability; the others are the specification's. The tuning curves at both vtune ends for codes 0 to 7 are in the band bench's log. At tt and ss_cold the frequency falls at code 2 and again at code 4, because two or more units switched on take the swing out of the loop: the first search trial, code 7, then runs at about 1 V of swing with the pair's tail off. The first decision is still scored correct at tt and ss_cold, since the collapsed code 7 counts 62 and 64, above the pass threshold. The damper of commit 2f651e3 holds the swing at code 7 within 10 % of code 0 at every corner in the alc bench (doc/failures/alc-code-step-overshoot.md), but the band, wave and chip benches have not been run on it yet. Its overshoot after the code step is the units' switch-on transient, which no loop that senses the peak can catch. doc/failures/ holds the causes found so far.
 
 The wave bench also printed the largest gate-oxide voltage of a varactor over a cycle: 1.98 V at tt, 1.89 V at ss_cold and 2.08 V at ff_hot. These are above the 1.8 V nominal supply of pfet_01v8, and the comparison with the kit's reliability limit for that oxide has not been made yet. It printed the smallest drain-source voltage of a NIC M1 at the code above the calibrated one as 0.31 V (tt), 0.12 V (ss_cold) and 0.46 V (ff_hot), and of its tail as 0.048, 0.024 and 0.117 V, so the tails pass through triode at the swing's trough. The ss_cold start-up miss is at code 1, vtune 1.6 V, where the unit switched on at enable settles slowly (doc/failures/nic-switch-on-settling.md).
 
