@@ -105,7 +105,7 @@ XRU vdd damper_gate vss sky130_fd_pr__res_high_po W=0.69 L=9.5 $ 5 kohm, more is
 * The pair's drive is short of a full gate swing at ss_cold. XDS2 sinks the
 * 5 uA of XDR2 until ptail nears the nfet threshold, after which XDL2 takes
 * it and XDM2 adds up to 80 uA. At tt and ff_hot the loop settles with XDS2
-* still on, so this path adds no gain there.
+* still on, so this path adds little gain there.
 XDR2 damper_low pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA
 XDS2 damper_low ptail vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XDL2 damper_low damper_low vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -114,13 +114,13 @@ XDM2 damper_gate damper_low vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.
 * Damper
 * Two halves in opposite directions load lp and ln alike. With the gate at
 * vss they give about 38 mS at tt for small signals. The size is set by
-* ss_cold, where seven units need about 8 mS and the gate stops near 0.36 V.
+* ss_cold, where seven units need about 8 mS and the gate stops near 0.4 V.
 XDP1 lp damper_gate ln vdd sky130_fd_pr__pfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 XDP2 ln damper_gate lp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * Wire loads
-* MIM bottom plates on the detector gates, the taps to the tank bus and the
-* run of ptail to the pair's tail.
+* MIM bottom plates on the detector gates, the taps to the tank bus, the
+* run of ptail to the pair's tail and the damper's gate strap.
 cw_gate_p gate_p vss 2.8f
 cw_gate_n gate_n vss 2.8f
 cw_lp lp vss 4f
