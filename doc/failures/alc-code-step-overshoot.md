@@ -85,6 +85,8 @@ The swing row is the fundamental. At code 7 it reads 6 to 10 % below code 0 at t
 
 At code 0 the damper's largest source-gate voltage stays below the voltage at which a 10 um damper finger conducts 1 % of its full conductance, which a DC sweep of the kit's pfet at L = 0.15 um puts near 0.65 V (tt), 0.90 V (ss_cold) and 0.45 V (ff_hot). The margins are therefore about 0.40, 0.68 and 0.16 V. The vtune step at code 0 leaves the damper off as well.
 
+The wave bench at ss_cold (`signoff sim signoff/vco.toml wave --corner ss_cold --samples 0`) gives a swing of 428.7 mV, hd3 of -38.6 dBc and start-up in 86.3 ns on 3aa812a, which has the circuit of 2f651e3, against 432.7 mV, -38.69 dBc and 85.96 ns on 783ab1d. The swing row thus moves by 0.9 % and stays met.
+
 A 520 ns copy of the code step at ff_hot settles at an envelope of 499.8 mV against 498.9 mV at code 0, at 2.2821 GHz, steady within 0.1 MHz from 240 ns on. A 520 ns run of attempt 4 at tt settled at 472.7 mV and 2.52 GHz after about 300 ns, since the units' frequency keeps rising for about 150 ns after the step.
 
 ### Open
