@@ -76,7 +76,7 @@ test: setup
 	$(PYTHON) -m pytest -v tests
 
 # Whole sign-off run of every configuration
-signoff: setup cosim
+signoff: setup cosim layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
