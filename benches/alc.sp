@@ -32,7 +32,7 @@ xbench vdd vlogic tune_in en_b d3_b d2_b d1_b d0_b lp ln outp outn fdiv en d3 d2
 set wr_singlescale
 set wr_vecnames
 option interp
-save lp ln d0 tune_in xbench.xvco.ptail xbench.xvco.xalc.damper_gate
+save lp ln d0 tune_in xbench.xvco.ptail
 
 * Code step from 0 to 7 at vtune 0.2 V
 echo alc: code step from 0 to 7 at vtune 0.2 V
@@ -40,9 +40,7 @@ tran 10p 220n
 let vd = v(lp) - v(ln)
 let control = v(d0)
 let gate = v(xbench.xvco.ptail)
-let damper = v(xbench.xvco.xalc.damper_gate)
-let top = (v(lp) + v(ln)) / 2 + abs(v(lp) - v(ln)) / 2
-wrdata alc_code.txt vd control gate damper top
+wrdata alc_code.txt vd control gate
 destroy all
 
 * Vtune step from 0.2 to 1.6 V at code 0
@@ -54,8 +52,6 @@ tran 10p 220n
 let vd = v(lp) - v(ln)
 let control = v(tune_in)
 let gate = v(xbench.xvco.ptail)
-let damper = v(xbench.xvco.xalc.damper_gate)
-let top = (v(lp) + v(ln)) / 2 + abs(v(lp) - v(ln)) / 2
-wrdata alc_tune.txt vd control gate damper top
+wrdata alc_tune.txt vd control gate
 .endc
 .end

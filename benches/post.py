@@ -360,7 +360,7 @@ def alc(folder):
     print("alc: reading the code step and the vtune step")
     figures = {}
     for step, ends in (("code", ("code0", "code7")), ("tune", ("tune_low", "tune_high"))):
-        columns = measure.read_columns(folder / f"alc_{step}.txt", ["time", "vd", "control", "gate", "damper", "top"])
+        columns = measure.read_columns(folder / f"alc_{step}.txt", ["time", "vd", "control", "gate"])
         t, vd = columns["time"], columns["vd"]
         t_step = loop.step_time(t, columns["control"])
 
@@ -370,13 +370,8 @@ def alc(folder):
             f0 = measure.frequency(t, vd, start, stop)
             swing = measure.swing(t, vd, start, stop, f0)
             gate = sweep.mean_over(t, columns["gate"], start, stop)
-            damper = sweep.mean_over(t, columns["damper"], start, stop)
-            drive = loop.damper_drive(t, columns["top"], columns["damper"], start, stop)
-            print(f"{step} step, {end}: {f0 / 1e9:.4f} GHz, swing {swing * 1e3:.1f} mV, gate {gate:.3f} V, "
-                  f"damper gate {damper:.3f} V, damper source-gate at most {drive:.3f} V")
+            print(f"{step} step, {end}: {f0 / 1e9:.4f} GHz, swing {swing * 1e3:.1f} mV, gate {gate:.3f} V")
             figures[f"swing_{end}_mv"] = swing * 1e3
-            figures[f"damper_gate_{end}_v"] = damper
-            figures[f"damper_drive_{end}_v"] = drive
 
         # Measure the envelope's response
         response = loop.step_response(t, vd, t_step)

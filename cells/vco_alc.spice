@@ -76,51 +76,9 @@ XCI ptail kick sky130_fd_pr__cap_mim_m3_1 W=14.1 L=14.1 $ 0.4 pF
 XCF ptail vss sky130_fd_pr__cap_mim_m3_1 W=8.7 L=8.7 $ 0.15 pF sets the kick ratio with the tail's gate
 XMTO ptail en_b vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, to release fast
 
-* Damper threshold
-* The nfet diode has the pair's tail length at a tenth of its current
-* density, so the threshold follows the tail's cut-off over the corners.
-XDSP damper_diode pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
-XDSN damper_diode damper_diode vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XDRA damper_diode damper_split vss sky130_fd_pr__res_high_po W=0.35 L=13.1 $ 14 kohm
-XDRB damper_split vss vss sky130_fd_pr__res_high_po W=0.35 L=186.2 $ 186 kohm, 0.93 of the diode keeps code 0 clear
-
-* Damper driver bias, 40 uA
-* A wide diode gives the driver's tail a low saturation voltage, which the
-* pfet pair needs at ss_cold, where its gates sit within 1.1 V of vdd.
-XDBN damper_bias nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 20 uA
-XDBP damper_bias damper_bias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XDT damper_common damper_bias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 40 uA
-
-* Damper driver
-* Once ptail falls below the threshold, ptail's side of the pair takes the
-* tail, and eight times its current pulls the damper gate down through XRU.
-* Above the threshold no current flows and the gate sits at vdd.
-XDA vss damper_split damper_common vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XDB damper_sense ptail damper_common vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XDL damper_sense damper_sense vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDM damper_gate damper_sense vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ up to 320 uA, 8 times XDL
-XRU vdd damper_gate vss sky130_fd_pr__res_high_po W=0.69 L=9.5 $ 5 kohm, more is unstable at ff_hot
-
-* Deep drive once the tail is off
-* The pair's drive is short of a full gate swing at ss_cold. XDS2 sinks the
-* 5 uA of XDR2 until ptail nears the nfet threshold, after which XDL2 takes
-* it and XDM2 adds up to 80 uA. At tt and ff_hot the loop settles with XDS2
-* still on, so this path adds little gain there.
-XDR2 damper_low pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA
-XDS2 damper_low ptail vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XDL2 damper_low damper_low vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDM2 damper_gate damper_low vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 16 times XDL2
-
-* Damper
-* Two halves in opposite directions load lp and ln alike. With the gate at
-* vss they give about 38 mS at tt for small signals. The size is set by
-* ss_cold, where seven units need about 8 mS and the gate stops near 0.4 V.
-XDP1 lp damper_gate ln vdd sky130_fd_pr__pfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-XDP2 ln damper_gate lp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-
 * Wire loads
-* MIM bottom plates on the detector gates, the taps to the tank bus, the
-* run of ptail to the pair's tail and the damper's gate strap.
+* MIM bottom plates on the detector gates, the taps to the tank bus and the
+* run of ptail to the pair's tail.
 cw_gate_p gate_p vss 2.8f
 cw_gate_n gate_n vss 2.8f
 cw_lp lp vss 4f
@@ -128,5 +86,4 @@ cw_ln ln vss 4f
 cw_peak peak vss 2f
 cw_replica replica vss 2f
 cw_ptail ptail vss 10f
-cw_damper_gate damper_gate vss 5f
 .ends vco_alc

@@ -213,7 +213,7 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Serious
      - Not fixed. A unit gives about -1.1 mS at 2.45 GHz, so seven units hold the tank at the first trial and the loop loses control (doc/failures/nic-unit-conductance.md). A lower loop level does not help, since the conductance is negative at small swing too.
      - Row first_decision, alc bench
-     - Open: the damper in vco_alc (2f651e3) holds code 7 within 10 % of the code 0 swing in the alc bench at every corner, but the chip bench has not been rerun on it, so first_decision still stands missed at ff_hot
+     - Open: first_decision missed at ff_hot; at tt and ss_cold code 7 runs collapsed but still counts above 61
    * - FC11
      - CI time grows past 30 minutes.
      - Serious
@@ -225,7 +225,7 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Minor
      - The alc bench steps the code at vtune 0.2 V and vtune at code 0, at every corner, and prints overshoot and settling.
      - Rows alc_settle_code, alc_overshoot_code, alc_settle_tune, alc_overshoot_tune
-     - Vtune step met at every corner (settles in 18.9 to 28.9 ns, 2f651e3). With the damper the code step settles in 78.3, 69.2 and 54.1 ns (met at ff_hot only), and its overshoot of 75 to 122 % is the units' switch-on transient
+     - Vtune step met at every corner (settles in 17.5 to 28.3 ns); code step missed (61.5, 69.4 and over 99.9 ns) because the units hold the tank at code 7
    * - FC13
      - Extraction is capacitance only, so the lp and ln bus resistance is unseen.
      - Minor

@@ -109,17 +109,3 @@ def step_response(t, v, t_step, final_window=15e-9, band=0.02):
     undershoot = max(0.0, float(-np.min(excursion)))
     return {"swing": settled, "overshoot_pct": overshoot, "undershoot_pct": undershoot,
             "settle_s": settle, "settled": is_settled}
-
-
-def damper_drive(t, top, gate, start, stop):
-    """Largest source-gate voltage of the damper between start and stop.
-
-    The damper's source is whichever tank node is higher, so top is the
-    larger of v(lp) and v(ln) and gate is the damper's gate.
-    """
-    t, top = _checked(t, top)
-    _, gate = _checked(t, gate)
-    keep = (t >= start) & (t <= stop)
-    if np.count_nonzero(keep) < 8:
-        raise MeasurementError(f"fewer than 8 samples between {start:.4g} and {stop:.4g} s")
-    return float(np.max(top[keep] - gate[keep]))

@@ -132,34 +132,3 @@ def test_missing_and_garbled_inputs_fail():
         alc.envelope(t, np.zeros_like(t) + 0.1)
     with pytest.raises(MeasurementError):
         alc.step_response(t, v, 19e-9)
-
-
-def test_damper_drive_of_a_known_swing():
-    print("damper drive of a 0.25 V swing about 1.8 V with the gate at 1.8 V and at 1.0 V")
-    t = np.arange(0.0, 20e-9, STEP)
-    lp = 1.8 + 0.25 * np.sin(2 * np.pi * F0 * t)
-    top = np.maximum(lp, 3.6 - lp)
-    assert alc.damper_drive(t, top, np.full_like(t, 1.8), 0, 20e-9) == pytest.approx(0.25, abs=0.002)
-    assert alc.damper_drive(t, top, np.full_like(t, 1.0), 0, 20e-9) == pytest.approx(1.05, abs=0.002)
-
-
-def test_damper_drive_takes_the_worse_window_part_in_either_order():
-    print("a gate that dips by 0.2 V in the first or the second half")
-    t = np.arange(0.0, 20e-9, STEP)
-    top = np.full_like(t, 2.0)
-    for first, second in ((1.6, 1.8), (1.8, 1.6)):
-        gate = np.where(t < 10e-9, first, second)
-        assert alc.damper_drive(t, top, gate, 0, 20e-9) == pytest.approx(0.4, abs=1e-9)
-
-
-def test_damper_drive_refuses_missing_and_garbled_inputs():
-    t = np.arange(0.0, 20e-9, STEP)
-    top = np.full_like(t, 2.0)
-    with pytest.raises(MeasurementError):
-        alc.damper_drive(t, top, top[:-1], 0, 20e-9)
-    broken = top.copy()
-    broken[10] = np.nan
-    with pytest.raises(MeasurementError):
-        alc.damper_drive(t, broken, top, 0, 20e-9)
-    with pytest.raises(MeasurementError):
-        alc.damper_drive(t, top, top, 30e-9, 40e-9)

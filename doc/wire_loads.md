@@ -29,7 +29,6 @@ Every MOSFET also carries junction areas from one rule. With finger width Wf = W
 | vco_alc | cw_gate_p, cw_gate_n | detector gates | 2.8 fF each | Bottom plates of the 0.2 pF coupling capacitors |
 | vco_alc | cw_peak, cw_replica | hold nodes | 2 fF each | Detector and replica hold nodes |
 | vco_alc | cw_ptail | ptail | 10 fF | Run to the pair's tail gate |
-| vco_alc | cw_damper_gate | damper gate | 5 fF | Gate strap along the two damper halves |
 | vco_nic | cw_cnp, cw_cnn | sp, sn | 1.61 fF each | Bottom plates of the two Cn halves |
 | vco_nic | cw_ccp, cw_ccn | dp, dn | 4.67 fF each | Bottom plates of the follower coupling capacitors |
 | vco_nic | cw_wellp, cw_welln | gn, gp | 7.52 fF each | Follower n-wells, tied to the follower sources |

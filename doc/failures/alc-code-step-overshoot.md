@@ -91,3 +91,6 @@ A 520 ns copy of the code step at ff_hot settles at an envelope of 499.8 mV agai
 
 ### Open
 The overshoot row is not met at any corner, and the settle row is met only at ff_hot. The overshoot is the units' switch-on transient. About 8 ns after the code edge the swing grows to 0.90 V at tt (after a dip to 0.1 V), 1.02 V at ss_cold and 0.84 V at ff_hot within 2 to 5 ns, before ptail has moved. No loop that senses the peak can act within 2 ns, and the damper cannot be on beforehand without loading code 0. A slower switch-on of the unit tails in vco_mirror is the likely fix. At tt the settling is set by the units' frequency, which rises from 1.83 to 2.34 GHz in the 100 ns after the step and moves the detector's reading with it. At ss_cold it is set by the undershoot to about 370 mV after the damper first engages, about 40 ns after the step.
+
+### Damper taken out again
+The damper went into the design with the units' input hold and the L = 0.2 um core (commit 514ea3a). The alc bench then held code 7 at 473, 429 and 496 mV (tt, ss_cold, ff_hot) and settled the code step in 38.2 ns at tt, but took 67.9 and 99.8 ns at ss_cold and ff_hot, with overshoots of 135, 151 and 113 %. In the clean-clone CI run of commit 4044587 the chip bench at ff_hot then failed first_decision: during the first trial at code 7 the swing crept from 0.56 V to 0.88 V between 250 and 450 ns, the tank's zero crossings read 2.28 to 2.35 GHz from one 25 ns window to the next, and the divider counted 79 edges against 72.5 from the tank's mean frequency. Without the damper the same trial counts within 0.45 of the tank (chip bench at ff_hot on commit 9fa99e8), so the damper was removed and the code-step rows stay open. The units' negative conductance at code 7 is now about 1.5 times that of the core the damper was sized on (nic-step-corner-spread.md), which leaves its narrow gain window at ff_hot.
