@@ -1,6 +1,7 @@
 # kainic VCO
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/vco.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/vco_cal_cosim.so
@@ -9,7 +10,7 @@ PACKAGES := numpy scipy pytest matplotlib
 TOOLS := ngspice verilator iverilog vvp signoff
 TYPICAL := build/typical
 
-.PHONY: all setup cosim layout typical crossings test signoff check clean
+.PHONY: all setup cosim layout picture typical crossings test signoff check clean
 
 all: cosim
 
@@ -46,6 +47,12 @@ layout: setup
 	$(PYTHON) layout/draw.py
 	@mkdir -p build/layout
 	grep -v '^cw_' cells/vco_nic.spice > build/layout/vco_nic.spice
+
+# Picture of the drawn unit for doc/
+# The klayout module comes from the tools' Python, which has no matplotlib.
+picture: layout
+	PYTHONPATH=$$($(PYTHON_EXE) -c "import klayout, os; print(os.path.dirname(os.path.dirname(klayout.__file__)))") \
+	  $(PYTHON) layout/render.py build/gds/vco_nic.gds doc/vco_nic_layout.png
 
 # VCO at typical: tuning curve and calibrated codes
 # signoff sim exits 1 while a row is missed, which must not stop the printout.
