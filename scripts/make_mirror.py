@@ -15,6 +15,9 @@ GATE_SOURCE_WIDTH = 20.0  # pfet source per unit for the switched tail diode, L=
 GATE_DIODE_WIDTH = 13.75  # switched tail diode per unit, 100 uA at the tail density
 SINK_WIDTH = 2.0         # nfet sink per unit for the follower bias, L=0.5, 50 uA
 FOLLOWER_DIODE_WIDTH = 0.8  # pfet diode per unit at f[b], L=0.15
+FOLLOWER_COPIES = 4      # sink and diode pairs per unit, against the 112:1 mirror into the bleeds
+PB_COPIES = 4            # sink and diode pairs of the pb line, which feeds every tail
+REPLICA_COPIES = 4       # copies of the gb replica and buffer diode, which set every unit's sp
 FOLLOWER_REPLICA_WIDTH = 2.56  # 40 uA at the follower density
 M1_REPLICA_WIDTH = 0.8      # 40 uA at the M1 density
 REPLICA_TAIL_WIDTH = 6.9    # 40 uA is 0.8 of its saturated current, so it sits near Vdsat
@@ -51,31 +54,55 @@ def mirror():
         nfet("XNBP", "nbias", "en_b", "vss", "vss", 1, 0.15, 1, "pull-down when off"),
         "",
         "* pfet bias line",
-        nfet("XMPS", "pb", "iref", "vss", "vss", 1, 0.5, 1, "25 uA sink"),
-        pfet("XMPD", "pb", "pb", "vdd", "vdd", 4, 0.5, 1, "pb diode"),
+        "* Four copies of the sink and diode average their mismatch, which",
+        "* otherwise moved every tail current by several percent at once.",
+    ]
+    for copy in range(PB_COPIES):
+        first = copy == 0
+        lines += [
+            nfet(f"XMPS_{copy}", "pb", "iref", "vss", "vss", 1, 0.5, 1, "25 uA sink" if first else ""),
+            pfet(f"XMPD_{copy}", "pb", "pb", "vdd", "vdd", 4, 0.5, 1, "pb diode" if first else ""),
+        ]
+    lines += [
         "",
         "* gb replica of M1 and its tail",
         "* 80 uA into g, 40 uA through the M1 replica and 40 uA through the",
         "* follower replica. The tail replica shares the tails' gate density but",
         "* carries more than a saturated copy would allow at the same Vds, so it",
         "* sits in triode just below Vdsat and its drop follows the tails' Vdsat.",
-        "* The resistor adds the tail's share of the swing.",
-        pfet("XMGS", "g", "pb", "vdd", "vdd", 12.8, 0.5, 4, "80 uA"),
-        nfet("XMG1", "g", "g", "x", "x", M1_REPLICA_WIDTH, 0.15, 1, "M1 at its current density, body on source"),
-        resistor("XRGX", "x", "z", "vss", 0.35, REPLICA_RESISTOR_LENGTH, "swing share"),
-        nfet("XMRT", "z", "tr", "vss", "vss", REPLICA_TAIL_WIDTH, TAIL_LENGTH, 1, "tail replica"),
-        pfet("XMTS", "tr", "pb", "vdd", "vdd", TAIL_SOURCE_WIDTH, 0.5, 1, "20 uA"),
-        nfet("XMTD", "tr", "tr", "vss", "vss", TAIL_DIODE_WIDTH, TAIL_LENGTH, 1, "tail gate density"),
-        pfet("XMGF", "gbr", "gbr", "g", "g", FOLLOWER_REPLICA_WIDTH, 0.15, 2, "follower at its current density"),
-        nfet("XMGK", "gbr", "iref", "vss", "vss", 2.4, 0.5, 3, "40 uA, and 20 uA of the buffer diode"),
+        "* The resistor adds the tail's share of the swing. The gb buffer's",
+        "* level shift diode sits with each copy, since its 20 uA returns",
+        "* through that copy's sink.",
+    ]
+    for copy in range(REPLICA_COPIES):
+        first = copy == 0
+
+        def note(text):
+            return text if first else ""
+
+        lines += [
+            pfet(f"XMGS_{copy}", "g", "pb", "vdd", "vdd", 12.8, 0.5, 4, note("80 uA")),
+            nfet(f"XMG1_{copy}", "g", "g", "x", "x", M1_REPLICA_WIDTH, 0.15, 1,
+                 note("M1 at its current density, body on source")),
+            resistor(f"XRGX_{copy}", "x", "z", "vss", 0.35, REPLICA_RESISTOR_LENGTH, note("swing share")),
+            nfet(f"XMRT_{copy}", "z", "tr", "vss", "vss", REPLICA_TAIL_WIDTH, TAIL_LENGTH, 1, note("tail replica")),
+            pfet(f"XMTS_{copy}", "tr", "pb", "vdd", "vdd", TAIL_SOURCE_WIDTH, 0.5, 1, note("20 uA")),
+            nfet(f"XMTD_{copy}", "tr", "tr", "vss", "vss", TAIL_DIODE_WIDTH, TAIL_LENGTH, 1, note("tail gate density")),
+            pfet(f"XMGF_{copy}", "gbr", "gbr", "g", "g", FOLLOWER_REPLICA_WIDTH, 0.15, 2,
+                 note("follower at its current density")),
+            nfet(f"XMGK_{copy}", "gbr", "iref", "vss", "vss", 2.4, 0.5, 3,
+                 note("40 uA, and 20 uA of the buffer diode")),
+            pfet(f"XMHS_{copy}", "h", "pb", "vdd", "vdd", 3.2, 0.5, 1, note("20 uA")),
+            nfet(f"XMHD_{copy}", "h", "h", "gbr", "vss", BUFFER_DIODE_WIDTH, 0.5, 1,
+                 note("level shift, body on vss like the follower")),
+        ]
+    lines += [
         "",
         "* gb buffer",
         "* Every unit switched on drops its drains by about 0.7 V, and its",
         "* follower input capacitors draw that charge from gb. An nfet follower",
         "* sources it at about 0.35 kohm, where the replica alone gave about",
         "* 18 kohm and held M1's gate low for over 100 ns after a code step.",
-        pfet("XMHS", "h", "pb", "vdd", "vdd", 3.2, 0.5, 1, "20 uA"),
-        nfet("XMHD", "h", "h", "gbr", "vss", BUFFER_DIODE_WIDTH, 0.5, 1, "level shift, body on vss like the follower"),
         nfet("XMHF", "vdd", "h", "gb", "vss", BUFFER_FOLLOWER_WIDTH, 0.5, 10, "gb follower"),
         nfet("XMHK", "gb", "iref", "vss", "vss", 8, 0.5, 10, "200 uA sink"),
         mim("XCGB", "gb", "vss", 22.2, 22.2, "1 pF"),
@@ -93,7 +120,7 @@ def mirror():
             pfet(f"XPI{bit}", f"on{bit}", f"nb{bit}", "vdd", "vdd", 1, 0.15),
             pfet(f"XTW{bit}", f"tb{bit}", f"nb{bit}", f"ts{bit}", "vdd", 5 * units, 0.15, 1, "switch"),
             nfet(f"XTP{bit}", f"tb{bit}", f"nb{bit}", "vss", "vss", 2 * units, 0.15, 1, "pull-down when off"),
-            nfet(f"XFW{bit}", f"f{bit}", f"on{bit}", f"fs{bit}", "vss", units, 0.15, 1, "switch"),
+            nfet(f"XFW{bit}", f"f{bit}", f"on{bit}", f"fs{bit}", "vss", FOLLOWER_COPIES * units, 0.15, 1, "switch"),
             pfet(f"XFP{bit}", f"f{bit}", f"on{bit}", "vdd", "vdd", 1, 0.15, 1, "pull-up when off"),
             resistor(f"XHR{bit}", f"nb{bit}", f"h{bit}", "vss", 0.35, HOLD_RESISTOR_LENGTH, "hold delay"),
             mim(f"XHC{bit}", f"h{bit}", "vss", HOLD_CAPACITOR_SIDE, HOLD_CAPACITOR_SIDE,
@@ -114,10 +141,20 @@ def mirror():
                 nfet(f"XT{bit}P_{copy}", f"s{bit}p", f"tb{bit}", "vss", "vss", TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS,
                      "2.6 mA" if first else ""),
                 nfet(f"XT{bit}N_{copy}", f"s{bit}n", f"tb{bit}", "vss", "vss", TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS),
-                nfet(f"XFS{bit}_{copy}", f"fs{bit}", "iref", "vss", "vss", SINK_WIDTH, 0.5, 1, "50 uA" if first else ""),
-                pfet(f"XFD{bit}_{copy}", f"f{bit}", f"f{bit}", "vdd", "vdd", FOLLOWER_DIODE_WIDTH, 0.15, 1,
-                     "follower bias diode" if first else ""),
             ]
+
+            # Average the follower bias
+            # f[b] drives about 112 times its diode's width in bleeds and
+            # follower sources, so a lone 0.8 um diode set each unit's diode
+            # current with a wide mismatch spread.
+            for pair in range(FOLLOWER_COPIES):
+                label = first and pair == 0
+                lines += [
+                    nfet(f"XFS{bit}_{copy}_{pair}", f"fs{bit}", "iref", "vss", "vss", SINK_WIDTH, 0.5, 1,
+                         "50 uA" if label else ""),
+                    pfet(f"XFD{bit}_{copy}_{pair}", f"f{bit}", f"f{bit}", "vdd", "vdd", FOLLOWER_DIODE_WIDTH, 0.15, 1,
+                         "follower bias diode" if label else ""),
+                ]
         lines.append("")
     lines += [
         "* Wire loads",

@@ -49,3 +49,5 @@ nic_unit at tt and 450 mV judged the rows that passed. At L = 0.65 um the unit g
 
 ## Outcome
 None of these variants is in the design. Moving M1 and M2 to L = 0.2 um (nic-step-corner-spread.md) met nic_flat at every corner with the 0.5 um tails: nic_ac gave 0.10 % at tt, 9.62 % at ss_cold and 12.52 % at ff_hot, and the worst of 20 mismatch samples 6.1, 17.9 and 19.98 % (commit 9fa99e8). The last row of the table, with 390 um tails at L = 0.6 um, a 160 uA gate diode, 4 copies of each shared bias device and a 52 uA follower sink, gave the widest mismatch margin on the L = 0.15 um core (worst 15.99 % at ff_hot). It raised the unit's step by 9 to 13 fF, which would take the tt step near the 70 MHz limit with the present core, and its diode current at ss_cold fell to 0.07 mA at 450 mV. The copies of the shared bias devices alone are the candidate to try first for more mismatch margin at ff_hot.
+
+The copies were then tried alone on the L = 0.2 um core with the 0.5 um tails (pb line, gb replica with its buffer diode, and each unit's follower bias, 4 copies each, currents as before). nic_ac with 20 samples gave a worst sample of 15.54 % at ff_hot and 12.94 % at ss_cold, against 19.86 % and 17.9 % without them, and nic_unit at tt gave a step of -137.2 fF and G on of -0.508 mS against -136.6 fF and -0.504 mS. They are now in the design (scripts/make_mirror.py). They add about 0.4 mA that is always on.
