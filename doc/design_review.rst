@@ -142,7 +142,7 @@ Cases of the second reading
 Findings of the review of the first cut
 ---------------------------------------
 
-The first cut's figures and revision 2 of the plan were reviewed once more. The findings FC1 to FC16 below are in the project's own words. The status column gives the result of the clean-clone run of commit f494cad (2026-12-25, whole .ci/run 46 min; the wave bench, which passed signoff's 30-minute limit there, was run again on its own), on schematics with estimated wire loads. Nothing is drawn yet.
+The first cut's figures and revision 2 of the plan were reviewed once more. The findings FC1 to FC16 below are in the project's own words. The status column gives the result of the clean-clone run of commit cdee7b3 (2026-12-25, whole .ci/run 19 min 33 s), on schematics with estimated wire loads. Of the core only vco_nic is drawn, in its own configuration.
 
 .. list-table::
    :header-rows: 1
@@ -157,9 +157,9 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
    * - FC1
      - tt, calibrated codes, vtune 0.2 V: the first-cut unit cancels 46 fF at 0.45 V, and with a fixed pair tail the swing grows with the code.
      - Serious
-     - Amplitude loop vco_alc on the pair's tail. Unit rebalanced (Cn 0.2 pF, M1 48 um, 2.6 mA tails, diode bleeds, 1.2 kohm drain shunt), gb from a replica through an nfet follower. Each unit's tail gate is fed from 100 uA.
+     - Amplitude loop vco_alc on the pair's tail. Unit rebalanced (Cn 0.185 pF, M1 64 um at L = 0.2 um, 2.6 mA tails, diode bleeds, 1.2 kohm drain shunt), gb from a replica through an nfet follower. Each unit's tail gate is fed from 100 uA, and its follower inputs are held at gb while it is off and for about 25 ns after switch-on.
      - Rows step_min, step_max (band bench); benches/nic_unit.sp
-     - Partly open: step from code 0 to 1 is 58.1 MHz at tt, 38.3 MHz at ff_hot and -6.0 MHz at ss_cold, where two or more units take the swing out of the loop
+     - Met: step from code 0 to 1 is 63.9 MHz at tt, 51.8 MHz at ss_cold and 51.4 MHz at ff_hot
    * - FC2
      - With the loop, the supply current is highest at vtune 1.6 V, which the current bench did not run.
      - Serious
@@ -177,18 +177,18 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Minor
      - The wave bench prints the largest gate-oxide voltage over a cycle (varactor_oxide_v).
      - Wave bench, README
-     - Printed: 1.98 V (tt), 1.89 V (ss_cold), 2.08 V (ff_hot); the comparison with the oxide's reliability limit is open
+     - Printed: 1.98 V (tt), 1.88 V (ss_cold), 2.08 V (ff_hot). The kit's documentation states the models valid to 1.95 V of VGS, which tt and ff_hot exceed; no reliability limit beyond that range has been compared, so this stays open
    * - FC5
      - The frequency falls at some codes, and a binary search would return a wrong code without err.
      - Serious
      - The band bench prints whether the frequency rises at every swept code (rising) and where it first falls.
      - Band bench, search_code (not built)
-     - Open: the frequency falls at code 2 at tt and at code 1 at ss_cold (rising = 0); it rises at every swept code at ff_hot
+     - Open: at vtune 0.2 V the frequency rises up to code 3 at tt and ss_cold and up to code 4 at ff_hot, then falls; at vtune 1.6 V it falls once at ff_hot, at code 2
    * - FC6
      - The drain shunts put res_high_po across the tank whenever a unit is on.
      - Minor
      - The shunt stays (1.2 kohm), since it nulls the unit's Re(Y) near 1.95 GHz. At 1.95 GHz it adds 39 % (tt), 40 % (ss_cold) and 37 % (ff_hot) of the fixture inductor's loss noise with its unit on, and about 1.3 % with its unit off. The whole unit on adds 18.4, 21.6 and 14.8 times the inductor's loss noise, mostly from its tails and followers, and the shunt gives 1.9 to 2.5 % of that.
-     - nic_noise bench at tt, ss_cold and ff_hot on commit f0b2a20 (no row); phase_noise (not built) for the effect on the frequency
+     - nic_noise bench at tt, ss_cold and ff_hot on commit f0b2a20 (no row), run again on cdee7b3 with figures in the README; phase_noise (not built) for the effect on the frequency
      - Done for the shunt. The unit's own noise is open until the phase-noise model uses it
    * - FC7
      - A unit fast enough for -120 fF breaks the 10 mA row if typical calibrates at code 1.
@@ -207,31 +207,31 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Serious
      - vco_cal resets the code to 0 and applies code 7 two reference cycles after release.
      - tests/test_vco_cal.py, row first_decision
-     - Done in the logic (pytest); first_decision met at tt and ss_cold, missed at ff_hot
+     - Done in the logic (pytest); first_decision met at every corner
    * - FC10
      - Units sized at 1.95 GHz carry up to 2.45 GHz in the first trial.
      - Serious
-     - Not fixed. A unit gives about -1.1 mS at 2.45 GHz, so seven units hold the tank at the first trial and the loop loses control (doc/failures/nic-unit-conductance.md). A lower loop level does not help, since the conductance is negative at small swing too.
+     - Not fixed. A unit gives about -1.7 mS at 2.45 GHz at tt, so seven units hold the tank at the first trial and the loop loses control (doc/failures/nic-unit-conductance.md). A lower loop level does not help, since the conductance is negative at small swing too. A damper across the tank, driven from ptail, held code 7 but made the first trial miscount at ff_hot and was taken out (doc/failures/alc-code-step-overshoot.md).
      - Row first_decision, alc bench
-     - Open: first_decision missed at ff_hot; at tt and ss_cold code 7 runs collapsed but still counts above 61
+     - Open: code 7 runs collapsed at every corner (1.98 to 2.03 GHz), but its count matches the tank within 0.53 counts and first_decision is met at every corner
    * - FC11
      - CI time grows past 30 minutes.
      - Serious
      - Codes 0 to 7 only, two parallel decks in the band bench, varactors as one instance with m per side (35 % faster).
      - The run time in the README
-     - Open: 46 min for the whole of .ci/run on 8 cores
+     - Met: 19 min 33 s for the whole of .ci/run on 8 cores
    * - FC12
      - The loop gain spreads about four times, so the loop may be stable at one end only.
      - Minor
      - The alc bench steps the code at vtune 0.2 V and vtune at code 0, at every corner, and prints overshoot and settling.
      - Rows alc_settle_code, alc_overshoot_code, alc_settle_tune, alc_overshoot_tune
-     - Vtune step met at every corner (settles in 17.5 to 28.3 ns); code step missed (61.5, 69.4 and over 99.9 ns) because the units hold the tank at code 7
+     - Vtune step met at every corner (settles in 17.5 to 27.9 ns); code step missed (99.7 ns or more at every corner) because the units hold the tank at code 7
    * - FC13
      - Extraction is capacitance only, so the lp and ln bus resistance is unseen.
      - Minor
      - The layout script is to print the bus resistance from its squares.
      - layout_vco_core
-     - Open (not drawn)
+     - Open (vco_nic is drawn; the core is not)
    * - FC14
      - A fresh machine needed three commands.
      - Minor
@@ -241,12 +241,12 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
    * - FC15
      - The off units' capacitance eats the tuning ratio.
      - Minor
-     - The unit off is 15.6 fF at tt (nic_unit bench).
-     - Row tuning_ratio at ff_hot, nic_unit bench
-     - Met: tuning_ratio 1.276 at ff_hot
+     - The unit off is 16.3 fF at tt on the schematic with its wire loads (nic_unit bench), and 18.4 fF on the drawn unit's extraction (row nic_off_capacitance, at most 20 fF).
+     - Row tuning_ratio at ff_hot, nic_unit bench, signoff/vco_nic.toml
+     - Met: tuning_ratio 1.274 at ff_hot
    * - FC16
      - The extracted core would simulate about 70 times slower.
      - Minor
      - The project's own extraction with merged fingers is planned for the drawn cells.
      - The run time in the README
-     - Open (not drawn)
+     - Open (vco_nic is drawn and extracted by signoff in its own configuration; the benches of the whole circuit still simulate schematics)

@@ -54,38 +54,54 @@ vco_cal takes clk_ref (16 MHz), rst_n and fdiv, and drives code[3:0], busy, done
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (doc/wire_loads.md). Nothing is drawn or extracted yet. The figures come from the clean-clone run of `.ci/run` on commit f494cad (2026-12-25), except the swing, hd3 and start-up rows, whose wave bench passed signoff's 30-minute limit under that run's load and was run again on its own (`signoff sim signoff/vco.toml wave --samples 0`, same circuit).
+Every figure below comes from the clean-clone run of `.ci/run` on commit cdee7b3 (2026-12-25, 19 min 33 s on 8 cores), on the schematics with estimated wire loads (doc/wire_loads.md). vco_nic is drawn and passes its own sign-off (see Layout), but the benches of signoff/vco.toml still simulate its schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| band_top, f at vtune 0.2 V | at least 1.92 GHz | 1.995 | 1.992 | 1.979 | met |
-| band_bottom, f at vtune 1.6 V | at most 1.72 GHz | 1.514 | 1.481 | 1.552 | met |
-| tuning_ratio | at least 1.22 | 1.318 | 1.345 | 1.276 | met |
-| step_min, NIC step per LSB | at least 40 MHz | 58.1 | -6.0 | 38.3 | missed |
-| step_max, NIC step per LSB | at most 70 MHz | 58.1 | -6.0 | 38.3 | met |
-| swing, differential peak | at least 400 mV | 451 | 433 | 492 | met |
-| hd3 | at most -20 dBc | -39.3 | -38.7 | -40.0 | met |
-| startup, enable to 90 % swing | at most 50 ns | 27.8 | 86.0 | 27.7 | missed at ss_cold |
-| nic_flat, worst code | at most 20 % | 5.2 | 4.0 | 20.05 | missed at ff_hot |
-| nic_flat_mismatch, worst of 20 samples | at most 20 % | | | 25.7 | missed (15 of 60 over) |
-| first_decision | 1 (correct) | 1 | 1 | 0 | missed at ff_hot |
-| chip_count, first count against the tank | at most 1 count | 0.27 | | | met |
-| supply_current at the calibrated code | at most 10 mA | 6.06 | | | met |
-| alc_settle_code, code step 0 to 7 | at most 62.5 ns | 61.5 | 69.4 | 99.9 or more | missed |
-| alc_overshoot_code | at most 15 % | 0.09 | 0.48 | 127.8 | missed at ff_hot |
-| alc_settle_tune, vtune step 0.2 to 1.6 V | at most 62.5 ns | 22.8 | 28.3 | 17.5 | met |
-| alc_overshoot_tune | at most 15 % | 0.17 | 1.19 | 0.04 | met |
+| band_top, f at vtune 0.2 V (GHz) | at least 1.92 | 1.990 | 1.985 | 1.975 | met |
+| band_bottom, f at vtune 1.6 V (GHz) | at most 1.72 | 1.512 | 1.479 | 1.550 | met |
+| tuning_ratio | at least 1.22 | 1.316 | 1.342 | 1.274 | met |
+| step_min, NIC step per LSB (MHz) | at least 40 | 63.9 | 51.8 | 51.4 | met |
+| step_max, NIC step per LSB (MHz) | at most 70 | 63.9 | 51.8 | 51.4 | met |
+| swing, differential peak (mV) | at least 400 | 468 | 443 | 497 | met |
+| hd3 (dBc) | at most -20 | -39.4 | -37.1 | -40.1 | met |
+| startup, enable to 90 % swing (ns) | at most 50 | 28.4 | 43.7 | 28.4 | met |
+| nic_flat, worst code (%) | at most 20 | 0.08 | 9.62 | 12.38 | met |
+| nic_flat_mismatch, worst of 20 samples (%) | at most 20 | 3.75 | 12.94 | 15.54 | met |
+| first_decision | 1 (correct) | 1 | 1 | 1 | met |
+| chip_count, first count against the tank | at most 1 count | 0.256 |  |  | met |
+| supply_current at the calibrated code (mA) | at most 10 | 6.35 |  |  | met |
+| alc_settle_code, code step 0 to 7 (ns) | at most 62.5 | 99.8 | 99.7 | 99.7 | missed |
+| alc_overshoot_code (%) | at most 15 | 138.0 | 144.7 | 125.9 | missed |
+| alc_settle_tune, vtune step 0.2 to 1.6 V (ns) | at most 62.5 | 22.6 | 27.9 | 17.5 | met |
+| alc_overshoot_tune (%) | at most 15 | 0.22 | 1.18 | 0.04 | met |
 | Calibrated code | | 0 | 0 | 0 | |
 
-Every corner calibrates at code 0, so each step row is the step from code 0 to code 1. The alc rows are the project's own rows for the amplitude loop's stability; the others are the specification's. The tuning curves at both vtune ends for codes 0 to 7 are in the band bench's log. At tt and ss_cold the frequency falls at code 2 and again at code 4, because two or more units switched on take the swing out of the loop: the first search trial, code 7, then runs at about 1 V of swing with the pair's tail off. The first decision is still scored correct at tt and ss_cold, since the collapsed code 7 counts 62 and 64, above the pass threshold. doc/failures/ holds the causes found so far.
+Every corner calibrates at code 0, so each step row is the step from code 0 to code 1. The alc rows are the project's own rows for the amplitude loop's stability, and the others are the specification's. The tuning curves at both vtune ends for codes 0 to 7 are in the band bench's log.
 
-The wave bench also printed the largest gate-oxide voltage of a varactor over a cycle: 1.98 V at tt, 1.89 V at ss_cold and 2.08 V at ff_hot. These are above the 1.8 V nominal supply of pfet_01v8, and the comparison with the kit's reliability limit for that oxide has not been made yet. It printed the smallest drain-source voltage of a NIC M1 at the code above the calibrated one as 0.31 V (tt), 0.12 V (ss_cold) and 0.46 V (ff_hot), and of its tail as 0.048, 0.024 and 0.117 V, so the tails pass through triode at the swing's trough. The ss_cold start-up miss is at code 1, vtune 1.6 V, where the unit switched on at enable settles slowly (doc/failures/nic-switch-on-settling.md).
+At vtune 0.2 V the frequency rises with the code up to code 3 at tt and ss_cold and up to code 4 at ff_hot, and falls above. From there on the units switched on hold the tank without the pair: the amplitude loop drives the pair's tail to its bottom, and the swing runs to about 1 V. The first search trial, code 7, therefore runs collapsed, at 1.98, 1.99 and 2.03 GHz. Its count still matches the tank's frequency within 0.26, 0.09 and 0.53 counts, and the first decision is correct at every corner. The code-step rows of the loop miss for the same reason (doc/failures/alc-code-step-overshoot.md). At vtune 1.6 V the frequency rises at every swept code at tt and ss_cold, and at ff_hot it falls once, at code 2 (1.576 to 1.546 GHz).
+
+The wave bench prints the largest gate-oxide voltage of a varactor over a cycle: 1.98 V at tt, 1.88 V at ss_cold and 2.08 V at ff_hot. The SkyWater SKY130 PDK documentation (device details, 1.8 V PMOS FET) gives 0 to -1.95 V of VGS as the range where the models are valid. The varactor leaves that range by 0.03 V at tt and 0.13 V at ff_hot. No reliability limit of the oxide beyond that range has been compared. The bench also prints the smallest drain-source voltage of a NIC M1 at the code above the calibrated one, 0.20 V (tt), 0.11 V (ss_cold) and 0.37 V (ff_hot), and of its tail, 0.16, 0.20 and 0.15 V.
 
 The search, model, logic and flow rows (search_time, search_code, model_agreement, phase_noise, logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast) have no bench yet. The rows that are not met, and the parts that are not built, are listed in signoff/pending with their reasons.
 
+## Layout
+
+layout/nic.py draws one NIC unit, vco_nic, from devices that the kit's Magic generators draw, and `make layout` writes it to build/gds/vco_nic.gds. The cell is 50.8 by 77.2 um (3923 um2). M1 to M4 sit in one deep n-well split into four p-wells. M1 to M6 each keep their body on their own source and so need their own well, so each pair is drawn mirrored about the cell's centre line, with a dummy at both ends of every device, rather than interdigitated. lp and ln enter on met2 from opposite edges. doc/vco_nic_layout.png is drawn from the GDS by `make picture` (layout/render.py).
+
+signoff/vco_nic.toml, of kind analog, runs DRC (KLayout and Magic), LVS and capacitance extraction on the unit, with one row on its extraction. LVS compares the layout with the unit's schematic less its estimated wire loads (build/layout/vco_nic.spice, written by `make layout`), since the loads are ideal capacitors, which LVS refuses.
+
+| vco_nic, run of cdee7b3 | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DRC errors | 0 | 0 | | |
+| LVS | match | match | | |
+| nic_off_capacitance, one unit off between lp and ln at 1.95 GHz, extracted (fF) | at most 20 | 18.39 | 18.25 | 18.48 |
+
+The schematic gives 16.3 fF for the same figure with its estimated wire loads (nic_unit bench at tt). The pair, the tank, the mirror and the assembled core are not drawn yet.
+
 ## Getting started
 
-You need the tools of this machine: ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Python 3 with numpy, scipy, pytest and matplotlib, the SKY130 kit under PDK_ROOT, and the sign-off command `signoff`, which the project needs but does not contain.
+You need the tools of this machine: ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Python 3 with numpy, scipy, pytest and matplotlib, Magic and the klayout Python module of $PYTHON_EXE for the layout, the SKY130 kit under PDK_ROOT, and the sign-off command `signoff`, which the project needs but does not contain.
 
 On a fresh machine the make targets check for the simulators and install the Python packages that they use. To run the VCO at typical and print its tuning curve and calibrated code, run:
 
@@ -95,7 +111,7 @@ To run the tests (pytest, then the whole sign-off run), run:
 
     make check
 
-`make check` runs pytest, then `signoff run` on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 46 min (2777 s) on 8 cores in the clean-clone run of f494cad. `make typical` runs the band bench at tt alone and took about 19 minutes on two cores (a run on 2026-12-25 while other benches ran beside it). It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
+`make check` runs pytest, then `signoff run` on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 19 min 33 s on 8 cores in the clean-clone run of cdee7b3. `make typical` runs the band bench at tt alone and took about 19 minutes on two cores (a run on 2026-12-25 while other benches ran beside it). It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
 
 `make layout` draws the cells that have a drawing in layout/ with Magic's device generators and klayout.db, and writes their GDS to build/gds/. So far only vco_nic is drawn (layout/nic.py). `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml and writes doc/crossings.md; it has not been run yet.
 
@@ -112,21 +128,21 @@ To run the tests (pytest, then the whole sign-off run), run:
 | alc | benches/alc.sp | The whole circuit with a code step from 0 to 7 at vtune 0.2 V and a vtune step from 0.2 to 1.6 V at code 0; prints the swing's overshoot and settling |
 | chip | benches/chip.sp | Runs every block with vco_cal through d_cosim from reset through the first search decision |
 
-The nic_noise bench refers every device's noise to a current source across lp and ln, so each figure is a differential noise current density across the tank and does not depend on the load. It checks the inductor's part against 4kT Re(1/Z) of the fixture inductor and fails when the two differ by more than 2 %. The deck turns KLU off, since KLU gives wrong noise densities. The runs at each corner on commit f0b2a20 gave the figures below. One unit switched on injects 15 to 22 times the inductor's loss noise, mostly from its tails and followers, and its drain shunt gives about 2 % of that. A unit switched off adds about 1.3 %, nearly all from its shunt. A scratch .noise deck of the whole vco_core at code 0 (tt, commit f0b2a20, ptail on nbias as in the nic_ac bench) gave 19.4 % for the 15 off units together, 18.8 % from their shunts. The figures are small-signal at the operating point with no swing. In the oscillator the tails pass through triode at the swing's trough, so their noise there differs.
+The nic_noise bench refers every device's noise to a current source across lp and ln, so each figure is a differential noise current density across the tank and does not depend on the load. It checks the inductor's part against 4kT Re(1/Z) of the fixture inductor and fails when the two differ by more than 2 %. The deck turns KLU off, since KLU gives wrong noise densities. The runs at each corner on commit cdee7b3 (`signoff sim signoff/vco.toml nic_noise --corner C`; CI does not run this bench, since no row uses it) gave the figures below. One unit switched on injects 18 to 24 times the inductor's loss noise, mostly from its tails and followers, and its drain shunt gives about 2 % of that. A unit switched off adds about 0.9 %, two thirds of it from its shunt and most of the rest from the follower bias resistors and hold switches. A scratch .noise deck of the whole vco_core at code 0 (tt, commit f0b2a20, before the units' input hold and the L = 0.2 um core, ptail on nbias as in the nic_ac bench) gave 19.4 % for the 15 off units together, 18.8 % from their shunts. The figures are small-signal at the operating point with no swing. In the oscillator the tails pass through triode at the swing's trough, so their noise there differs.
 
 | Figure at 1.95 GHz | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Inductor loss noise, pA/rtHz | 6.46 | 5.69 | 7.06 |
-| One unit on, pA/rtHz | 27.7 | 26.5 | 27.1 |
-| One unit on, against the inductor loss | 18.4 times | 21.6 times | 14.8 times |
-| Drain shunt with its unit on, against the inductor loss | 39 % | 40 % | 37 % |
-| Tails, share of the unit on | 54.3 % | 55.0 % | 55.1 % |
-| Followers M5 to M8 with their bias resistors, share | 27.2 % | 25.7 % | 26.6 % |
-| Bleeds, share | 7.4 % | 6.6 % | 8.9 % |
-| M1 and M2, share | 7.3 % | 8.3 % | 6.3 % |
-| Drain shunt, share | 2.1 % | 1.9 % | 2.5 % |
-| Diodes, share | 1.7 % | 2.6 % | 0.6 % |
-| One unit off, against the inductor loss | 1.29 % | 1.30 % | 1.18 % |
+| One unit on, pA/rtHz | 29.7 | 28.1 | 30.1 |
+| One unit on, against the inductor loss | 21.2 times | 24.3 times | 18.2 times |
+| Drain shunt with its unit on, against the inductor loss | 42 % | 42 % | 41 % |
+| Tails, share of the unit on | 55.0 % | 57.0 % | 52.7 % |
+| Followers M5 to M8 with their bias resistors and hold switches, share | 25.7 % | 23.7 % | 27.9 % |
+| Bleeds, share | 6.9 % | 6.1 % | 8.2 % |
+| M1 and M2, share | 8.9 % | 9.1 % | 8.1 % |
+| Drain shunt, share | 2.0 % | 1.7 % | 2.3 % |
+| Diodes, share | 1.6 % | 2.4 % | 0.9 % |
+| One unit off, against the inductor loss | 0.93 % | 0.91 % | 0.88 % |
 
 The benches share a fixture (benches/fixture.spice): the off-chip inductor as two 1.5 nH halves with Q 10 and 50 fF per end, the 200 uA reference with 1 Mohm and 1 pF, kit-transistor inverters on every logic input, 30 fF on outp and outn, vtune through 1 kohm, and thermal-level kicks on the tank (about 60 uV) and the divider just after enable. benches/post.py turns the waveforms into figures with the measurements in kainic/.
 
