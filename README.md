@@ -125,6 +125,7 @@ To run the tests (pytest, then the whole sign-off run), run:
 | nic_ac | benches/nic_ac.sp | Runs .ac on vco_core at every code and measures the flatness of the switched cancellation |
 | nic_unit | benches/nic_unit.sp | One unit with the mirror under a 1.95 and 2.45 GHz differential sine at 50 to 600 mV, on and off, and switched on under drive; prints C, G and device voltages (no row) |
 | nic_noise | benches/nic_noise.sp | Runs .noise on one unit with the mirror at bit 0, on and off, across the fixture inductor, and prints at 1.95 GHz the noise current that the unit injects into the tank, the share of each device group and both against the inductor's loss noise (no row) |
+| nic_off | benches/nic_off.sp | Runs .ac on vco_nic alone, switched off, and prints its capacitance between lp and ln at 1.95 GHz; signoff/vco_nic.toml runs it on the unit's extraction (row nic_off_capacitance) |
 | alc | benches/alc.sp | The whole circuit with a code step from 0 to 7 at vtune 0.2 V and a vtune step from 0.2 to 1.6 V at code 0; prints the swing's overshoot and settling |
 | chip | benches/chip.sp | Runs every block with vco_cal through d_cosim from reset through the first search decision |
 
