@@ -219,7 +219,7 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Serious
      - Codes 0 to 7 only, two parallel decks in the band bench, varactors as one instance with m per side (35 % faster).
      - The run time in the README
-     - Open: 19 min 33 s for the whole of .ci/run on 8 cores (cdee7b3), but 31 min 44 s on the same circuit (ae97a71)
+     - Open: 19 min 33 s for the whole of .ci/run on 8 cores (cdee7b3), but 31 min 44 s and 35 min 28 s on the same circuit (ae97a71, c845122)
    * - FC12
      - The loop gain spreads about four times, so the loop may be stable at one end only.
      - Minor

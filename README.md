@@ -111,7 +111,7 @@ To run the tests (pytest, then the whole sign-off run), run:
 
     make check
 
-`make check` runs pytest, then `signoff run` on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 19 min 33 s on 8 cores in the clean-clone run of cdee7b3, and 31 min 44 s in the run of ae97a71 on the same circuit, whose figures were the same. `make typical` runs the band bench at tt alone and took about 19 minutes on two cores (a run on 2026-12-25 while other benches ran beside it). It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
+`make check` runs pytest, then `signoff run` on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 19 min 33 s on 8 cores in the clean-clone run of cdee7b3, 31 min 44 s in the run of ae97a71 and 35 min 28 s in the run of c845122, on the same circuit and with the same figures. `make typical` runs the band bench at tt alone and took about 19 minutes on two cores (a run on 2026-12-25 while other benches ran beside it). It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
 
 `make layout` draws the cells that have a drawing in layout/ with Magic's device generators and klayout.db, and writes their GDS to build/gds/. So far only vco_nic is drawn (layout/nic.py). `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml and writes doc/crossings.md; it has not been run yet.
 
