@@ -40,18 +40,19 @@ def run_folder():
     return Path(folder)
 
 
-def temperature():
-    value = os.environ.get("SIGNOFF_TEMP")
+def corner_value(name):
+    value = os.environ.get(name)
     if value is None:
-        raise MeasurementError("SIGNOFF_TEMP is not set")
+        raise MeasurementError(f"{name} is not set")
     return float(value)
+
+
+def temperature():
+    return corner_value("SIGNOFF_TEMP")
 
 
 def supply():
-    value = os.environ.get("SIGNOFF_VDD")
-    if value is None:
-        raise MeasurementError("SIGNOFF_VDD is not set")
-    return float(value)
+    return corner_value("SIGNOFF_VDD")
 
 
 def read_sweep(path, extra=()):

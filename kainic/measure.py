@@ -10,28 +10,36 @@ class NotSettledError(MeasurementError):
     """A swing still growing at the end of its run."""
 
 
-def read_columns(path, names):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, rows=2):
+    """Header and rows of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
-
-    # Check the header
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasurementError(f"{path}: no column {missing} in header {header}")
+    if not header:
+        raise MeasurementError(f"{path}: no header")
 
     # Parse every row
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
         raise MeasurementError(f"{path}: garbled row: {error}") from error
-    if data.shape[1] != len(header) or len(data) < 2:
-        raise MeasurementError(f"{path}: expected {len(header)} columns and two rows at least")
+    if data.shape[1] != len(header) or len(data) < rows:
+        raise MeasurementError(f"{path}: expected {len(header)} columns and {rows} rows at least")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: value that is not a number")
+    return header, data
+
+
+def read_columns(path, names):
+    """Named columns of a wrdata file whose first column is time."""
+    header, data = read_table(path)
+
+    # Check the header
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasurementError(f"{path}: no column {missing} in header {header}")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasurementError(f"{path}: time does not increase")
     return {name: data[:, header.index(name)] for name in names}

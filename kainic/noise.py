@@ -1,7 +1,7 @@
 """Noise of one NIC unit at the tank"""
 import numpy as np
 
-from .measure import MeasurementError
+from .measure import MeasurementError, read_table
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
@@ -38,24 +38,7 @@ def read_densities(path, frequency=FREQUENCY):
     The file holds a header of vector names and one row for each frequency.
     Returns a dict of every vector's value at the frequency asked for.
     """
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    if len(lines) < 2:
-        raise MeasurementError(f"{path}: need a header and one row at least")
-    header, rows = lines[0], lines[1:]
-
-    # Parse the rows
-    try:
-        data = np.array([[float(value) for value in row] for row in rows if len(row) == len(header)])
-    except ValueError as error:
-        raise MeasurementError(f"{path}: garbled row: {error}") from error
-    if len(data) != len(rows):
-        raise MeasurementError(f"{path}: a row does not hold {len(header)} values")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: value that is not a number")
+    header, data = read_table(path, rows=1)
 
     # Pick the row at the frequency
     if "frequency" not in header:
