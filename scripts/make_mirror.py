@@ -28,6 +28,11 @@ HOLD_RESISTOR_LENGTH = 108  # 100 kohm at W = 0.35 um
 HOLD_CAPACITOR_SIDE = 12.2  # 0.3 pF, 30 ns with the resistor
 
 
+def first_only(copy, text):
+    """A device note on the first copy only."""
+    return text if copy == 0 else ""
+
+
 def mirror():
     lines = [
         "* vco_mirror",
@@ -58,10 +63,9 @@ def mirror():
         "* otherwise moved every tail current by several percent at once.",
     ]
     for copy in range(PB_COPIES):
-        first = copy == 0
         lines += [
-            nfet(f"XMPS_{copy}", "pb", "iref", "vss", "vss", 1, 0.5, 1, "25 uA sink" if first else ""),
-            pfet(f"XMPD_{copy}", "pb", "pb", "vdd", "vdd", 4, 0.5, 1, "pb diode" if first else ""),
+            nfet(f"XMPS_{copy}", "pb", "iref", "vss", "vss", 1, 0.5, 1, first_only(copy, "25 uA sink")),
+            pfet(f"XMPD_{copy}", "pb", "pb", "vdd", "vdd", 4, 0.5, 1, first_only(copy, "pb diode")),
         ]
     lines += [
         "",
@@ -75,26 +79,21 @@ def mirror():
         "* through that copy's sink.",
     ]
     for copy in range(REPLICA_COPIES):
-        first = copy == 0
-
-        def note(text):
-            return text if first else ""
-
         lines += [
-            pfet(f"XMGS_{copy}", "g", "pb", "vdd", "vdd", 12.8, 0.5, 4, note("80 uA")),
+            pfet(f"XMGS_{copy}", "g", "pb", "vdd", "vdd", 12.8, 0.5, 4, first_only(copy, "80 uA")),
             nfet(f"XMG1_{copy}", "g", "g", "x", "x", M1_REPLICA_WIDTH, 0.15, 1,
-                 note("M1 at its current density, body on source")),
-            resistor(f"XRGX_{copy}", "x", "z", "vss", 0.35, REPLICA_RESISTOR_LENGTH, note("swing share")),
-            nfet(f"XMRT_{copy}", "z", "tr", "vss", "vss", REPLICA_TAIL_WIDTH, TAIL_LENGTH, 1, note("tail replica")),
-            pfet(f"XMTS_{copy}", "tr", "pb", "vdd", "vdd", TAIL_SOURCE_WIDTH, 0.5, 1, note("20 uA")),
-            nfet(f"XMTD_{copy}", "tr", "tr", "vss", "vss", TAIL_DIODE_WIDTH, TAIL_LENGTH, 1, note("tail gate density")),
+                 first_only(copy, "M1 at its current density, body on source")),
+            resistor(f"XRGX_{copy}", "x", "z", "vss", 0.35, REPLICA_RESISTOR_LENGTH, first_only(copy, "swing share")),
+            nfet(f"XMRT_{copy}", "z", "tr", "vss", "vss", REPLICA_TAIL_WIDTH, TAIL_LENGTH, 1, first_only(copy, "tail replica")),
+            pfet(f"XMTS_{copy}", "tr", "pb", "vdd", "vdd", TAIL_SOURCE_WIDTH, 0.5, 1, first_only(copy, "20 uA")),
+            nfet(f"XMTD_{copy}", "tr", "tr", "vss", "vss", TAIL_DIODE_WIDTH, TAIL_LENGTH, 1, first_only(copy, "tail gate density")),
             pfet(f"XMGF_{copy}", "gbr", "gbr", "g", "g", FOLLOWER_REPLICA_WIDTH, 0.15, 2,
-                 note("follower at its current density")),
+                 first_only(copy, "follower at its current density")),
             nfet(f"XMGK_{copy}", "gbr", "iref", "vss", "vss", 2.4, 0.5, 3,
-                 note("40 uA, and 20 uA of the buffer diode")),
-            pfet(f"XMHS_{copy}", "h", "pb", "vdd", "vdd", 3.2, 0.5, 1, note("20 uA")),
+                 first_only(copy, "40 uA, and 20 uA of the buffer diode")),
+            pfet(f"XMHS_{copy}", "h", "pb", "vdd", "vdd", 3.2, 0.5, 1, first_only(copy, "20 uA")),
             nfet(f"XMHD_{copy}", "h", "h", "gbr", "vss", BUFFER_DIODE_WIDTH, 0.5, 1,
-                 note("level shift, body on vss like the follower")),
+                 first_only(copy, "level shift, body on vss like the follower")),
         ]
     lines += [
         "",
@@ -133,13 +132,12 @@ def mirror():
         # diode runs at 100 uA, since its two tails hold about 3 pF of gate:
         # at 20 uA the gate took over 100 ns to charge after a code step.
         for copy in range(units):
-            first = copy == 0
             lines += [
-                pfet(f"XTS{bit}_{copy}", f"ts{bit}", "pb", "vdd", "vdd", GATE_SOURCE_WIDTH, 0.5, 5, "100 uA" if first else ""),
+                pfet(f"XTS{bit}_{copy}", f"ts{bit}", "pb", "vdd", "vdd", GATE_SOURCE_WIDTH, 0.5, 5, first_only(copy, "100 uA")),
                 nfet(f"XTD{bit}_{copy}", f"tb{bit}", f"tb{bit}", "vss", "vss", GATE_DIODE_WIDTH, TAIL_LENGTH, 5,
-                     "tail gate diode" if first else ""),
+                     first_only(copy, "tail gate diode")),
                 nfet(f"XT{bit}P_{copy}", f"s{bit}p", f"tb{bit}", "vss", "vss", TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS,
-                     "2.6 mA" if first else ""),
+                     first_only(copy, "2.6 mA")),
                 nfet(f"XT{bit}N_{copy}", f"s{bit}n", f"tb{bit}", "vss", "vss", TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS),
             ]
 
@@ -148,12 +146,11 @@ def mirror():
             # follower sources, so a lone 0.8 um diode set each unit's diode
             # current with a wide mismatch spread.
             for pair in range(FOLLOWER_COPIES):
-                label = first and pair == 0
                 lines += [
                     nfet(f"XFS{bit}_{copy}_{pair}", f"fs{bit}", "iref", "vss", "vss", SINK_WIDTH, 0.5, 1,
-                         "50 uA" if label else ""),
+                         first_only(copy + pair, "50 uA")),
                     pfet(f"XFD{bit}_{copy}_{pair}", f"f{bit}", f"f{bit}", "vdd", "vdd", FOLLOWER_DIODE_WIDTH, 0.15, 1,
-                         "follower bias diode" if label else ""),
+                         first_only(copy + pair, "follower bias diode")),
                 ]
         lines.append("")
     lines += [
