@@ -52,13 +52,13 @@ def run_bench(bench, corners, keep):
     return tables
 
 
-def write_report(results, path, started):
+def write_report(results, path, started, commit):
     lines = [
         "# Crossings",
         "",
         "Each block's shortest bench was run once at the crossings of the specification's ranges "
         "that the sign-off corners leave out, by `make crossings` "
-        f"(scripts/crossings.py, {started:%Y-%m-%d %H:%M} UTC). The corners are defined in "
+        f"(scripts/crossings.py, commit {commit}, {started:%Y-%m-%d %H:%M} UTC). The corners are defined in "
         "crossings/crossings.toml. Each table below is the sign-off command's own table for that "
         "run; a bench that failed to run is listed with its exit code.",
         "",
@@ -100,13 +100,15 @@ def main():
     keep = ROOT / "build/crossings"
     keep.mkdir(parents=True, exist_ok=True)
     started = datetime.now(timezone.utc)
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                            capture_output=True, text=True, check=True).stdout.strip()
 
     # Run benches side by side, corners in turn
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {bench: pool.submit(run_bench, bench, corners, keep) for bench in benches}
         results = {bench: future.result() for bench, future in futures.items()}
 
-    write_report(results, ROOT / arguments.report, started)
+    write_report(results, ROOT / arguments.report, started, commit)
     print(f"crossings: wrote {arguments.report}")
     missing = [(bench, corner) for bench, tables in results.items()
                for corner, (text, _, _) in tables.items() if not text]
