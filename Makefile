@@ -9,6 +9,7 @@ RTL := rtl/vco_cal_cosim.sv rtl/vco_cal.sv
 PACKAGES := numpy scipy pytest matplotlib
 TOOLS := ngspice verilator iverilog vvp signoff
 TYPICAL := build/typical
+DRAWN := vco_nic
 
 .PHONY: all setup cosim layout picture typical crossings test signoff check clean
 
@@ -46,7 +47,10 @@ $(COSIM): $(RTL) | setup
 layout: setup
 	$(PYTHON) layout/draw.py
 	@mkdir -p build/layout
-	grep -v '^cw_' cells/vco_nic.spice > build/layout/vco_nic.spice
+	@for cell in $(DRAWN); do \
+	  echo "layout: schematic of $$cell less its wire loads"; \
+	  grep -v '^cw_' cells/$$cell.spice > build/layout/$$cell.spice; \
+	done
 
 # Picture of the drawn unit for doc/
 # The klayout module comes from the tools' Python, which has no matplotlib.
