@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kainic import measure, nic, noise, rules, sweep, unit  # noqa: E402
+from kainic import measure, mirror, nic, noise, rules, sweep, unit  # noqa: E402
 from kainic.measure import MeasurementError  # noqa: E402
 
 MEASURE_TIME = sweep.MEASURE
@@ -287,6 +287,16 @@ def nic_off(folder):
     print(f"c_off_ff = {capacitance * 1e15:.4g}")
 
 
+def mirror_dc(folder):
+    print("mirror_dc: reading the tail currents with every bit on")
+    columns = measure.read_columns(folder / "mirror_dc.txt", ["level", *mirror.NAMES])
+    currents = mirror.tail_currents(columns)
+    for name, value in currents.items():
+        print(f"{name}: {value * 1e3:.4f} mA at {mirror.LEVEL} V")
+    for name, value in mirror.weighting(currents).items():
+        print(f"{name} = {value:.5g}")
+
+
 def nic_unit(folder):
     print("nic_unit: reading the runs of one unit on and off")
     runs = {}
@@ -388,7 +398,7 @@ def alc(folder):
 
 
 BENCHES = {"band": band, "current": current, "wave": wave, "chip": chip, "nic_ac": nic_ac, "nic_off": nic_off,
-           "nic_unit": nic_unit, "nic_noise": nic_noise, "alc": alc}
+           "mirror_dc": mirror_dc, "nic_unit": nic_unit, "nic_noise": nic_noise, "alc": alc}
 
 
 def main(arguments):
