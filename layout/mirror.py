@@ -29,14 +29,14 @@ SMALL_BAND = 0.32     # source or drain band on a short strip
 
 # Bus and trunk widths of the nets that carry current
 WIDE = {"vss": 1.2, "vdd": 1.2}
-TAIL_WIDE = {"vss": 4.0, **{f"s{bit}{side}": 0.8 + 0.5 * 2 ** bit for bit in range(4) for side in "pn"}}
+TAIL_WIDE = {"vss": 6.0, **{f"s{bit}{side}": 0.8 + 0.5 * 2 ** bit for bit in range(4) for side in "pn"}}
 TRUNK_WIDE = {"vss": 2.0, "vdd": 2.0}
-STUB = 2.0            # width of a tail output from its bus to the top edge
+STUB = 5.0            # width of a tail output or vss from its bus to the top edge
 
 # Ports by edge
 OUTPUTS = ["f0", "f1", "f2", "f3", "h0", "h1", "h2", "h3", "gb", "nbias"]
 TAIL_OUTPUTS = ["s3p", "s2p", "s1p", "s0p", "s0n", "s1n", "s2n", "s3n"]
-INPUTS = ["iref", "en", "d0", "d1", "d2", "d3", "vdd"]
+INPUTS = ["iref", "en", "d0", "d1", "d2", "d3", "vdd", "vss"]
 
 # Bit of each tail column, common-centroid about the middle column
 COLUMNS = [3, 2, 3, 3, 2, 3, 1, 0, 1, 3, 2, 3, 3, 2, 3]
@@ -385,7 +385,7 @@ def draw(drawing, devices):
         tails.append(Fet(d, cells, "tail_diode", "n", {"g": gate, "d": gate, "s": "vss", "b": "vss"}))
         tails.append(Tail(d, cells, {"g": gate, "d": f"s{bit}{sides[1]}", "s": "vss"}))
     tails.append(Fet(d, cells, "tail_dummy", "n", {"g": "vss", "d": "vss", "s": "vss", "b": "vss"}))
-    rows = [passives, transistors, tails]
+    rows = [passives + transistors, tails]
 
     # Trunk columns at the left
     trunk_nets = trunks_needed(rows)
@@ -414,12 +414,13 @@ def draw(drawing, devices):
                 gaps.append(x + tile.width + GAP / 2)
             x = snap(x + tile.width + GAP)
             row_top = max(row_top, y + tile.height)
-        widths = TAIL_WIDE if row_index == 2 else WIDE
+        widths = TAIL_WIDE if row is tails else WIDE
         reach = {}
-        if row_index == 2:
-            # Tail outputs leave in the column gaps about the middle
+        if row is tails:
+            # Tail outputs leave in the column gaps about the middle, vss in the others
             centre_gaps = sorted(range(len(gaps)), key=lambda i: abs(i - (len(gaps) - 1) / 2))[:len(TAIL_OUTPUTS)]
             reach = {net: snap(gaps[index]) for net, index in zip(TAIL_OUTPUTS, sorted(centre_gaps))}
+            ground_gaps = [snap(gaps[index]) for index in range(len(gaps)) if index not in centre_gaps]
         y = snap(route_band(d, top, exits, row_top + BAND_MARGIN, widths, x_trunk, buses, row_index, reach))
         y += BAND_MARGIN
     height = snap(y + 1.0)
@@ -434,8 +435,6 @@ def draw(drawing, devices):
             low = 0.0
         if net in OUTPUTS:
             high = height
-        if net == "vss":
-            low = TAP / 2
         d.rect(top, "met3", xt - trunk_width / 2, low - (0 if net in INPUTS else 0.2), xt + trunk_width / 2, high + (0 if net in OUTPUTS else 0.2))
         for y_bus in ys:
             d.cuts(top, "met3", xt - trunk_width / 2, y_bus - 0.2, xt + trunk_width / 2, y_bus + 0.2)
@@ -444,17 +443,22 @@ def draw(drawing, devices):
         if net in OUTPUTS:
             d.label(top, "met3", net, xt, height - 0.3)
 
-    # Tail outputs straight up from their buses
-    for net, xs in reach.items():
-        track, bus_width = buses[(net, 2)]
+    # Tail outputs and the tails' vss straight up from their buses
+    # The tails' vss also reaches the top edge, so that the level above can
+    # return up to 78 mA of tail current there and not through the trunk.
+    tail_band = rows.index(tails)
+    stubs = list(reach.items()) + [("vss", x) for x in ground_gaps]
+    for net, xs in stubs:
+        track, bus_width = buses[(net, tail_band)]
         d.rect(top, "met3", xs - STUB / 2, track - bus_width / 2, xs + STUB / 2, height)
         d.cuts(top, "met3", xs - STUB / 2, track - bus_width / 2, xs + STUB / 2, track + bus_width / 2)
-        d.label(top, "met3", net, xs, height - 0.3)
+        if net != "vss":
+            d.label(top, "met3", net, xs, height - 0.3)
 
-    # Substrate ring round the cell, vss label on it
+    # Substrate ring round the cell, tied to the vss trunk
     ring(d, top, "p", (TAP, TAP, width - TAP, height - TAP))
     d.stack(top, "met1", "met3", x_trunk["vss"] - 0.8, TAP / 2 - 0.14, x_trunk["vss"] + 0.8, TAP / 2 + 0.14)
-    d.label(top, "met1", "vss", width / 2, TAP / 2)
+    print(f"mirror: {width:.2f} by {height:.2f} um", flush=True)
     return top
 
 
@@ -473,7 +477,7 @@ def trunks_needed(rows):
     missing = [net for net in INPUTS + OUTPUTS if net not in bands]
     if missing:
         raise ValueError(f"ports with no device: {missing}")
-    return INPUTS + ["vss"] + [net for net in shared if net != "vss"] + OUTPUTS
+    return INPUTS + shared + OUTPUTS
 
 
 def route_band(d, top, exits, bottom, widths, x_trunk, buses, band, reach=None):
