@@ -6,11 +6,11 @@ from lib import boxes, parameters_key
 from nic import BAR, DIFF_TO_RING, DNWELL_INSIDE, DNWELL_OUTSIDE, NWELL_ENCLOSE, TAP, Transistor, grow, region_box, ring, serpentine
 
 # Floor plan
-# Three rows of tiles, each with a band of met4 buses above it: the passives
-# at the bottom, the small transistors in the middle and the NIC tails on
+# Two rows of tiles, each with a band of met4 buses above it: the passives
+# and the small transistors below, the NIC tails with their gate diodes on
 # top. Every terminal leaves its tile on a met3 riser straight up to its bus,
-# and a net that spans bands or is a port has a met3 trunk at the left.
-# The outputs leave at the top edge, the inputs and vdd at the bottom edge.
+# and a net that spans both bands or is a port has a met3 trunk at the left.
+# The outputs leave at the top edge, the inputs and supplies at the bottom.
 
 # Tile and routing figures (um)
 EXIT = 0.6            # riser centre outside a tap ring
@@ -33,7 +33,7 @@ TAIL_WIDE = {"vss": 6.0, **{f"s{bit}{side}": 0.8 + 0.5 * 2 ** bit for bit in ran
 TRUNK_WIDE = {"vss": 2.0, "vdd": 2.0}
 STUB = 5.0            # width of a tail output or vss from its bus to the top edge
 
-# Ports by edge
+# Ports by edge; the tails' vss also reaches the top edge, unlabelled
 OUTPUTS = ["f0", "f1", "f2", "f3", "h0", "h1", "h2", "h3", "gb", "nbias"]
 TAIL_OUTPUTS = ["s3p", "s2p", "s1p", "s0p", "s0n", "s1n", "s2n", "s3n"]
 INPUTS = ["iref", "en", "d0", "d1", "d2", "d3", "vdd", "vss"]
@@ -307,7 +307,7 @@ def draw(drawing, devices):
               "hold_resistor": HOLD_RESISTOR, "replica_resistor": REPLICA_RESISTOR}
     small = []
 
-    def add(kind, w, l, nf, nets, name=None, isolated=None):
+    def add(kind, w, l, nf, nets, isolated=None):
         spec = fet(kind, w, l, nf)
         key = f"{spec[0]}_{w}_{l}_{nf}"
         wanted[key] = spec
@@ -342,6 +342,8 @@ def draw(drawing, devices):
     add("n", 0.8, 0.15, 4, nets("g", "g", "x", "x"), isolated="vdd")
 
     # Bits: logic, switches and the per-bit groups of unit copies
+    # Copies of one unit that the schematic repeats in parallel are drawn as
+    # the fingers of one device; LVS merges both sides alike.
     for bit in range(4):
         units = 2 ** bit
         add("n", 0.65, 0.15, 1, nets(f"d{bit}", f"nb{bit}", f"na{bit}"))
