@@ -424,6 +424,8 @@ def draw(drawing, devices):
             reach = {net: snap(gaps[index]) for net, index in zip(TAIL_OUTPUTS, sorted(centre_gaps))}
             ground_gaps = [snap(gaps[index]) for index in range(len(gaps)) if index not in centre_gaps]
         y = snap(route_band(d, top, exits, row_top + BAND_MARGIN, widths, x_trunk, buses, row_index, reach))
+        if row is tails:
+            tail_exits = exits
         y += BAND_MARGIN
     height = snap(y + 1.0)
     width = snap(top.dbbox().right + EDGE)
@@ -457,6 +459,14 @@ def draw(drawing, devices):
         if net != "vss":
             d.label(top, "met3", net, xs, height - 0.3)
 
+    # Carry each tail's drain risers on to the top edge
+    # A NIC unit drawn above its tail pair then takes its source current
+    # straight down, and the buses only share it out within each bit.
+    for net, x, y0, riser in tail_exits:
+        if net in TAIL_OUTPUTS:
+            track, bus_width = buses[(net, tail_band)]
+            d.rect(top, "met3", x - riser / 2, track, x + riser / 2, height)
+
     # Substrate ring round the cell, tied to the vss trunk
     ring(d, top, "p", (TAP, TAP, width - TAP, height - TAP))
     d.stack(top, "met1", "met3", x_trunk["vss"] - 0.8, TAP / 2 - 0.14, x_trunk["vss"] + 0.8, TAP / 2 + 0.14)
@@ -467,8 +477,8 @@ def draw(drawing, devices):
 def trunks_needed(rows):
     """Nets that are ports or appear in more than one band, in trunk order.
 
-    The inputs come first, so that their trunks down to the bottom edge
-    cross no bus of another band that ends on its trunk.
+    The ports at the bottom edge come first and those at the top edge last,
+    with the nets that only join the bands between them.
     """
     bands = {}
     for index, row in enumerate(rows):
