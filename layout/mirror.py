@@ -205,7 +205,7 @@ class Tail(Tile):
         source = t.strap(0, low + 0.3, low + 6.5, left, right)
         for side in (inner[0] - TAP / 2, inner[2] + TAP / 2):
             d.cuts(top, "met1", side - 0.16, source[1], side + 0.16, source[3])
-        drain = t.strap(1, low + 8.5, high - 0.3)
+        drain = t.strap(1, high - 2.3, high - 0.3)
 
         # Risers: two for the drain, two for the source, one for the gate
         exits = []
