@@ -9,7 +9,7 @@ RTL := rtl/vco_cal_cosim.sv rtl/vco_cal.sv
 PACKAGES := numpy scipy pytest matplotlib
 TOOLS := ngspice verilator iverilog vvp signoff
 TYPICAL := build/typical
-DRAWN := vco_nic
+DRAWN := vco_nic vco_pair vco_tank
 
 .PHONY: all setup cosim layout picture typical crossings test signoff check clean
 
