@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kainic import measure, nic, noise, rules, sweep, unit  # noqa: E402
+from kainic import admittance, measure, nic, noise, rules, sweep, unit  # noqa: E402
 from kainic.measure import MeasurementError  # noqa: E402
 
 MEASURE_TIME = sweep.MEASURE
@@ -287,6 +287,29 @@ def nic_off(folder):
     print(f"c_off_ff = {capacitance * 1e15:.4g}")
 
 
+def pair_ac(folder):
+    print(f"pair_ac: reading the pair at its bias, across the tank at {admittance.FREQUENCY / 1e9:.2f} GHz")
+    columns = measure.read_columns(folder / "pair_ac.txt", ["frequency", "c_pair", "g_pair"])
+    capacitance, conductance = admittance.across_tank(columns, "c_pair", "g_pair")
+    print(f"conductance across the tank {conductance * 1e3:.3f} mS")
+    print(f"c_pair_ff = {capacitance * 1e15:.4g}")
+    print(f"g_negative_ms = {-conductance * 1e3:.4g}")
+
+
+def tank_ac(folder):
+    print(f"tank_ac: reading the tank at vtune 0.2 V and 1.6 V, {admittance.FREQUENCY / 1e9:.2f} GHz")
+    figures = {}
+    for end, tune in (("low", 0.2), ("high", 1.6)):
+        columns = measure.read_columns(folder / f"tank_{end}.txt", ["frequency", "c_tank", "g_tank"])
+        capacitance, conductance = admittance.across_tank(columns, "c_tank", "g_tank")
+        quality = 2 * np.pi * admittance.FREQUENCY * capacitance / conductance if conductance > 0 else float("inf")
+        print(f"vtune {tune} V: {capacitance * 1e12:.4f} pF, {conductance * 1e6:.2f} uS, Q {quality:.0f}")
+        figures[end] = capacitance
+    print(f"ratio of the two ends {figures['high'] / figures['low']:.4f}")
+    print(f"c_low_pf = {figures['low'] * 1e12:.4g}")
+    print(f"c_high_pf = {figures['high'] * 1e12:.4g}")
+
+
 def nic_unit(folder):
     print("nic_unit: reading the runs of one unit on and off")
     runs = {}
@@ -388,7 +411,7 @@ def alc(folder):
 
 
 BENCHES = {"band": band, "current": current, "wave": wave, "chip": chip, "nic_ac": nic_ac, "nic_off": nic_off,
-           "nic_unit": nic_unit, "nic_noise": nic_noise, "alc": alc}
+           "nic_unit": nic_unit, "nic_noise": nic_noise, "alc": alc, "pair_ac": pair_ac, "tank_ac": tank_ac}
 
 
 def main(arguments):

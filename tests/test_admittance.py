@@ -1,0 +1,88 @@
+"""Tests of the pair and tank admittance across the tank"""
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kainic.admittance import across_tank
+from kainic.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("post", ROOT / "benches/post.py")
+post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(post)
+
+
+def figures(output):
+    """The 'name = number' lines of a printout."""
+    found = {}
+    for line in output.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found[name] = float(value)
+    return found
+
+
+def write_run(path, capacitance_name, conductance_name, capacitance, conductance, first=1.9e9):
+    """An AC run as wrdata writes it, three points from the first frequency."""
+    frequency = np.array([first, first + 0.05e9, first + 0.1e9])
+    table = np.column_stack([frequency, np.full(3, capacitance), np.full(3, conductance)])
+    np.savetxt(path, table, header=f"frequency {capacitance_name} {conductance_name}", comments="")
+
+
+def test_known_admittance():
+    print("admittance: 148 fF and -10.5 mS at 1.9 GHz")
+    columns = {"frequency": np.array([1.9e9, 1.95e9]), "c": np.array([148e-15, 148e-15]),
+               "g": np.array([-10.5e-3, -10.5e-3])}
+    capacitance, conductance = across_tank(columns, "c", "g")
+    assert capacitance == pytest.approx(148e-15, rel=1e-6)
+    assert conductance == pytest.approx(-10.5e-3, rel=1e-6)
+
+
+def test_swapped_sources_fail():
+    print("admittance: negative capacitance from swapped tank sources")
+    columns = {"frequency": np.array([1.9e9]), "c": np.array([-148e-15]), "g": np.array([10.5e-3])}
+    with pytest.raises(MeasurementError):
+        across_tank(columns, "c", "g")
+
+
+def test_wrong_frequency_fails():
+    print("admittance: first point off 1.9 GHz")
+    columns = {"frequency": np.array([1.95e9]), "c": np.array([148e-15]), "g": np.array([-10.5e-3])}
+    with pytest.raises(MeasurementError):
+        across_tank(columns, "c", "g")
+
+
+def test_pair_figures(tmp_path, capsys):
+    print("pair_ac: figures from a known run")
+    write_run(tmp_path / "pair_ac.txt", "c_pair", "g_pair", 148.7e-15, -10.5e-3)
+    post.pair_ac(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["c_pair_ff"] == pytest.approx(148.7, rel=1e-3)
+    assert found["g_negative_ms"] == pytest.approx(10.5, rel=1e-3)
+
+
+def test_tank_figures(tmp_path, capsys):
+    print("tank_ac: figures from known runs at both vtune ends")
+    write_run(tmp_path / "tank_low.txt", "c_tank", "g_tank", 1.73e-12, 2.4e-4)
+    write_run(tmp_path / "tank_high.txt", "c_tank", "g_tank", 3.25e-12, 3.7e-5)
+    post.tank_ac(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["c_low_pf"] == pytest.approx(1.73, rel=1e-3)
+    assert found["c_high_pf"] == pytest.approx(3.25, rel=1e-3)
+
+
+def test_missing_run_fails(tmp_path):
+    print("tank_ac: the run at vtune 1.6 V is missing")
+    write_run(tmp_path / "tank_low.txt", "c_tank", "g_tank", 1.73e-12, 2.4e-4)
+    with pytest.raises(MeasurementError):
+        post.tank_ac(tmp_path)
+
+
+def test_garbled_run_fails(tmp_path):
+    print("pair_ac: a value that is not a number")
+    path = tmp_path / "pair_ac.txt"
+    path.write_text("frequency c_pair g_pair\n1.9e9 nan -1e-2\n1.95e9 1e-13 -1e-2\n")
+    with pytest.raises(MeasurementError):
+        post.pair_ac(tmp_path)
