@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from devices import generate
-from lib import boxes, parameters_key, um
+from lib import boxes, parameters_key
 from nic import TAP, VIA_PAD, Transistor, drop, grow, ring
 
 ROOT = Path(__file__).resolve().parent.parent
