@@ -21,6 +21,7 @@ BUS_Y = 1.3           # vtune bus on met3 along the bottom
 LADDER_BOTTOM = 3.41  # inner edge of the lowest row
 MIM_GAP = 2.0         # ladder's ring to the MIM's bottom plates
 BAR = 8.0             # height of the met4 bar over the MIM columns
+FEED = 8.0            # width of the met4 feed from each pin to its bar
 SPINE = 2.0           # width of the gate spines on met3
 TRUNK = 1.0           # width of the vtune trunks on met2
 MET4_OHMS = 0.047     # per square
@@ -91,14 +92,14 @@ def side(drawing, top, cells, plan, sign):
         y = row_devices[0].diff[1] + half_height
         for transistor in row_devices:
             for parity in (0, 1):
-                transistor.strap(parity, y - 1.5, y + 1.5)
+                transistor.strap(parity, y - 0.8, y + 0.8)
             bar = transistor.gates()
             d.stack(top, "met1", "met3", transistor.diff[0], bar[1], transistor.diff[2], bar[3])
             low = transistor.bottom_pads[0][3]
             d.stack(top, "met1", "met3", transistor.diff[0], low - 0.5, transistor.diff[2], low)
         reach = [t.columns[0] - VIA_PAD for t in row_devices] + [t.columns[-1] + VIA_PAD for t in row_devices]
         band_inner = min(reach) if sign > 0 else max(reach)
-        d.rect(top, "met2", min(band_inner, trunk_x), y - 1.5, max(band_inner, trunk_x), y + 1.5)
+        d.rect(top, "met2", min(band_inner, trunk_x), y - 0.8, max(band_inner, trunk_x), y + 0.8)
 
     # Coupling tiles above the ladder
     # The generator's array joins each column's top plates on met4 and its
@@ -146,26 +147,39 @@ def side(drawing, top, cells, plan, sign):
 
     return dict(ladder=ladder, mim=(centre_x - mim_box[2], mim_y + mim_box[1], centre_x + mim_box[2], mim_y + mim_box[3]),
                 bar=(bar_left, bar_bottom, bar_right, bar_top), plates=plates, trunk_x=trunk_x,
+                tiles=placed(d, mim, "capm", centre_x, mim_y, mirror),
                 resistor_x=resistor_x, low_pad=low_pad, centre_x=centre_x, net=tank_net)
 
 
-def resistance(figures, pin_x):
-    """Squares of met4 from the pin to the top plates of one side.
+def resistance(figures, pin_x, edge_y):
+    """Squares of met4 from a pin to the coupling tiles of its side.
 
-    The pin feeds the bar, the bar feeds each top-plate column at its top,
-    and the column feeds its tiles along its length. A uniform load along a
-    column sees a third of the column's end-to-end squares.
+    The pin's feed reaches the bar, the bar each top-plate column at its
+    top, and the column its tiles one below the other. Returns the squares
+    to the farthest tile's centre, and the squares that the tiles see in
+    parallel: each run of a column carries the share of the column's
+    current that the tiles beyond it draw, and counts with that share
+    squared.
     """
     bar = figures["bar"]
+    feed = (edge_y - bar[3]) / FEED
     height = bar[3] - bar[1]
-    branches = []
+    farthest, conductance = 0.0, 0.0
     for plate in figures["plates"]:
+        width = plate[2] - plate[0]
         along_bar = abs((plate[0] + plate[2]) / 2 - pin_x) / height
-        column = (plate[3] - plate[1]) / (plate[2] - plate[0])
-        branches.append((along_bar, column))
-    farthest = max(a + c for a, c in branches)
-    effective = 1.0 / sum(1.0 / (a + c / 3) for a, c in branches)
-    return farthest, effective
+        centres = sorted(((t[1] + t[3]) / 2 for t in figures["tiles"] if plate[0] <= (t[0] + t[2]) / 2 <= plate[2]),
+                         reverse=True)
+        if not centres:
+            raise RuntimeError("a top-plate column covers no coupling tile")
+        farthest = max(farthest, feed + along_bar + (plate[3] - centres[-1]) / width)
+        branch, above = along_bar, plate[3]
+        for index, centre in enumerate(centres):
+            share = (len(centres) - index) / len(centres)
+            branch += (above - centre) / width * share ** 2
+            above = centre
+        conductance += 1.0 / branch
+    return farthest, feed + 1.0 / conductance
 
 
 def draw(drawing, devices):
@@ -176,7 +190,8 @@ def draw(drawing, devices):
     count = plan["tiles"]
     nx = 2
     specs = {
-        "varactor": ("pfet", {"w": plan["finger"], "l": plan["length"], "nf": plan["fingers"], "guard": 0}),
+        "varactor": ("pfet", {"w": plan["finger"], "l": plan["length"], "nf": plan["fingers"], "guard": 0,
+                                 "viasrc": 40, "viadrn": 40}),
         "mim": ("mim", {"w": plan["tile"], "l": plan["tile"], "nx": nx, "ny": count // nx}),
         "resistor": ("res", {"w": plan["resistor"][0], "l": plan["resistor"][1], "guard": 0}),
     }
@@ -220,12 +235,12 @@ def draw(drawing, devices):
         half = halves[sign]
         bar = half["bar"]
         x = (bar[0] + bar[2]) / 2
-        d.rect(top, "met4", x - 4.0, bar[1], x + 4.0, edge_y)
+        d.rect(top, "met4", x - FEED / 2, bar[1], x + FEED / 2, edge_y)
         d.label(top, "met4", half["net"], x, edge_y - 0.4)
-        farthest, effective = resistance(half, x)
+        farthest, effective = resistance(half, x, edge_y)
         print(f"tank: {half['net']} on met4 from its pin at ({x:.2f}, {edge_y - 0.4:.2f}) to the coupling tiles' "
-              f"top plates: {farthest:.2f} squares to the farthest tile ({farthest * MET4_OHMS:.3f} ohm), "
-              f"{effective:.2f} squares as seen by the tiles in parallel ({effective * MET4_OHMS:.3f} ohm)", flush=True)
+              f"top plates: {farthest:.2f} squares to the farthest tile's centre ({farthest * MET4_OHMS:.3f} ohm), "
+              f"{effective:.2f} squares as the tiles see it in parallel ({effective * MET4_OHMS:.3f} ohm)", flush=True)
 
     # Labels of the bottom ports
     d.label(top, "met2", "vdd", 0.0, -1.0)
