@@ -159,6 +159,7 @@ def draw(drawing, devices):
     trunk(d, top, "met3", PTAIL_X, bottom, gate_y, 0.6)
     d.label(top, "met3", "ptail", PTAIL_X, bottom + 0.3)
 
-    # Substrate label on the ring's bottom bar
-    d.label(top, "met1", "vss", 0.0, tail_inner[1] - TAP / 2)
+    # Substrate tab from the ring down to the bottom edge, beside ptail
+    d.rect(top, "met1", -PTAIL_X - 0.3, bottom, -PTAIL_X + 0.3, tail_inner[1] - TAP / 2)
+    d.label(top, "met1", "vss", -PTAIL_X, bottom + 0.3)
     return top
