@@ -11,7 +11,7 @@ TOOLS := ngspice verilator iverilog vvp signoff
 TYPICAL := build/typical
 DRAWN := vco_nic
 
-.PHONY: all setup cosim layout picture typical crossings test signoff check clean
+.PHONY: all setup cosim layout extract picture typical crossings test signoff check clean
 
 all: cosim
 
@@ -52,6 +52,13 @@ layout: setup
 	  grep -v '^cw_' cells/$$cell.spice > build/layout/$$cell.spice; \
 	done
 
+# Extraction of the drawn cells
+# Magic extracts each drawn cell with parallel fingers merged, one device
+# with M = n for n equal fingers, into build/extracted. signoff judges that
+# netlist against its own extraction, and the benches simulate it.
+extract: layout
+	$(PYTHON) scripts/extract.py $(DRAWN)
+
 # Picture of the drawn unit for doc/
 # The klayout module comes from the tools' Python, which has no matplotlib.
 picture: layout
@@ -87,7 +94,7 @@ test: setup
 	$(PYTHON) -m pytest -v tests
 
 # Whole sign-off run of every configuration
-signoff: setup cosim layout
+signoff: setup cosim layout extract
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
