@@ -68,7 +68,7 @@ picture: layout
 # VCO at typical: tuning curve and calibrated codes
 # signoff sim exits 1 while a row is missed, which must not stop the printout.
 # A run that failed, or a row left without its figure, still fails the target.
-typical: setup
+typical: setup extract
 	@mkdir -p build
 	@echo "typical: band bench at tt, two code sweeps in parallel, several minutes"
 	@start=$$(date +%s); \
@@ -86,7 +86,7 @@ typical: setup
 # Crossings of the ranges, outside CI
 # Each block's shortest bench runs once at every crossing corner of
 # crossings/crossings.toml, and the tables go to doc/crossings.md.
-crossings: setup cosim
+crossings: setup cosim extract
 	$(PYTHON) scripts/crossings.py
 
 # Project tests
