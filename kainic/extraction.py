@@ -110,7 +110,8 @@ def parse(text, cell=None):
                 raise ExtractionError(".ends with no .subckt")
             if cell is None or current.name == cell:
                 if found is not None:
-                    raise ExtractionError(f"more than one subcircuit where one was expected: {found.name}, {current.name}")
+                    raise ExtractionError(f"more than one subcircuit where one was expected: "
+                                          f"{found.name}, {current.name}")
                 found = current
             current = None
         elif current is None:
