@@ -11,7 +11,7 @@ TOOLS := ngspice verilator iverilog vvp signoff
 TYPICAL := build/typical
 DRAWN := vco_nic vco_pair vco_tank vco_mirror
 
-.PHONY: all setup cosim layout picture typical crossings test signoff check clean
+.PHONY: all setup cosim layout extract picture typical crossings test signoff check clean
 
 all: cosim
 
@@ -52,6 +52,13 @@ layout: setup
 	  grep -v '^cw_' cells/$$cell.spice > build/layout/$$cell.spice; \
 	done
 
+# Extraction of the drawn cells
+# Magic extracts each drawn cell with parallel fingers merged, one device
+# with M = n for n equal fingers, into build/extracted. signoff judges that
+# netlist against its own extraction, and the benches simulate it.
+extract: layout
+	$(PYTHON) scripts/extract.py $(DRAWN)
+
 # Picture of the drawn unit for doc/
 # The klayout module comes from the tools' Python, which has no matplotlib.
 picture: layout
@@ -61,7 +68,7 @@ picture: layout
 # VCO at typical: tuning curve and calibrated codes
 # signoff sim exits 1 while a row is missed, which must not stop the printout.
 # A run that failed, or a row left without its figure, still fails the target.
-typical: setup
+typical: setup extract
 	@mkdir -p build
 	@echo "typical: band bench at tt, two code sweeps in parallel, several minutes"
 	@start=$$(date +%s); \
@@ -79,7 +86,7 @@ typical: setup
 # Crossings of the ranges, outside CI
 # Each block's shortest bench runs once at every crossing corner of
 # crossings/crossings.toml, and the tables go to doc/crossings.md.
-crossings: setup cosim
+crossings: setup cosim extract
 	$(PYTHON) scripts/crossings.py
 
 # Project tests
@@ -87,7 +94,7 @@ test: setup
 	$(PYTHON) -m pytest -v tests
 
 # Whole sign-off run of every configuration
-signoff: setup cosim layout
+signoff: setup cosim layout extract
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
