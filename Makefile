@@ -9,7 +9,8 @@ RTL := rtl/vco_cal_cosim.sv rtl/vco_cal.sv
 PACKAGES := numpy scipy pytest matplotlib
 TOOLS := ngspice verilator iverilog vvp signoff
 TYPICAL := build/typical
-DRAWN := vco_nic vco_pair vco_tank vco_mirror
+DRAWN := vco_nic vco_pair vco_tank vco_mirror vco_core
+EXTRACTED := vco_nic
 
 .PHONY: all setup cosim layout extract picture typical crossings test signoff check clean
 
@@ -52,18 +53,20 @@ layout: setup
 	  grep -v '^cw_' cells/$$cell.spice > build/layout/$$cell.spice; \
 	done
 
-# Extraction of the drawn cells
-# Magic extracts each drawn cell with parallel fingers merged, one device
-# with M = n for n equal fingers, into build/extracted. signoff judges that
-# netlist against its own extraction, and the benches simulate it.
+# Extraction of the drawn cells that the configurations name by extracted
+# Magic extracts each with parallel fingers merged, one device with M = n
+# for n equal fingers, into build/extracted. signoff judges that netlist
+# against its own extraction, and the benches simulate it.
 extract: layout
-	$(PYTHON) scripts/extract.py $(DRAWN)
+	$(PYTHON) scripts/extract.py $(EXTRACTED)
 
-# Picture of the drawn unit for doc/
+# Pictures of the drawn unit and core for doc/
 # The klayout module comes from the tools' Python, which has no matplotlib.
 picture: layout
-	PYTHONPATH=$$($(PYTHON_EXE) -c "import klayout, os; print(os.path.dirname(os.path.dirname(klayout.__file__)))") \
-	  $(PYTHON) layout/render.py build/gds/vco_nic.gds doc/vco_nic_layout.png
+	@for cell in vco_nic vco_core; do \
+	  PYTHONPATH=$$($(PYTHON_EXE) -c "import klayout, os; print(os.path.dirname(os.path.dirname(klayout.__file__)))") \
+	    $(PYTHON) layout/render.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # VCO at typical: tuning curve and calibrated codes
 # signoff sim exits 1 while a row is missed, which must not stop the printout.

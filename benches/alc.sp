@@ -1,6 +1,5 @@
 * alc: amplitude loop response to a code step and a vtune step
 .include cells/kainic_vco.spice
-.include cells/vco_core.spice
 .include benches/fixture.spice
 
 * Timing

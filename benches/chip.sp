@@ -1,6 +1,5 @@
 * chip: whole circuit with its search logic, from reset through the first decision
 .include cells/kainic_vco.spice
-.include cells/vco_core.spice
 .include benches/fixture.spice
 
 * Reference clock and reset

@@ -53,9 +53,8 @@ def environment(name):
 
 
 def common_includes():
-    """Models and leaf cells from signoff, then the levels above them."""
     return [environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-            ROOT / "cells/kainic_vco.spice", ROOT / "cells/vco_core.spice", ROOT / "benches/fixture.spice"]
+            ROOT / "cells/kainic_vco.spice", ROOT / "benches/fixture.spice"]
 
 
 def log_failures(text):

@@ -1,5 +1,4 @@
 * nic_ac: flatness of the switched NIC cancellation
-.include cells/vco_core.spice
 .include benches/fixture.spice
 
 * Code bits, stepped by alterparam

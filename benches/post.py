@@ -320,6 +320,19 @@ def tank_ac(folder):
     print(f"c_high_pf = {figures['high'] * 1e12:.4g}")
 
 
+def core_c(folder):
+    print("core_c: reading the core's capacitance at code 0, 1.95 GHz")
+    figures = {}
+    for name, tune in (("top", "0.2"), ("bottom", "1.6")):
+        columns = measure.read_columns(folder / f"core_c_{name}.txt", ["frequency", f"c_{name}", f"g_{name}"])
+        capacitance, conductance = admittance.across_tank(columns, f"c_{name}", f"g_{name}", at=1.95e9)
+        print(f"vtune {tune} V: {capacitance * 1e12:.4f} pF, {conductance * 1e3:.2f} mS with the pair on nbias")
+        figures[name] = capacitance
+    print(f"small-signal ratio sqrt(C at 1.6 V / C at 0.2 V) {np.sqrt(figures['bottom'] / figures['top']):.4f}")
+    print(f"c_top_pf = {figures['top'] * 1e12:.5g}")
+    print(f"c_bottom_pf = {figures['bottom'] * 1e12:.5g}")
+
+
 def nic_unit(folder):
     print("nic_unit: reading the runs of one unit on and off")
     runs = {}
@@ -421,6 +434,7 @@ def alc(folder):
 
 
 BENCHES = {"band": band, "current": current, "wave": wave, "chip": chip, "nic_ac": nic_ac, "nic_off": nic_off,
+           "core_c": core_c,
            "mirror_dc": mirror_dc, "nic_unit": nic_unit, "nic_noise": nic_noise, "alc": alc, "pair_ac": pair_ac,
            "tank_ac": tank_ac}
 

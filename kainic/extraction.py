@@ -33,8 +33,8 @@ class Device:
         for name, text in self.params.items():
             if name.lower() == key:
                 try:
-                    return float(text)
-                except ValueError as error:
+                    return spice_number(text)
+                except ExtractionError as error:
                     raise ExtractionError(f"{self.name}: {name}={text} is not a number") from error
         if default is None:
             raise ExtractionError(f"{self.name}: no parameter {key}")
@@ -129,12 +129,29 @@ def parse(text, cell=None):
     return found
 
 
-def capacitance_ff(text):
-    """Value of an extracted capacitor in fF (Magic writes it with an f)."""
-    match = re.fullmatch(r"([-+0-9.eE]+)(f?)", text)
+SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A number as SPICE writes it, with its scale suffix (5.9356k, 0.49p, 0)."""
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkg]?)", text.lower())
     if not match:
-        raise ExtractionError(f"capacitance {text!r} is not in fF")
-    return float(match.group(1))
+        raise ExtractionError(f"{text!r} is not a number")
+    return float(match.group(1)) * SUFFIXES[match.group(2)]
+
+
+def capacitance_ff(text):
+    """Value of an extracted capacitor in fF; Magic writes f, or p from 0.1 pF up.
+
+    A value of 1 nF or more can only be a number without its scale, so it fails.
+    """
+    try:
+        value = spice_number(text) * 1e15
+    except ExtractionError as error:
+        raise ExtractionError(f"capacitance {text!r} is not a number") from error
+    if not 0 <= value < 1e6:
+        raise ExtractionError(f"capacitance {text!r} is out of range")
+    return value
 
 
 def is_dummy(device):

@@ -1,6 +1,7 @@
 """Flatness of the switched NIC cancellation"""
 import numpy as np
 
+from . import admittance
 from .measure import MeasurementError
 
 LOW_HZ = 100e6
@@ -50,18 +51,5 @@ def flatness(curves):
 
 
 def off_capacitance(columns):
-    """Capacitance and conductance of one unit switched off, from the nic_off run.
-
-    The figure is the first point, at 1.95 GHz. A capacitance that is not
-    positive means swapped tank sources or a broken deck, so it fails.
-    """
-    frequency = np.atleast_1d(columns["frequency"])
-    capacitance = np.atleast_1d(columns["c_off"])
-    conductance = np.atleast_1d(columns["g_off"])
-    if frequency.size < 1 or abs(frequency[0] - 1.95e9) > 1e6:
-        raise MeasurementError("nic_off: the first point is not at 1.95 GHz")
-    if not np.all(np.isfinite(capacitance)) or not np.all(np.isfinite(conductance)):
-        raise MeasurementError("nic_off: a point is not finite")
-    if capacitance[0] <= 0:
-        raise MeasurementError(f"nic_off: capacitance {capacitance[0]:.3g} F is not positive")
-    return float(capacitance[0]), float(conductance[0])
+    """Capacitance and conductance of one unit switched off, from the nic_off run, at 1.95 GHz."""
+    return admittance.across_tank(columns, "c_off", "g_off", at=1.95e9)

@@ -8,9 +8,9 @@ LAYERS = {
     "nwell": (64, 20), "dnwell": (64, 18), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "capm": (89, 44), "boundary": (235, 4),
+    "via4": (71, 44), "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "capm": (89, 44), "boundary": (235, 4),
 }
-LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 # Cuts between metals: size, spacing, enclosure below and above (um)
 # Each enclosure is the larger of the kit's two rules, on all four sides.
@@ -19,9 +19,10 @@ CUTS = {
     ("met1", "met2"): ("via", 0.15, 0.17, 0.085, 0.085),
     ("met2", "met3"): ("via2", 0.20, 0.20, 0.085, 0.065),
     ("met3", "met4"): ("via3", 0.20, 0.20, 0.09, 0.065),
+    ("met4", "met5"): ("via4", 0.80, 0.80, 0.19, 0.31),
 }
-ORDER = ["li1", "met1", "met2", "met3", "met4"]
-WIDTH = {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30}
+ORDER = ["li1", "met1", "met2", "met3", "met4", "met5"]
+WIDTH = {"li1": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.30, "met4": 0.30, "met5": 1.60}
 
 
 def um(value):

@@ -42,6 +42,17 @@ INPUTS = ["iref", "en", "d0", "d1", "d2", "d3", "vdd", "vss"]
 COLUMNS = [3, 2, 3, 3, 2, 3, 1, 0, 1, 3, 2, 3, 3, 2, 3]
 
 
+
+def column_sides(index):
+    """Tails of a column, left then right: p on the left up to the middle column."""
+    return ("p", "n") if index <= len(COLUMNS) // 2 else ("n", "p")
+
+
+# Column pitch, equal to the NIC units' pitch in the core
+# Each unit then sits straight above the tail pair that feeds it.
+COLUMN_PITCH = 58.8
+
+
 def snap(value):
     """Centre on the 10 nm grid, so that odd half widths land on the 5 nm grid."""
     return round(value * 100) / 100
@@ -381,7 +392,7 @@ def draw(drawing, devices):
             transistors.append(Fet(d, cells, key, kind, nets_of))
     tails = [Fet(d, cells, "tail_dummy", "n", {"g": "vss", "d": "vss", "s": "vss", "b": "vss"})]
     for index, bit in enumerate(COLUMNS):
-        sides = ["p", "n"] if index <= len(COLUMNS) // 2 else ["n", "p"]
+        sides = column_sides(index)
         gate = f"tb{bit}"
         tails.append(Tail(d, cells, {"g": gate, "d": f"s{bit}{sides[0]}", "s": "vss"}))
         tails.append(Fet(d, cells, "tail_diode", "n", {"g": gate, "d": gate, "s": "vss", "b": "vss"}))
@@ -400,6 +411,12 @@ def draw(drawing, devices):
         x += width + TRUNK_PITCH - RISER
     content_left = x + 1.5
 
+    # Space the tail columns to the units' pitch
+    column_width = sum(tile.width for tile in tails[1:4]) + 3 * GAP
+    column_space = COLUMN_PITCH - column_width
+    if column_space < 0:
+        raise RuntimeError(f"mirror: a tail column is {column_width:.2f} um, wider than the pitch {COLUMN_PITCH}")
+
     # Place rows and route their bands
     y = EDGE + 1.0
     buses = {}
@@ -412,9 +429,11 @@ def draw(drawing, devices):
             found = tile.draw(top, x, y)
             exits += [item if len(item) == 4 else (*item, RISER) for item in found]
             following = row[index + 1] if index + 1 < len(row) else None
+            step = tile.width + GAP
             if isinstance(tile, Tail) and isinstance(following, Tail):
-                gaps.append(x + tile.width + GAP / 2)
-            x = snap(x + tile.width + GAP)
+                step += column_space
+                gaps.append(x + tile.width + (GAP + column_space) / 2)
+            x = snap(x + step)
             row_top = max(row_top, y + tile.height)
         widths = TAIL_WIDE if row is tails else WIDE
         reach = {}

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kainic.extraction import ExtractionError, finish, parse
+from kainic.extraction import ExtractionError, capacitance_ff, finish, parse, spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -120,3 +120,23 @@ def test_magic_error_fails(tmp_path):
     assert result.returncode == 1
     assert "FAILED" in result.stderr
     assert not (tmp_path / "out/cell.spice").exists()
+
+
+def test_capacitance_units():
+    print("extraction: 0.49 pF, 12.5 fF and 0 read as fF, a number without its scale fails")
+    assert capacitance_ff("0.49084p") == pytest.approx(490.84)
+    assert capacitance_ff("12.5f") == pytest.approx(12.5)
+    assert capacitance_ff("0") == 0.0
+    with pytest.raises(ExtractionError):
+        capacitance_ff("12.5")
+    with pytest.raises(ExtractionError):
+        capacitance_ff("12.5x")
+
+
+def test_parameter_suffixes():
+    print("extraction: 5.9356k and 2u read with their scales")
+    assert spice_number("5.9356k") == pytest.approx(5935.6)
+    assert spice_number("2u") == pytest.approx(2e-6)
+    assert spice_number("1meg") == pytest.approx(1e6)
+    with pytest.raises(ExtractionError):
+        spice_number("k5")
