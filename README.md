@@ -54,7 +54,7 @@ vco_cal takes clk_ref (16 MHz), rst_n and fdiv, and drives code[3:0], busy, done
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit cdee7b3 (2026-12-25, 19 min 33 s on 8 cores), on the schematics with estimated wire loads (doc/wire_loads.md). vco_nic is drawn and passes its own sign-off (see Layout), but the benches of signoff/vco.toml still simulate its schematic.
+Every figure below comes from the clean-clone run of `.ci/run` on commit cdee7b3 (2026-12-25, 19 min 33 s on 8 cores), on the schematics with estimated wire loads (doc/wire_loads.md). The core is drawn and passes DRC and LVS (see Layout), but the benches of signoff/vco.toml still simulate the schematics, since the extracted core misses its capacitance budget.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -87,17 +87,33 @@ The search, model, logic and flow rows (search_time, search_code, model_agreemen
 
 ## Layout
 
-layout/nic.py draws one NIC unit, vco_nic, from devices that the kit's Magic generators draw, and `make layout` writes it to build/gds/vco_nic.gds. The cell is 50.8 by 77.2 um (3923 um2). M1 to M4 sit in one deep n-well split into four p-wells. M1 to M6 each keep their body on their own source and so need their own well, so each pair is drawn mirrored about the cell's centre line, with a dummy at both ends of every device, rather than interdigitated. lp and ln enter on met2 from opposite edges. doc/vco_nic_layout.png is drawn from the GDS by `make picture` (layout/render.py).
+layout/ draws the core as one klayout.db script a cell, from devices that the kit's Magic generators draw, and `make layout` writes the GDS to build/gds/. The script places and wires only this core.
 
-signoff/vco_nic.toml, of kind analog, runs DRC (KLayout and Magic), LVS and capacitance extraction on the unit, with one row on its extraction. LVS compares the layout with the unit's schematic less its estimated wire loads (build/layout/vco_nic.spice, written by `make layout`), since the loads are ideal capacitors, which LVS refuses.
+| Cell | Script | Size (um) | How it is drawn |
+|---|---|---|---|
+| vco_nic | layout/nic.py | 50.8 by 77.2 | M1 to M4 in one deep n-well split into four p-wells; each pair mirrored about the centre line with dummies, since M1 to M6 keep their bodies on their own sources |
+| vco_pair | layout/pair.py | 19.6 by 26.1 | M1 and M2 as a cross-quad of two halves each with dummies, the tail below in its own ring |
+| vco_tank | layout/tank.py | 181.0 by 220.6 | 44 varactors a side in a 4 by 11 array, eight 29.58 um coupling MIMs a side with their bottom plates on the varactor gates, the two sides mirrored |
+| vco_mirror | layout/mirror.py | 915.7 by 112.7 | A row of passives and small devices, and a row of 15 tail columns in the bit order 3 2 3 3 2 3 1 0 1 3 2 3 3 2 3 with a dummy tail at each end, at the units' pitch of 58.8 um |
+| vco_core | layout/core.py | 930.7 by 521.8 | The 15 units in one row, each straight above its tail column; lp and ln buses on metal 5 above the row; the pair and the tank above the buses, flipped so that their lp and ln face down; the bias lines on metal 4 tracks between the row and the mirror |
 
-| vco_nic, run of cdee7b3 | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| DRC errors | 0 | 0 | | |
-| LVS | match | match | | |
-| nic_off_capacitance, one unit off between lp and ln at 1.95 GHz, extracted (fF) | at most 20 | 18.39 | 18.25 | 18.48 |
+Each unit's sources drop straight to the tail pair below it, and its follower bias and hold lines leave through the channel on its right. The tank was re-tiled for the generator's 30 um limit on a MIM side, eight 29.58 um squares a side instead of four of 41.83 um, with the same area (scripts/make_tank.py). The layout script prints the resistance of the tank's path from its squares. In the run of 4225877 the tank's straps from the buses to its pins are 0.051 ohm (lp) and 0.035 ohm (ln) of metal 4, and the tank's own metal 4 to its coupling MIMs, as they see it in parallel, is 0.093 ohm a side, together under the 0.3 ohm a side of the plan. The units see the metal 5 buses, 2.13 ohm a side from the middle to the far unit.
 
-The schematic gives 16.3 fF for the same figure with its estimated wire loads (nic_unit bench at tt). The pair, the tank, the mirror and the assembled core are not drawn yet.
+Every drawn cell has a configuration of kind analog in signoff/ with one row on that block alone, judged on its extraction. signoff/vco_core.toml lists the core with its leaves, so that each passes LVS on its own. LVS compares each layout with its schematic less its estimated wire loads (build/layout/CELL.spice, written by `make layout`), since the loads are ideal capacitors, which LVS refuses. `make extract` extracts vco_nic with parallel fingers merged (scripts/extract.py), and signoff/vco_nic.toml judges that netlist; the other cells use signoff's own extraction. doc/vco_nic_layout.png and doc/vco_core_layout.png are drawn from the GDS by `make picture`.
+
+| Row, sign-off runs on the tree of 4225877 | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| DRC errors, every cell | 0 | 0 | | | met |
+| LVS, every cell | match | match | | | met |
+| nic_off_capacitance, one unit off between lp and ln at 1.95 GHz (fF) | at most 20 | 18.39 | 18.25 | 18.48 | met |
+| pair_capacitance, the pair at 3.7 mA of tail, 1.9 GHz (fF) | at most 124 | 141.4 | 144.0 | 138.9 | missed |
+| pair_conductance, negative (mS) | at least 8 | 10.50 | 11.37 | 9.455 | met |
+| tank_capacitance_low, vtune 0.2 V, 1.9 GHz (pF) | at most 1.76 | 2.010 | 2.039 | 2.016 | missed |
+| tank_capacitance_high, vtune 1.6 V (pF) | at least 3.07 | 3.456 | 3.626 | 3.275 | met |
+| tail_weighting, bit 3 over eight times bit 0 (%) | 98 to 102 | 100.0 | 100.0 | 100.0 | met |
+| core_capacitance_top, code 0, vtune 0.2 V, 1.95 GHz (pF) | at most 2.12 | 2.657 | | | missed |
+
+The capacitance limits are the schematics' values with their wire loads, and the core's limit keeps code 0 at 1.98 GHz at tt. The extracted core misses it by 0.54 pF, most of it from the varactors' gate fringe and the rest from the buses, which would put code 0 near 1.77 GHz (doc/failures/core-extracted-capacitance.md). For that reason the benches of signoff/vco.toml, and the results above, still use the schematics. The tail weighting is exactly 100 % on the extraction, since every tail is the same drawing; with 30 mismatch samples at tt it spread from 94.4 to 105.8 % in a scratch run of the mirror's first drawing (column pitch 51.94 um).
 
 ## Getting started
 
@@ -113,7 +129,7 @@ To run the tests (pytest, then the whole sign-off run), run:
 
 `make check` runs pytest, then `signoff run` on every configuration in signoff/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 19 min 33 s on 8 cores in the clean-clone run of cdee7b3, 31 min 44 s in the run of ae97a71 and 35 min 28 s in the run of c845122, on the same circuit and with the same figures. `make typical` runs the band bench at tt alone and took about 19 minutes on two cores (a run on 2026-12-25 while other benches ran beside it). It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
 
-`make layout` draws the cells that have a drawing in layout/ with Magic's device generators and klayout.db, and writes their GDS to build/gds/. So far only vco_nic is drawn (layout/nic.py). `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml and writes doc/crossings.md; it has not been run yet.
+`make layout` draws every cell of the core with Magic's device generators and klayout.db, and writes their GDS to build/gds/; `make extract` writes the project's extraction of vco_nic to build/extracted/. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml and writes doc/crossings.md; it has not been run yet.
 
 ## Benches
 
