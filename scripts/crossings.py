@@ -1,5 +1,6 @@
 """Crossings run of the shortest benches"""
 import argparse
+import json
 import shutil
 import subprocess
 import sys
@@ -45,6 +46,7 @@ def run_bench(bench, corners, keep):
         (keep / bench).mkdir(parents=True, exist_ok=True)
         (keep / bench / f"{corner}.log").write_text(result.stdout + result.stderr)
 
+        (keep / bench / f"{corner}.run").write_text(json.dumps({"code": result.returncode, "seconds": elapsed}))
         text = table.read_text() if table.exists() else ""
         status = "ran" if text else f"no table (exit {result.returncode})"
         print(f"crossings: {bench} at {corner} {status} in {elapsed:.0f} s", flush=True)
@@ -52,7 +54,32 @@ def run_bench(bench, corners, keep):
     return tables
 
 
-def write_report(results, path, started, commit):
+def saved_tables(bench, corners, keep):
+    """Tables, exit codes and times of runs kept from an earlier make crossings."""
+    tables = {}
+    for corner in corners:
+        table = keep / bench / corner / "spec/table.md"
+        record = keep / bench / f"{corner}.run"
+        run = json.loads(record.read_text()) if record.exists() else {"code": None, "seconds": None}
+        tables[corner] = (table.read_text() if table.exists() else "", run["code"], run["seconds"])
+    return tables
+
+
+def figures_of(keep, bench, corner):
+    """Every 'name = value' line that the bench's post or command printed in a kept run."""
+    folder = keep / bench / corner / "spec" / bench / corner
+    found = []
+    for name in ("post.log", "command.log"):
+        path = folder / name
+        if path.exists():
+            for line in path.read_text().splitlines():
+                left, equals, right = line.partition(" = ")
+                if equals and " " not in left.strip():
+                    found.append(f"{left.strip()} = {right.strip()}")
+    return found
+
+
+def write_report(results, path, started, commit, keep):
     lines = [
         "# Crossings",
         "",
@@ -79,9 +106,14 @@ def write_report(results, path, started, commit):
             lines.append(f"### {bench} at {corner}")
             lines.append("")
             if text:
-                lines.append(f"Ran in {elapsed:.0f} s; `signoff sim` exit code {code}.")
+                timing = f"Ran in {elapsed:.0f} s" if elapsed is not None else "Ran; its time was not kept"
+                exit_code = f"`signoff sim` exit code {code}" if code is not None else "its exit code was not kept"
+                lines.append(f"{timing}; {exit_code}.")
                 lines.append("")
                 lines.append(text.strip())
+                figures = figures_of(keep, bench, corner)
+                if figures:
+                    lines += ["", "Figures: " + ", ".join(figures) + "."]
             else:
                 lines.append(f"Did not run: `signoff sim` exit code {code}, no table written.")
             lines.append("")
@@ -94,6 +126,8 @@ def main():
     parser.add_argument("--corner", action="append", choices=CORNERS)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--report", default="doc/crossings.md")
+    parser.add_argument("--report-only", action="store_true",
+                        help="write the report from the runs kept in build/crossings, running nothing")
     arguments = parser.parse_args()
     benches = arguments.bench or list(BENCHES)
     corners = arguments.corner or CORNERS
@@ -104,11 +138,24 @@ def main():
                             capture_output=True, text=True, check=True).stdout.strip()
 
     # Run benches side by side, corners in turn
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {bench: pool.submit(run_bench, bench, corners, keep) for bench in benches}
-        results = {bench: future.result() for bench, future in futures.items()}
+    # The kept runs record the commit and the start, so a report written
+    # later from them still names the run that made its figures.
+    record = keep / "run.json"
+    if arguments.report_only:
+        if not record.exists():
+            print(f"crossings: no kept run in {keep}", file=sys.stderr)
+            return 1
+        run = json.loads(record.read_text())
+        commit, started = run["commit"], datetime.fromisoformat(run["started"])
+        print(f"crossings: writing the report from the runs of {commit} kept in {keep}", flush=True)
+        results = {bench: saved_tables(bench, corners, keep) for bench in benches}
+    else:
+        record.write_text(json.dumps({"commit": commit, "started": started.isoformat()}))
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            futures = {bench: pool.submit(run_bench, bench, corners, keep) for bench in benches}
+            results = {bench: future.result() for bench, future in futures.items()}
 
-    write_report(results, ROOT / arguments.report, started, commit)
+    write_report(results, ROOT / arguments.report, started, commit, keep)
     print(f"crossings: wrote {arguments.report}")
     missing = [(bench, corner) for bench, tables in results.items()
                for corner, (text, _, _) in tables.items() if not text]
