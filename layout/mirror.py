@@ -1,8 +1,7 @@
 """Drawing of the bias mirror"""
 import klayout.db as db
 
-from devices import generate
-from lib import boxes, parameters_key
+from lib import boxes
 from nic import BAR, DIFF_TO_RING, DNWELL_INSIDE, DNWELL_OUTSIDE, NWELL_ENCLOSE, TAP, Transistor, grow, region_box, ring, serpentine
 
 # Floor plan
@@ -372,9 +371,7 @@ def draw(drawing, devices):
         add("p", 0.8, 0.15, 4 * units, nets(f"f{bit}", f"f{bit}", "vdd", kind="p"))
 
     # Generate every kit device once
-    specs = list(wanted.values())
-    paths = generate(specs, devices)
-    cells = {name: d.device(paths[parameters_key(*spec)]) for name, spec in wanted.items()}
+    cells = d.devices_for(wanted, devices)
     top = d.cell("vco_mirror")
 
     # Rows of tiles

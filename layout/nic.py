@@ -1,8 +1,7 @@
 """Drawing of one NIC unit"""
 import klayout.db as db
 
-from devices import generate
-from lib import boxes, parameters_key, um
+from lib import boxes, um
 
 # Kit devices, per finger (schematic W over nf)
 SPECS = {
@@ -223,9 +222,7 @@ def tie_strap(drawing, cell, strap, ring_inner, side):
 
 def draw(drawing, devices):
     """Place and wire one NIC unit; returns its top cell."""
-    specs = list(SPECS.values())
-    paths = generate(specs, devices)
-    cells = {name: drawing.device(paths[parameters_key(*spec)]) for name, spec in SPECS.items()}
+    cells = drawing.devices_for(SPECS, devices)
     top = drawing.cell("vco_nic")
     d = drawing
 

@@ -1,6 +1,5 @@
 """Drawing of the cross-coupled pair"""
-from devices import generate
-from lib import boxes, parameters_key
+from lib import boxes
 from nic import DUMMY_GAP, TAP, VIA_PAD, Transistor, drop, ring, trunk
 
 # Kit devices, per finger (schematic W over nf)
@@ -47,9 +46,7 @@ def via2_on(drawing, cell, x, band, width=TRUNK):
 
 def draw(drawing, devices):
     """Place and wire the pair and its tail; returns the top cell."""
-    specs = list(SPECS.values())
-    paths = generate(specs, devices)
-    cells = {name: drawing.device(paths[parameters_key(*spec)]) for name, spec in SPECS.items()}
+    cells = drawing.devices_for(SPECS, devices)
     top = drawing.cell("vco_pair")
     d = drawing
 

@@ -4,8 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from devices import generate
-from lib import boxes, parameters_key
+from lib import boxes
 from nic import TAP, VIA_PAD, Transistor, drop, grow, ring
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -197,8 +196,7 @@ def draw(drawing, devices):
     }
     if count % nx:
         raise RuntimeError(f"{count} coupling tiles do not fill {nx} columns")
-    paths = generate(list(specs.values()), devices)
-    cells = {name: drawing.device(paths[parameters_key(*spec)]) for name, spec in specs.items()}
+    cells = drawing.devices_for(specs, devices)
     top = drawing.cell("vco_tank")
     d = drawing
     print(f"tank: {plan['units']} varactors of W={plan['finger'] * plan['fingers']:g} nf={plan['fingers']} "

@@ -7,21 +7,12 @@ import pytest
 
 from kainic.admittance import across_tank
 from kainic.measure import MeasurementError
+from printout import figures
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("post", ROOT / "benches/post.py")
 post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(post)
-
-
-def figures(output):
-    """The 'name = number' lines of a printout."""
-    found = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
 
 
 def write_run(path, capacitance_name, conductance_name, capacitance, conductance, first=1.9e9):
@@ -86,3 +77,28 @@ def test_garbled_run_fails(tmp_path):
     path.write_text("frequency c_pair g_pair\n1.9e9 nan -1e-2\n1.95e9 1e-13 -1e-2\n")
     with pytest.raises(MeasurementError):
         post.pair_ac(tmp_path)
+
+
+@pytest.mark.parametrize("top, bottom", [(2.1e-12, 3.6e-12), (3.6e-12, 2.1e-12)])
+def test_core_figures(tmp_path, capsys, top, bottom):
+    print(f"core_c: {top * 1e12:.1f} pF at vtune 0.2 V and {bottom * 1e12:.1f} pF at 1.6 V, kept apart")
+    write_run(tmp_path / "core_c_top.txt", "c_top", "g_top", top, -1e-2, first=1.95e9)
+    write_run(tmp_path / "core_c_bottom.txt", "c_bottom", "g_bottom", bottom, -1e-2, first=1.95e9)
+    post.core_c(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["c_top_pf"] == pytest.approx(top * 1e12, rel=1e-4)
+    assert found["c_bottom_pf"] == pytest.approx(bottom * 1e12, rel=1e-4)
+
+
+@pytest.mark.parametrize("case", ["swapped", "missing", "garbled", "frequency"])
+def test_core_bad_runs_fail(tmp_path, case):
+    print(f"core_c: a {case} run must fail")
+    top = -2.1e-12 if case == "swapped" else 2.1e-12
+    write_run(tmp_path / "core_c_top.txt", "c_top", "g_top", top, -1e-2,
+              first=1.0e9 if case == "frequency" else 1.95e9)
+    if case == "garbled":
+        (tmp_path / "core_c_bottom.txt").write_text("frequency c_bottom g_bottom\n1.95e9 abc 0\n2.0e9 1e-12 0\n")
+    elif case != "missing":
+        write_run(tmp_path / "core_c_bottom.txt", "c_bottom", "g_bottom", 3.6e-12, -1e-2, first=1.95e9)
+    with pytest.raises(MeasurementError):
+        post.core_c(tmp_path)

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from kainic.measure import MeasurementError
+from printout import figures
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("post", ROOT / "benches/post.py")
@@ -13,16 +14,6 @@ post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(post)
 
 VDD = 1.8
-
-
-def figures(output):
-    """The 'name = number' lines of a printout."""
-    found = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
 
 
 def bit_columns(code):
