@@ -97,11 +97,25 @@ test: setup
 	$(PYTHON) -m pytest -v tests
 
 # Whole sign-off run of every configuration
+# The configurations run side by side, since the drawn cells' checks are
+# single-threaded and short beside the VCO's benches; each log is printed
+# whole once its run ends, in the order of CONFIGS.
 signoff: setup cosim layout extract
-	@status=0; \
+	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  rm -f build/logs/$$name.log build/logs/$$name.status; \
+	  echo "signoff run $$config, log in build/logs/$$name.log"; \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; code=$$?; echo $$code > build/logs/$$name.status; \
+	    echo "signoff run $$config ended: $$(tail -n 1 build/logs/$$name.log)" ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	exit $$status
 
