@@ -15,7 +15,8 @@ UNIT_HALF = 25.4
 MIDDLE = len(COLUMNS) // 2
 
 # Unit features that the core reaches (um, unit coordinates, right side)
-# The layout of vco_nic puts them there; check_unit() fails if one moved.
+# The layout of vco_nic puts them there. check_unit() fails if a pin's
+# label moved, and DRC and LVS of the core catch a feature that moved alone.
 TANK_STRAP = (12.66, 27.89, 29.39)      # met2 strap end and its height
 FB_LINE = (11.65, 43.37, 43.77)         # met2
 VDD_BAND = (11.65, 39.36, 40.96)        # met2
