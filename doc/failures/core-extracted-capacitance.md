@@ -11,6 +11,8 @@ The drawn vco_core, extracted by signoff (capacitance only) and run in the core_
 | Whole core extracted, first drawing (12 um buses 4 um apart, 6 um ln crossings) | 2.792 |
 | Whole core extracted, buses 6 um wide and 12 um apart, 2 um ln crossings | 2.657 |
 
+The band bench on the whole extracted core (a scratch configuration of d93f491 that lists the drawn cells with the project's merged extraction of vco_core, run at tt) shows what this does to the oscillator. The frequency at vtune 0.2 V rises from 1.767 GHz at code 0 to 1.859 GHz at code 4 and falls above (1.739 GHz at code 7), so no code reaches 1.952 GHz and band_top misses at 1.859 GHz. At vtune 1.6 V code 4 gives 1.528 GHz, a ratio of 1.216. The same bench took 6 minutes there; nic_ac on that core at tt gave nic_flat 4.98 % with the units' Re(Y_k - Y_0) down to -17.75 mS at code 15.
+
 ## Cause
 Most of the excess comes from the leaves, not from the core's wiring.
 - The tank's varactor gate nodes (gp, gn) extract 0.43 pF to vtune and 0.49 pF to vdd a side, from the li and met1 strips beside the poly of 1,760 fingers a side. Against 0.12 pF of wire load in the schematic, this adds about 0.28 pF across the tank and cuts the tank's own ratio between its vtune ends from 1.88 to 1.72 (doc/failures/tank-gate-fringe.md).
