@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells/vco_tank.spice"
 
 # Floor plan figures (um)
-COLUMNS = 4           # varactors in a row
+COLUMNS = (4, 3, 2)   # varactors in a row, the most that fit
+LADDER_MAX = 86.0     # widest ladder a side, which the core's vdd route clears
 DEVICE_GAP = 1.0      # diffusion gap between varactors in a row
 CENTRE = 2.0          # x of each ladder's inner edge
 ROW_MARGIN = 0.16 + 0.5 + 0.25  # diffusion to ring: gate bar and clearance
@@ -60,19 +61,20 @@ def side(drawing, top, cells, plan, sign):
     """One half of the tank, mirrored into x < 0 when sign is -1; returns its figures."""
     d = drawing
     tank_net, gate_net = ("lp", "gp") if sign < 0 else ("ln", "gn")
-    rows = plan["units"] // COLUMNS
+    columns = plan["columns"]
+    rows = plan["units"] // columns
     diff = boxes(d.shapes_of(cells["varactor"], "diff"))[0]
     half_width = diff[2]
     half_height = diff[3]
     pitch = 2 * half_width + DEVICE_GAP
-    ladder_width = COLUMNS * pitch - DEVICE_GAP + 2 * 0.45
+    ladder_width = columns * pitch - DEVICE_GAP + 2 * 0.45
     inner_x, outer_x = sign * CENTRE, sign * (CENTRE + ladder_width)
     left, right = min(inner_x, outer_x), max(inner_x, outer_x)
     centre_x = (left + right) / 2
     row_height = 2 * (half_height + ROW_MARGIN)
 
     # Ladder of n-tap rings, one per row of varactors
-    columns_x = [centre_x + (k - (COLUMNS - 1) / 2) * pitch for k in range(COLUMNS)]
+    columns_x = [centre_x + (k - (columns - 1) / 2) * pitch for k in range(columns)]
     varactors = []
     for r in range(rows):
         bottom = LADDER_BOTTOM + r * (row_height + TAP)
@@ -111,14 +113,24 @@ def side(drawing, top, cells, plan, sign):
     sheet_half = (max(b[2] for b in plate_box), max(b[3] for b in plate_box))
     mim_y = ladder[3] + MIM_GAP + sheet_half[1]
     mirror = sign < 0
-    d.place(top, mim, centre_x, mim_y, rotation=2 if mirror else 0, mirror=mirror)
-    d.rect(top, "met3", centre_x - sheet_half[0], mim_y - sheet_half[1], centre_x + sheet_half[0], mim_y + sheet_half[1])
-    plates = [b for b in placed(d, mim, "met4", centre_x, mim_y, mirror) if b[2] - b[0] > 2]
+
+    # Centre the tiles over the ladder, or beside the centre line when the
+    # ladder is narrower than they are
+    mim_x = sign * max(abs(centre_x), CENTRE + sheet_half[0])
+    d.place(top, mim, mim_x, mim_y, rotation=2 if mirror else 0, mirror=mirror)
+    d.rect(top, "met3", mim_x - sheet_half[0], mim_y - sheet_half[1], mim_x + sheet_half[0], mim_y + sheet_half[1])
+    plates = [b for b in placed(d, mim, "met4", mim_x, mim_y, mirror) if b[2] - b[0] > 2]
 
     # Gate spines from every varactor column up into the bottom plates
     spine_top = mim_y - sheet_half[1] + 1.0
     for x in columns_x:
         d.rect(top, "met3", x - SPINE / 2, varactors[0][0].diff[1] - 1.0, x + SPINE / 2, spine_top)
+
+    # Join the spines under the sheet
+    # A ladder of long gates is wider than the coupling tiles, and its outer
+    # spines pass beside the sheet.
+    d.rect(top, "met3", min(columns_x[0] - SPINE / 2, mim_x - sheet_half[0]), spine_top - 1.0 - SPINE,
+           max(columns_x[-1] + SPINE / 2, mim_x + sheet_half[0]), spine_top)
 
     # Fill each top-plate column and join the columns with a bar
     # The generator links a column's top plates only by a narrow met4 strip,
@@ -145,9 +157,9 @@ def side(drawing, top, cells, plan, sign):
     spine_x = columns_x[0] if sign < 0 else columns_x[-1]
     d.rect(top, "met3", min(resistor_x, spine_x), high_y - 0.6, max(resistor_x, spine_x), high_y + 0.6)
 
-    return dict(ladder=ladder, mim=(centre_x - mim_box[2], mim_y + mim_box[1], centre_x + mim_box[2], mim_y + mim_box[3]),
+    return dict(ladder=ladder, mim=(mim_x - mim_box[2], mim_y + mim_box[1], mim_x + mim_box[2], mim_y + mim_box[3]),
                 bar=(bar_left, bar_bottom, bar_right, bar_top), plates=plates, trunk_x=trunk_x,
-                tiles=placed(d, mim, "capm", centre_x, mim_y, mirror),
+                tiles=placed(d, mim, "capm", mim_x, mim_y, mirror),
                 resistor_x=resistor_x, low_pad=low_pad, centre_x=centre_x, net=tank_net)
 
 
@@ -185,8 +197,6 @@ def resistance(figures, pin_x, edge_y):
 def draw(drawing, devices):
     """Place and wire both sides of the tank; returns its top cell."""
     plan = schematic()
-    if plan["units"] % COLUMNS:
-        raise RuntimeError(f"{plan['units']} varactors do not fill rows of {COLUMNS}")
     count = plan["tiles"]
     nx = 2
     specs = {
@@ -199,10 +209,20 @@ def draw(drawing, devices):
         raise RuntimeError(f"{count} coupling tiles do not fill {nx} columns")
     paths = generate(list(specs.values()), devices)
     cells = {name: drawing.device(paths[parameters_key(*spec)]) for name, spec in specs.items()}
+
+    # Choose the row length
+    # Long gates widen each varactor, so a row holds fewer of them.
+    pitch = 2 * boxes(drawing.shapes_of(cells["varactor"], "diff"))[0][2] + DEVICE_GAP
+    fitting = [n for n in COLUMNS if plan["units"] % n == 0 and n * pitch - DEVICE_GAP + 2 * 0.45 <= LADDER_MAX]
+    if not fitting:
+        raise RuntimeError(f"{plan['units']} varactors of pitch {pitch:.2f} um fill no rows of {COLUMNS} "
+                           f"within {LADDER_MAX:g} um")
+    plan["columns"] = fitting[0]
     top = drawing.cell("vco_tank")
     d = drawing
     print(f"tank: {plan['units']} varactors of W={plan['finger'] * plan['fingers']:g} nf={plan['fingers']} "
-          f"and {count} coupling tiles of {plan['tile']:g} um per side", flush=True)
+          f"L={plan['length']:g} in rows of {plan['columns']}, and {count} coupling tiles of {plan['tile']:g} um "
+          f"per side", flush=True)
 
     halves = {sign: side(d, top, cells, plan, sign) for sign in (-1, 1)}
 
@@ -234,7 +254,8 @@ def draw(drawing, devices):
     for sign in (-1, 1):
         half = halves[sign]
         bar = half["bar"]
-        x = (bar[0] + bar[2]) / 2
+        # Keep the pin on the grid, since the core centres its via arrays on it
+        x = snap((bar[0] + bar[2]) / 2)
         d.rect(top, "met4", x - FEED / 2, bar[1], x + FEED / 2, edge_y)
         d.label(top, "met4", half["net"], x, edge_y - 0.4)
         farthest, effective = resistance(half, x, edge_y)

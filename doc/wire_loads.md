@@ -12,6 +12,8 @@ The estimates come from the area capacitances of the kit's Magic technology file
 | n-well to substrate | about 0.09 fF/um2 |
 | p-well to deep n-well | about 0.1 fF/um2 of device area |
 
+The tank's gate nodes are the exception to loads to vss: their fringe couples to vtune and vdd, both quiet nodes, and is written there as the extraction finds it (scripts/make_tank.py).
+
 The kit's cap_mim_m3_1 model has no bottom-plate parasitic, so every MIM that the cells use has its bottom plate loaded here. Bottom plates face the low-impedance or the less sensitive node wherever there is a choice.
 
 Every MOSFET also carries junction areas from one rule. With finger width Wf = W/nf, a device has ceil(nf/2) drain strips and floor(nf/2) + 1 source strips, each 0.29 um long, so ad = ceil(nf/2)·Wf·0.29 um2 and pd = ceil(nf/2)·2·(Wf + 0.29) um, and likewise for the source.
@@ -20,7 +22,9 @@ Every MOSFET also carries junction areas from one rule. With finger width Wf = W
 
 | Cell | Load | Node | Value | What it stands for |
 |---|---|---|---|---|
-| vco_tank | cw_bottom_p, cw_bottom_n | gp, gn | 0.12 pF each | Bottom plate of the 7,000 um2 Cc (87 fF), its fringe and the gate strap |
+| vco_tank | cw_vtune_p, cw_vtune_n | gp, gn to vtune | 308 fF each | Fringe of the varactor's finger strips, 0.029 fF/um of gate width plus 0.137 fF/um2 of gate, fitted to the extracted tanks |
+| vco_tank | cw_vdd_p, cw_vdd_n | gp, gn to vdd | 302 fF each | Fringe of the gate poly over the n-well, 0.042 fF/um plus 0.089 fF/um2 of gate, fitted likewise |
+| vco_tank | cw_bottom_p, cw_bottom_n | gp, gn | 138 fF each | Bottom plates of the 8,000 um2 Cc with the gate spines, 0.0172 fF/um2 from the extraction |
 | vco_tank | cw_top_p, cw_top_n | lp, ln | 15 fF each | Metal 4 from the pins to the plates |
 | vco_pair | cw_drain_p, cw_drain_n | lp, ln | 5 fF each | Cross-coupling straps |
 | vco_pair | cw_tail | tail | 5 fF | Common-source strap |

@@ -17,3 +17,5 @@ The first two scale with the varactor's width, 8,800 um a side, so they act as a
 
 ## Fix
 Partly fixed. The varactor strips now carry metal 1 over their middle 40 % only (the generator's viasrc and viadrn), which took the vtune coupling from 0.58 to 0.43 pF a side and the figure to 2.01 to 2.04 pF (ratio 1.62 to 1.78). The rest is in the varactor's own fingers. The row still fails by about 0.28 pF, which moves the band's top at code 0 from about 1.98 GHz to about 1.86 GHz at tt. The tank's plan (fewer or shorter varactor units, or less fixed capacitance elsewhere) and the wire loads in scripts/make_tank.py must take the extracted figure.
+
+The tank was then re-planned for the extracted figures (doc/failures/core-extracted-capacitance.md, section Tank re-plan). Its varactors have L = 0.3 um, so a side needs 4,400 um of gate instead of 8,800 um, and each gate node extracts 0.31 pF to vtune and 0.31 pF to vdd. The schematic's wire loads now hold that fringe, and the rows of signoff/vco_tank.toml take the schematic's figures with those loads.
