@@ -59,20 +59,20 @@ What each lever does:
 The gate poly's own resistance, 48.2 ohm/sq in the kit's extraction rules, limits the varactor's Q at vtune 1.6 V to about 12·L / (ω · 48.2 · Wf² · C'), with C' the capacitance per um of gate width and each gate fed from both ends. For fingers of 5 um this is about 93 at L = 0.15 um and 102 at L = 0.3 um, nearly the same, since the shorter path of a longer gate makes up for its larger capacitance. Fingers of 10 um would bring it down to about 25.
 
 ## Fix
-The tank is now 22 varactor units a side of W=200 um, nf=40, L=0.3 um, behind 8,000 um2 of Cc a side (ten MIM squares of 28.28 um). The whole core, extracted by signoff (`signoff run signoff/vco_core.toml`), gives c_top 2.063 pF and c_bottom 4.075 pF at tt, a small-signal ratio of 1.405, and every cell passes DRC and LVS. The tank alone extracts to 1.395 to 1.464 pF at vtune 0.2 V and 3.273 to 3.592 pF at 1.6 V over the corners.
+The tank is now 22 varactor units a side of W=200 um, nf=40, L=0.3 um, behind 8,000 um2 of Cc a side (ten MIM squares of 28.28 um). The whole core, extracted by signoff (`signoff run signoff/vco_core.toml`), gives c_top 2.063 pF and c_bottom 4.075 pF at tt, a small-signal ratio of 1.405, and every cell passes DRC and LVS. The tank alone extracts to 1.395 to 1.464 pF at vtune 0.2 V and 3.273 to 3.592 pF at 1.6 V over the corners. Its row at vtune 0.2 V misses by 4 fF at ss_cold (1.464 pF against the schematic's 1.450 pF, limit 1.46 pF). The same extraction without Magic's metal 4 over metal 3 inside the MIMs gives 1.455 pF there, so the miss is that double count and not the tank.
 
 Each side of the tank is narrower and taller than before (130 by 245 um for the whole tank). layout/tank.py fills rows of four, three or two varactors, whichever keeps a side within 86 um, so that the core's vdd route round the tank stays clear.
 
 The schematic's wire loads in scripts/make_tank.py now hold the gate's fringe to vtune and vdd per um of gate width and per um2 of gate, fitted to the drawn tanks above, and the MIM bottom plates per um2. The schematic then gives 1.411 pF and 3.372 pF at tt against the extraction's 1.426 and 3.438 pF. The rest is Magic's metal 4 over metal 3 inside each MIM, about 0.75 pF from lp to gp a side, which the schematic leaves out.
 
-The core outside the tank is unchanged. Its buses and the units' off capacitance still add about 0.64 pF on the extraction, against about 0.36 pF in the schematics. The benches of signoff/vco.toml simulate the schematics, so there the tank's realistic loads meet the other blocks' estimated ones, and the band sits higher than it will on the extracted core. The band bench on the schematics at tt (`signoff sim signoff/vco.toml band --corner tt --samples 0`) gave the figures below.
+The core outside the tank is unchanged. Its buses and the units' off capacitance still add about 0.64 pF on the extraction, against about 0.36 pF in the schematics. The benches of signoff/vco.toml simulate the schematics, so there the tank's realistic loads meet the other blocks' estimated ones, and the band sits higher than it will on the extracted core. The band bench on the schematics (`signoff sim signoff/vco.toml band --corner tt --samples 0`, then the same at ff_hot) gave the figures below. Every run calibrated at code 0.
 
-| Row at tt, on the schematics | Limit | First tank (CI run of cdee7b3) | Re-planned tank |
-|---|---|---|---|
-| band_top (GHz) | at least 1.92 | 1.990 | 2.164 |
-| band_bottom (GHz) | at most 1.72 | 1.512 | 1.486 |
-| tuning_ratio | at least 1.22 | 1.316 | 1.456 |
-| step_min, code 0 to 1 (MHz) | at least 40 | 63.9 | 75.3 |
-| step_max, code 0 to 1 (MHz) | at most 70 | 63.9 | 75.3 |
+| Row, on the schematics | Limit | tt, first tank (CI run of cdee7b3) | tt, re-planned tank | ff_hot, first tank (cdee7b3) | ff_hot, re-planned tank |
+|---|---|---|---|---|---|
+| band_top (GHz) | at least 1.92 | 1.990 | 2.164 | 1.975 | 2.184 |
+| band_bottom (GHz) | at most 1.72 | 1.512 | 1.486 | 1.550 | 1.523 |
+| tuning_ratio | at least 1.22 | 1.316 | 1.456 | 1.274 | 1.434 |
+| step_min, code 0 to 1 (MHz) | at least 40 | 63.9 | 75.3 | 51.4 | 66.2 |
+| step_max, code 0 to 1 (MHz) | at most 70 | 63.9 | 75.3 | 51.4 | 66.2 |
 
-step_max misses on the schematics, because code 0 sits at about 1.77 pF there instead of 2.06 pF on the extracted core, and a fixed step of capacitance moves the frequency as C to the power −1.5. That scaling puts the step on the extracted core near 65 MHz, but it overstates the schematic's own change (82 MHz against the 75 MHz measured), so only a run on the extracted core settles it. At vtune 0.2 V the frequency now first falls at code 3 (2.300 to 2.217 GHz), one code earlier than with the first tank. This is probably the collapse of doc/failures/alc-code-step-overshoot.md reached one code earlier at the higher band, which was not checked. The schematics give the right band only once the benches simulate the extracted core, or once the core's schematic carries the 0.28 pF of bus and unit loads that the extraction finds.
+step_max misses on the schematics, because code 0 sits at about 1.77 pF there instead of 2.06 pF on the extracted core, and a fixed step of capacitance moves the frequency as C to the power −1.5. That scaling puts the step on the extracted core near 65 MHz, but it overstates the schematic's own change (82 MHz against the 75 MHz measured), so only a run on the extracted core settles it. At vtune 0.2 V the frequency now first falls at code 3 at tt (2.300 to 2.217 GHz), one code earlier than with the first tank, and at code 3 at ff_hot, where at vtune 1.6 V it also falls at code 2 (1.547 to 1.517 GHz), as it did with the first tank. This is probably the collapse of doc/failures/alc-code-step-overshoot.md reached one code earlier at the higher band, which was not checked. The schematics give the right band only once the benches simulate the extracted core, or once the core's schematic carries the 0.28 pF of bus and unit loads that the extraction finds.
