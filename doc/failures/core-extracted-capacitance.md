@@ -65,14 +65,13 @@ Each side of the tank is narrower and taller than before (130 by 245 um for the 
 
 The schematic's wire loads in scripts/make_tank.py now hold the gate's fringe to vtune and vdd per um of gate width and per um2 of gate, fitted to the drawn tanks above, and the MIM bottom plates per um2. The schematic then gives 1.411 pF and 3.372 pF at tt against the extraction's 1.426 and 3.438 pF. The rest is Magic's metal 4 over metal 3 inside each MIM, about 0.75 pF from lp to gp a side, which the schematic leaves out.
 
-The core outside the tank is unchanged. Its buses and the units' off capacitance still add about 0.64 pF on the extraction, against about 0.36 pF in the schematics. The benches of signoff/vco.toml simulate the schematics, so there the tank's realistic loads meet the other blocks' estimated ones, and the band sits higher than it will on the extracted core. The band bench on the schematics (`signoff sim signoff/vco.toml band --corner tt --samples 0`, then the same at ff_hot) gave the figures below. Every run calibrated at code 0.
+The core outside the tank is unchanged. Its buses and the units' off capacitance still add about 0.64 pF on the extraction, against about 0.36 pF in the schematics. The benches of signoff/vco.toml simulate the schematics, so there the tank's realistic loads meet the other blocks' estimated ones, and the band sits higher than it will on the extracted core. The band bench on the schematics (`signoff sim signoff/vco.toml band --corner tt --samples 0`, then the same at ss_cold and ff_hot) gave the figures below, each with the first tank's figure from the CI run of cdee7b3 before it. Every run calibrated at code 0.
 
-| Row, on the schematics | Limit | tt, first tank (CI run of cdee7b3) | tt, re-planned tank | ff_hot, first tank (cdee7b3) | ff_hot, re-planned tank |
-|---|---|---|---|---|---|
-| band_top (GHz) | at least 1.92 | 1.990 | 2.164 | 1.975 | 2.184 |
-| band_bottom (GHz) | at most 1.72 | 1.512 | 1.486 | 1.550 | 1.523 |
-| tuning_ratio | at least 1.22 | 1.316 | 1.456 | 1.274 | 1.434 |
-| step_min, code 0 to 1 (MHz) | at least 40 | 63.9 | 75.3 | 51.4 | 66.2 |
-| step_max, code 0 to 1 (MHz) | at most 70 | 63.9 | 75.3 | 51.4 | 66.2 |
+| Row, on the schematics | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| band_top (GHz) | at least 1.92 | 1.990, now 2.164 | 1.985, now 2.142 | 1.975, now 2.184 |
+| band_bottom (GHz) | at most 1.72 | 1.512, now 1.486 | 1.479, now 1.455 | 1.550, now 1.523 |
+| tuning_ratio | at least 1.22 | 1.316, now 1.456 | 1.342, now 1.472 | 1.274, now 1.434 |
+| step_min and step_max, code 0 to 1 (MHz) | 40 to 70 | 63.9, now 75.3 | 51.8, now 56.2 | 51.4, now 66.2 |
 
-step_max misses on the schematics, because code 0 sits at about 1.77 pF there instead of 2.06 pF on the extracted core, and a fixed step of capacitance moves the frequency as C to the power −1.5. That scaling puts the step on the extracted core near 65 MHz, but it overstates the schematic's own change (82 MHz against the 75 MHz measured), so only a run on the extracted core settles it. At vtune 0.2 V the frequency now first falls at code 3 at tt (2.300 to 2.217 GHz), one code earlier than with the first tank, and at code 3 at ff_hot, where at vtune 1.6 V it also falls at code 2 (1.547 to 1.517 GHz), as it did with the first tank. This is probably the collapse of doc/failures/alc-code-step-overshoot.md reached one code earlier at the higher band, which was not checked. The schematics give the right band only once the benches simulate the extracted core, or once the core's schematic carries the 0.28 pF of bus and unit loads that the extraction finds.
+step_max misses on the schematics at tt, because code 0 sits at about 1.77 pF there instead of 2.06 pF on the extracted core, and a fixed step of capacitance moves the frequency as C to the power −1.5. That scaling puts the step on the extracted core near 65 MHz, but it overstates the schematic's own change (82 MHz against the 75 MHz measured), so only a run on the extracted core settles it. At vtune 0.2 V the frequency now first falls at code 3 at tt (2.300 to 2.217 GHz), one code earlier than with the first tank, and at code 3 at ss_cold and ff_hot. At ss_cold code 4 drops to 1.986 GHz. At vtune 1.6 V it rises at every code at tt and ss_cold, and at ff_hot it falls at codes 2 and 4 (1.547 to 1.517 GHz, 1.541 to 1.513 GHz), where the first tank fell at code 2 only. This is probably the collapse of doc/failures/alc-code-step-overshoot.md reached one code earlier at the higher band, which was not checked. The schematics give the right band only once the benches simulate the extracted core, or once the core's schematic carries the 0.28 pF of bus and unit loads that the extraction finds.
