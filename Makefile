@@ -10,7 +10,7 @@ PACKAGES := numpy scipy pytest matplotlib
 TOOLS := ngspice verilator iverilog vvp signoff
 TYPICAL := build/typical
 DRAWN := vco_nic vco_pair vco_tank vco_mirror vco_core
-EXTRACTED := vco_nic
+EXTRACTED := vco_nic vco_core
 
 .PHONY: all setup cosim layout extract picture typical crossings test signoff check clean
 

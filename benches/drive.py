@@ -112,7 +112,7 @@ def startup_deck(folder, code, tune_name):
     tune = post.TUNES[tune_name]
     parameters = {f"bit{bit}": (code >> bit) & 1 for bit in range(4)}
     parameters |= {"tune": tune, "stop": post.STARTUP_TIME}
-    control = "set probes = ( " + " ".join(post.PROBES.values()) + " )"
+    control = "set probes = ( " + " ".join(post.run_probes().values()) + " )"
     title = f"start-up at code {code}, vtune {tune} V, {os.environ.get('SIGNOFF_CORNER', '')}"
     return Deck(folder / post.startup_folder(code, tune_name), title,
                 common_includes(), parameters, "benches/wave.sp", control)

@@ -23,14 +23,47 @@ SWEEP_FOLDERS = {"low": "sweep_low", "high": "sweep_high"}
 # units and the tank move into another level of the top, change CORE.
 CORE = "xbench.xvco.xcore"
 UNIT_OF_BIT = {0: "xnic0", 1: "xnic1", 2: "xnic3", 3: "xnic7"}
-PROBES = {
-    **{f"m1_drain_{bit}": f"{CORE}.{unit}.dp" for bit, unit in UNIT_OF_BIT.items()},
-    **{f"m1_source_{bit}": f"{CORE}.s{bit}p" for bit in UNIT_OF_BIT},
-    "gate_p": f"{CORE}.xtank.gp",
-    "gate_n": f"{CORE}.xtank.gn",
-    "tune": "xbench.vtune",
-    "supply": "vdd",
-}
+
+
+def core_is_flat(netlist):
+    """Whether the netlist's vco_core is a flat extraction rather than the schematic's instances."""
+    lines = [line.split() for line in netlist.lower().splitlines()]
+    starts = [index for index, words in enumerate(lines) if words[:2] == [".subckt", "vco_core"]]
+    if len(starts) != 1:
+        raise MeasurementError(f"the netlist holds {len(starts)} definitions of vco_core, not one")
+    body = []
+    for words in lines[starts[0] + 1:]:
+        if words[:1] == [".ends"]:
+            break
+        body.append(words)
+    else:
+        raise MeasurementError("vco_core has no .ends")
+    return not any(words[0].startswith("x") and words[-1] == "vco_nic" for words in body if words)
+
+
+def probes(flat):
+    """Probed inner nodes by role; the core's flat extraction names them with '_' for '.'."""
+    join = "_" if flat else "."
+    return {
+        **{f"m1_drain_{bit}": f"{CORE}.{unit}{join}dp" for bit, unit in UNIT_OF_BIT.items()},
+        **{f"m1_source_{bit}": f"{CORE}.s{bit}p" for bit in UNIT_OF_BIT},
+        "gate_p": f"{CORE}.xtank{join}gp",
+        "gate_n": f"{CORE}.xtank{join}gn",
+        "tune": "xbench.vtune",
+        "supply": "vdd",
+    }
+
+
+def run_probes():
+    """Probes for the netlist of this run, which signoff names in SIGNOFF_NETLIST."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise MeasurementError("SIGNOFF_NETLIST is not set")
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    return probes(core_is_flat(text))
 
 
 def run_folder():
@@ -152,14 +185,15 @@ def startup_codes(folder):
 
 def read_startup(path):
     """One start-up run: its columns, the code on the pins, and vtune at the tank."""
-    names = ["time", "vd", "b3", "b2", "b1", "b0", *PROBES.values()]
+    roles = run_probes()
+    names = ["time", "vd", "b3", "b2", "b1", "b0", *roles.values()]
     data = measure.read_columns(path, names)
     if data["time"][-1] < STARTUP_TIME * (1 - 1e-3):
         raise MeasurementError(f"{path}: run ends at {data['time'][-1] * 1e9:.1f} ns, not {STARTUP_TIME * 1e9:.0f} ns")
     code = sweep.decode([data[name] for name in ("b3", "b2", "b1", "b0")], supply())
     if np.any(code != code[-1]):
         raise MeasurementError(f"{path}: the code changes during the run")
-    columns = {"time": data["time"], "vd": data["vd"]} | {role: data[node] for role, node in PROBES.items()}
+    columns = {"time": data["time"], "vd": data["vd"]} | {role: data[node] for role, node in roles.items()}
     return columns, int(code[-1]), round(float(np.mean(columns["tune"])), 1)
 
 

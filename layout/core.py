@@ -25,6 +25,12 @@ HOLD_LINE = (20.465, 54.43, 55.03)      # met4
 SOURCE_TRUNK = {"p": (-0.7, -0.2, 1.55), "n": (0.2, 0.7, 0.55)}  # met3 x range and bottom
 RING_BAND = (-0.6, -0.31)               # met1 of the vss ring along the bottom
 
+# Inner nets that the wave bench probes, named in the extraction by labels
+# The names are the schematic's hierarchical ones with '_' for '.'. Each bit
+# is probed on one of its units, whose M1 drain trunk is on met3 there.
+PROBE_UNITS = {0: "xnic0", 1: "xnic1", 2: "xnic3", 3: "xnic7"}
+DRAIN_TRUNK = (-3.615, 26.0)
+
 # Tank buses above the row, on met5
 RISER = (21.9, 23.9)                    # lp or ln riser, distance from the unit centre
 BUS_WIDTH = 6.0
@@ -169,6 +175,23 @@ def draw_unit(d, top, unit, x, bit, columns_risers, tracks, mirror_top):
     d.stack(top, "met1", "met3", column - 0.3, RING_BAND[0] - 0.15, column + 0.3, RING_BAND[1] + 0.15)
     d.rect(top, "met3", column - 0.3, centre - width / 2, column + 0.3, RING_BAND[1] + 0.15)
     d.stack(top, "met3", "met4", column - 0.3, centre - width / 2, column + 0.3, centre + width / 2)
+
+
+def label_probes(d, top, origin, columns, tank, tank_at):
+    """Name the probed inner nets: a unit's M1 drain and source for each bit, and the varactor gates."""
+    for bit, unit in PROBE_UNITS.items():
+        index = COLUMNS.index(bit)
+        x = origin[0] + columns[index][0]
+        d.label(top, "met3", f"{unit}_dp", x + DRAIN_TRUNK[0], DRAIN_TRUNK[1])
+        d.label(top, "met4", f"s{bit}p", x + (SOURCE_TRUNK["p"][0] + SOURCE_TRUNK["p"][1]) / 2, SOURCE_STRAP["p"])
+
+    # Varactor gates: the two largest met3 sheets of the tank, gp on the lp side
+    sheets = sorted(d.shapes_of(tank, "met3").each(), key=lambda polygon: -polygon.area())[:2]
+    for polygon in sheets:
+        inner = max(db.Region(polygon).decompose_convex_to_region().each(), key=lambda piece: piece.area()).bbox()
+        centre = inner.center()
+        name = "xtank_gp" if centre.x < 0 else "xtank_gn"
+        d.label(top, "met3", name, *tank_at(centre.x / 1000, centre.y / 1000))
 
 
 def draw_shared(d, top, x, tracks, first, last):
@@ -398,6 +421,7 @@ def draw(drawing, devices):
                   origin[0] + centre + RISER[0] + (RISER[1] - RISER[0]) / 2 + CROSSING / 2) for centre, _ in columns]
     tank_at, pair_at, heights, widths = draw_tank_and_pair(d, top, tank, pair, tank_pins, pair_pins, crossings)
     draw_ports_above(d, top, tank_at, pair_at, tank_pins, pair_pins, heights, tracks, origin[0] - SIDE, track_left)
+    label_probes(d, top, origin, columns, tank, tank_at)
 
     # Resistance of the tank's path, which costs Q about 15/r at vtune 1.6 V
     strap = report_resistance(first, last, heights, widths)

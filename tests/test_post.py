@@ -37,9 +37,28 @@ def ladder(base_ghz, step_mhz, divide=1.0):
     return [(base_ghz * 1e9 + code * step_mhz * 1e6) / divide for code in range(8)]
 
 
+SCHEMATIC_CORE = """\
+.subckt vco_core lp ln vtune iref en d3 d2 d1 d0 ptail nbias vdd vss
+xpair lp ln ptail vss vco_pair
+xnic0 lp ln s0p s0n f0 h0 gb vdd vss vco_nic
+.ends vco_core
+"""
+
+FLAT_CORE = """\
+* vco_core, extracted by the project
+.subckt vco_core lp ln vtune iref en d3 d2 d1 d0 ptail nbias vdd vss
+X208 w_1 xnic0_dp s0p s0p sky130_fd_pr__nfet_01v8 w=8 l=0.2 M=8
+C1 xnic0_dp vss 1.5f
+.ends
+"""
+
+
 @pytest.fixture
-def supply(monkeypatch):
+def supply(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC_CORE)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
 
 
 def test_band_prints_curve_codes_and_figures(tmp_path, supply, capsys):
@@ -138,9 +157,10 @@ def write_startup(folder, code, tune_name, swing=0.5, tau=5e-9, gate_offset=0.0,
     roles["gate_n"] = gate_offset - 0.3 * carrier
     roles["tune"] = np.full_like(t, post.TUNES[tune_name])
     roles["supply"] = np.full_like(t, VDD)
-    names = ["time", "vd", "b3", "b2", "b1", "b0", *post.PROBES.values()]
+    nodes = post.run_probes()
+    names = ["time", "vd", "b3", "b2", "b1", "b0", *nodes.values()]
     columns = [t, roles["vd"], *[np.full_like(t, level) for level in bit_columns(code)],
-               *[roles[role] for role in post.PROBES]]
+               *[roles[role] for role in nodes]]
     path = Path(folder) / post.startup_folder(code, tune_name) / "startup.txt"
     path.parent.mkdir(parents=True, exist_ok=True)
     np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
@@ -264,3 +284,27 @@ def test_post_refuses_an_unset_run_folder(monkeypatch):
 
 def test_post_refuses_an_unknown_bench():
     assert post.main(["nonsense"]) == 2
+
+
+def test_schematic_and_flat_cores_told_apart():
+    print("probes: a schematic core keeps instances, a flat extraction does not")
+    assert post.core_is_flat(SCHEMATIC_CORE) is False
+    assert post.core_is_flat(FLAT_CORE) is True
+    assert post.probes(False)["m1_drain_0"] == "xbench.xvco.xcore.xnic0.dp"
+    assert post.probes(True)["m1_drain_0"] == "xbench.xvco.xcore.xnic0_dp"
+    assert post.probes(True)["gate_n"] == "xbench.xvco.xcore.xtank_gn"
+
+
+@pytest.mark.parametrize("text", ["", FLAT_CORE + FLAT_CORE, FLAT_CORE.replace(".ends", "")])
+def test_netlist_without_one_core_fails(text):
+    print("probes: a netlist with no vco_core, two, or one without .ends must fail")
+    with pytest.raises(MeasurementError):
+        post.core_is_flat(text)
+
+
+def test_wave_on_the_flat_core(tmp_path, supply, monkeypatch, capsys):
+    print("wave on runs probed in the core's flat extraction")
+    (tmp_path / "cells.spice").write_text(FLAT_CORE)
+    wave_case(tmp_path)
+    post.wave(tmp_path)
+    assert figures(capsys.readouterr().out)["swing_mv"] == pytest.approx(500, rel=2e-3)
