@@ -142,7 +142,7 @@ Cases of the second reading
 Findings of the review of the first cut
 ---------------------------------------
 
-The first cut's figures and revision 2 of the plan were reviewed once more. The findings FC1 to FC16 below are in the project's own words. The status column gives the result of the clean-clone run of commit cdee7b3 (2026-12-25, whole .ci/run 19 min 33 s), on schematics with estimated wire loads. Of the core only vco_nic is drawn, in its own configuration.
+The first cut's figures and revision 2 of the plan were reviewed once more. The findings FC1 to FC16 below are in the project's own words. The status column gives the result of the clean-clone run of commit cdee7b3 (2026-12-25, whole .ci/run 19 min 33 s), on schematics with estimated wire loads, where a status names no later run. Since dfdd49b the core is drawn and the benches simulate its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -159,13 +159,13 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Serious
      - Amplitude loop vco_alc on the pair's tail. Unit rebalanced (Cn 0.185 pF, M1 64 um at L = 0.2 um, 2.6 mA tails, diode bleeds, 1.2 kohm drain shunt), gb from a replica through an nfet follower. Each unit's tail gate is fed from 100 uA, and its follower inputs are held at gb while it is off and for about 25 ns after switch-on.
      - Rows step_min, step_max (band bench); benches/nic_unit.sp
-     - Met: step from code 0 to 1 is 63.9 MHz at tt, 51.8 MHz at ss_cold and 51.4 MHz at ff_hot
+     - Open: on the extracted core (run of dfdd49b) the step from code 0 to 1 is 45.2 MHz at tt, 23.9 MHz at ss_cold and 47.4 MHz at ff_hot; on the schematics it was 63.9, 51.8 and 51.4 MHz (cdee7b3)
    * - FC2
      - With the loop, the supply current is highest at vtune 1.6 V, which the current bench did not run.
      - Serious
      - The current bench takes the worse of both vtune ends at the calibrated codes.
      - Row supply_current, tests/test_post.py
-     - Met: 6.06 mA at tt, at vtune 1.6 V
+     - Met: 6.86 mA at tt on the extracted core (run of dfdd49b)
    * - FC3
      - make typical ran 13 minutes and then stopped with a make error, so the tuning curve never printed.
      - Serious
@@ -177,13 +177,13 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Minor
      - The wave bench prints the largest gate-oxide voltage over a cycle (varactor_oxide_v).
      - Wave bench, README
-     - Printed: 1.98 V (tt), 1.88 V (ss_cold), 2.08 V (ff_hot). The kit's documentation states the models valid to 1.95 V of VGS, which tt and ff_hot exceed; no reliability limit beyond that range has been compared, so this stays open
+     - Printed on the extracted core (run of dfdd49b): 2.006 V (tt), 1.900 V (ss_cold), 2.114 V (ff_hot). The kit's documentation states the models valid to 1.95 V of VGS, which tt and ff_hot exceed; no reliability limit beyond that range has been compared, so this stays open
    * - FC5
      - The frequency falls at some codes, and a binary search would return a wrong code without err.
      - Serious
      - The band bench prints whether the frequency rises at every swept code (rising) and where it first falls.
      - Band bench, search_code (not built)
-     - Open: at vtune 0.2 V the frequency rises up to code 3 at tt and ss_cold and up to code 4 at ff_hot, then falls; at vtune 1.6 V it falls once at ff_hot, at code 2
+     - Open: on the extracted core (run of dfdd49b) the frequency at vtune 0.2 V rises up to code 2 at every corner, then falls
    * - FC6
      - The drain shunts put res_high_po across the tank whenever a unit is on.
      - Minor
@@ -193,9 +193,9 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
    * - FC7
      - A unit fast enough for -120 fF breaks the 10 mA row if typical calibrates at code 1.
      - Serious
-     - The tank has 44 varactor units per side, so typical calibrates at code 0 and the current row carries no unit.
-     - Rows supply_current, band_top; calibrated codes in the band bench
-     - Met: every corner calibrates at code 0, band_top 1.979 to 1.995 GHz on the schematic
+     - The tank is sized on the extracted core (22 units of L = 0.3 um a side), so typical calibrates at code 0 and the current row carries no unit; row core_capacitance_top keeps code 0 at 1.98 GHz at tt.
+     - Rows supply_current, band_top, core_capacitance_top; calibrated codes in the band bench
+     - Met on the extracted core: every corner calibrates at code 0, band_top 1.994 to 2.023 GHz, supply_current 6.86 mA (run of dfdd49b)
    * - FC8
      - A loop level made from iref and a resistor spreads past the swing window.
      - Serious
@@ -229,9 +229,9 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
    * - FC13
      - Extraction is capacitance only, so the lp and ln bus resistance is unseen.
      - Minor
-     - The layout script is to print the bus resistance from its squares.
-     - layout_vco_core
-     - Open (vco_nic is drawn; the core is not)
+     - layout/core.py prints the resistance of the tank's straps, the units' buses and an ln crossing from their squares, and fails if the tank's strap exceeds 0.3 ohm.
+     - make layout
+     - Done: straps 0.062 and 0.042 ohm, with the tank's own 0.099 ohm a side (make layout of dfdd49b)
    * - FC14
      - A fresh machine needed three commands.
      - Minor
@@ -242,11 +242,11 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - The off units' capacitance eats the tuning ratio.
      - Minor
      - The unit off is 16.3 fF at tt on the schematic with its wire loads (nic_unit bench), and 18.4 fF on the drawn unit's extraction (row nic_off_capacitance, at most 20 fF).
-     - Row tuning_ratio at ff_hot, nic_unit bench, signoff/vco_nic.toml
-     - Met: tuning_ratio 1.274 at ff_hot
+     - Row tuning_ratio at ff_hot, nic_unit bench, signoff/vco_nic.toml, row core_capacitance_top in signoff/vco_core.toml
+     - Met: tuning_ratio 1.393 at ff_hot on the extracted core, core_capacitance_top 2.063 pF (run of dfdd49b)
    * - FC16
      - The extracted core would simulate about 70 times slower.
      - Minor
-     - The project's own extraction with merged fingers is planned for the drawn cells.
+     - make extract writes the drawn vco_nic and vco_core with parallel fingers merged (scripts/extract.py), and the benches of signoff/vco.toml simulate the core's flat extraction.
      - The run time in the README
-     - Open (vco_nic is drawn and extracted by signoff in its own configuration; the benches of the whole circuit still simulate schematics)
+     - Done: the band bench on the extracted core took 6 minutes at tt alone (scratch run of d93f491); the varactor's loss in the extraction is open (doc/failures/varactor-loss-by-finger-count.md)

@@ -27,9 +27,10 @@ RING_BAND = (-0.6, -0.31)               # met1 of the vss ring along the bottom
 
 # Inner nets that the wave bench probes, named in the extraction by labels
 # The names are the schematic's hierarchical ones with '_' for '.'. Each bit
-# is probed on one of its units, whose M1 drain trunk is on met3 there.
+# is probed on one of its units, at the bottom plate of its coupling MIM,
+# which is M1's drain on met3.
 PROBE_UNITS = {0: "xnic0", 1: "xnic1", 2: "xnic3", 3: "xnic7"}
-DRAIN_TRUNK = (-3.615, 26.0)
+DRAIN_PLATE = (-8.2, 65.2)
 
 # Tank buses above the row, on met5
 RISER = (21.9, 23.9)                    # lp or ln riser, distance from the unit centre
@@ -182,7 +183,7 @@ def label_probes(d, top, origin, columns, tank, tank_at):
     for bit, unit in PROBE_UNITS.items():
         index = COLUMNS.index(bit)
         x = origin[0] + columns[index][0]
-        d.label(top, "met3", f"{unit}_dp", x + DRAIN_TRUNK[0], DRAIN_TRUNK[1])
+        d.label(top, "met3", f"{unit}_dp", x + DRAIN_PLATE[0], DRAIN_PLATE[1])
         d.label(top, "met4", f"s{bit}p", x + (SOURCE_TRUNK["p"][0] + SOURCE_TRUNK["p"][1]) / 2, SOURCE_STRAP["p"])
 
     # Varactor gates: the two largest met3 sheets of the tank, gp on the lp side

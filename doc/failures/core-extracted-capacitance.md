@@ -77,3 +77,5 @@ The core outside the tank is unchanged. Its buses and the units' off capacitance
 | step_min and step_max, code 0 to 1 (MHz) | 40 to 70 | 63.9, now 75.3 | 51.8, now 56.2 | 51.4, now 66.2 |
 
 step_max misses on the schematics at tt, because code 0 sits at about 1.77 pF there instead of 2.06 pF on the extracted core, and a fixed step of capacitance moves the frequency as C to the power −1.5. That scaling puts the step on the extracted core near 65 MHz, but it overstates the schematic's own change (82 MHz against the 75 MHz measured), so only a run on the extracted core settles it. At vtune 0.2 V the frequency now first falls at code 3 at every corner (2.300 to 2.217 GHz at tt), where the first tank first fell at code 4 (tt, ss_cold) or code 5 (ff_hot), and at ss_cold code 4 drops to 1.986 GHz. This is probably the collapse of doc/failures/alc-code-step-overshoot.md, reached at a lower code now that the band sits higher, which was not checked. At vtune 1.6 V the frequency rises at every code at tt and ss_cold, and at ff_hot it falls at codes 2 and 4 (1.547 to 1.517 GHz, 1.541 to 1.513 GHz), where the first tank fell at code 2 only. The schematics give the right band only once the benches simulate the extracted core, or once the core's schematic carries the 0.28 pF of bus and unit loads that the extraction finds.
+
+Since dfdd49b the benches of signoff/vco.toml simulate the core's flat extraction. Its sign-off run gave code 0 at 2.009, 1.994 and 2.023 GHz (tt, ss_cold, ff_hot), tuning ratios of 1.413, 1.428 and 1.393, and steps of 45.2, 23.9 and 47.4 MHz, so the band rows hold and step_min misses at ss_cold. nic_flat_mismatch misses at ss_cold and ff_hot (worst 36.08 %). Both follow from the unit's behaviour on its extraction, not from the tank.
