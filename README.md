@@ -83,7 +83,7 @@ The tank was re-planned for the extraction (22 varactor units of L = 0.3 um a si
 
 On the schematics with the earlier tank (clean-clone run of cdee7b3, in the history of this file) every row of the table but the two code-step rows was met.
 
-The wave bench prints the largest gate-oxide voltage of a varactor over a cycle: 2.006 V at tt, 1.900 V at ss_cold and 2.114 V at ff_hot in the run of dfdd49b. The SkyWater SKY130 PDK documentation (device details, 1.8 V PMOS FET) gives 0 to -1.95 V of VGS as the range where the models are valid. The varactor leaves that range by 0.06 V at tt and 0.16 V at ff_hot. No reliability limit of the oxide beyond that range has been compared. The bench also prints the smallest drain-source voltage of a NIC tail at the code above the calibrated one, 0.17 V (tt), 0.21 V (ss_cold) and 0.15 V (ff_hot), and of its M1. In the run of dfdd49b the core's label for M1's drain sat on M1's gate, so its M1 figures are not given here; the label was moved to the drain before the clean-clone run named under Getting started.
+The wave bench prints the largest gate-oxide voltage of a varactor over a cycle: 2.006 V at tt, 1.900 V at ss_cold and 2.114 V at ff_hot in the run of dfdd49b. The SkyWater SKY130 PDK documentation (device details, 1.8 V PMOS FET) gives 0 to -1.95 V of VGS as the range where the models are valid. The varactor leaves that range by 0.06 V at tt and 0.16 V at ff_hot. No reliability limit of the oxide beyond that range has been compared. The bench also prints the smallest drain-source voltage of a NIC tail at the code above the calibrated one, 0.17 V (tt), 0.21 V (ss_cold) and 0.15 V (ff_hot), and of its M1, 0.18 V, 0.10 V and 0.32 V in the clean-clone run of 2dab3b2. In the run of dfdd49b the core's label for M1's drain sat on M1's gate, so that run's M1 figures are not used; the clean-clone run of 2dab3b2 gave the same figure for every row as that run.
 
 The search, model, logic and flow rows (search_time, search_code, model_agreement, phase_noise, logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast) have no bench yet. The rows that are not met, and the parts that are not built, are listed in signoff/pending with their reasons.
 
@@ -129,7 +129,7 @@ To run the tests (pytest, then the whole sign-off run), run:
 
     make check
 
-`make check` runs pytest, then `signoff run` on every configuration in signoff/, side by side, and prints each run's log whole when it ends (build/logs/). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 19 min 33 s on 8 cores in the clean-clone run of cdee7b3, 31 min 44 s in the run of ae97a71 and 35 min 28 s in the run of c845122, on the same circuit and with the same figures. `make typical` runs the band bench at tt alone. On the extracted core it took about 6 minutes on two cores (the same bench in a scratch run of d93f491 with nothing else running); on the schematics it had taken about 19 minutes. It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
+`make check` runs pytest, then `signoff run` on every configuration in signoff/, side by side, and prints each run's log whole when it ends (build/logs/). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 27 min 36 s on 8 cores in the clean-clone run of 2dab3b2, on the extracted core with every configuration side by side. On the schematics it had taken 19 min 33 s (cdee7b3), 31 min 44 s (ae97a71) and 35 min 28 s (c845122) with the same circuit and figures. `make typical` runs the band bench at tt alone. On the extracted core it took about 6 minutes on two cores (the same bench in a scratch run of d93f491 with nothing else running); on the schematics it had taken about 19 minutes. It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
 
 `make layout` draws every cell of the core with Magic's device generators and klayout.db, and writes their GDS to build/gds/; `make extract` writes the project's extraction of vco_nic to build/extracted/. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml and writes doc/crossings.md, with every figure and the commit that it ran (about 65 minutes with four benches side by side). The run of e3ff459 met every row of those benches at the seven crossings except the two code-step rows of the amplitude loop, which miss there as at the locked corners; band_top stayed between 1.937 and 2.017 GHz, the steps between 42.1 and 67.3 MHz and the tuning ratio between 1.283 and 1.332. `python3 scripts/crossings.py --report-only` writes the report again from the runs kept in build/crossings.
 
