@@ -11,17 +11,21 @@ XM4 ln ln dn dn sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32
 * Each bleed carries about 1.3 mA of its tail past the diode, so the diode
 * runs near 1.25 mA with 0.1 V less gate-source drop and less gm. Its current
 * reaches the tank through the diode, so it is a noise source like the tail.
-XM9 dp fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=28.8 nf=6 ad=4.176 as=5.568 pd=30.54 ps=40.72 $ 1.8 times a follower source
+XM9 dp fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=28.8 nf=6 ad=4.176 as=5.568 pd=30.54 ps=40.72 $ 1.2 times a follower source
 XM10 dn fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=28.8 nf=6 ad=4.176 as=5.568 pd=30.54 ps=40.72
 
 * Cross-coupled core
 XM1 dp gp sp sp sky130_fd_pr__nfet_01v8 L=0.2 W=64 nf=8 ad=9.28 as=11.6 pd=65.9 ps=82.4 $ L=0.2 cuts gds at ff_hot from 1.85 to 0.71 mS
 XM2 dn gn sn sn sky130_fd_pr__nfet_01v8 L=0.2 W=64 nf=8 ad=9.28 as=11.6 pd=65.9 ps=82.4
 
-* Cn, 0.185 pF as two crossed halves
-* Crossing the halves gives sp and sn equal bottom-plate load.
-XCN1 sp sn sky130_fd_pr__cap_mim_m3_1 W=6.78 L=6.78
-XCN2 sn sp sky130_fd_pr__cap_mim_m3_1 W=6.78 L=6.78
+* Cn, 0.144 pF as two crossed halves
+* Crossing the halves gives sp and sn equal bottom-plate load. The drawn
+* unit adds about 10 fF between sp and sn, and in the core each source also
+* carries about 100 fF of the mirror's tail wiring, which acts as another
+* 50 fF of Cn. Cn is sized for that sum, since the source pole's lag, and
+* with it the negative Re(Y), grows with the square of the capacitance there.
+XCN1 sp sn sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+XCN2 sn sp sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 
 * Follower inputs, AC-coupled
 XCCP fip dp sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.4 pF, bottom plate on the drain
@@ -39,10 +43,14 @@ XHP fip hold gb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2
 XHN fin hold gb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Followers to the opposite gates
-XM5 vss fip gn gn sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ n-well on source
-XM6 vss fin gp gp sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XM7 gn fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 0.6 mA from fb
-XM8 gp fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* The drawn gate nodes carry about 27 fF each beside M1's gate, mostly the
+* follower n-well and the trunk. The followers run at 0.9 mA, with M5 to M8
+* scaled together so that the gate level stays put, which puts their pole a
+* little above where 0.6 mA had it against the estimated 7.5 fF.
+XM5 vss fip gn gn sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ n-well on source
+XM6 vss fin gp gp sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XM7 gn fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 0.9 mA from fb
+XM8 gp fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * Residual trim
 * About 1.2 kohm between the drains cancels the negative Re(Y) that the
@@ -51,18 +59,50 @@ XM8 gp fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17
 XRS dp dn vss sky130_fd_pr__res_high_po W=1.41 L=4
 
 * Wire loads
-* MIM bottom plates, follower n-wells, deep n-well junctions at about
-* 0.135 fF per um of device width, and 10 um of routing on each tank pin.
-cw_cnp sp vss 1.61f
-cw_cnn sn vss 1.61f
-cw_ccp dp vss 4.67f
-cw_ccn dn vss 4.67f
-cw_wellp gn vss 7.52f
-cw_welln gp vss 7.52f
-cw_pwm3 dp vss 4.32f
-cw_pwm4 dn vss 4.32f
-cw_pwm1 sp vss 8.64f
-cw_pwm2 sn vss 8.64f
-cw_lp lp vss 2f
-cw_ln ln vss 2f
+* Values from the project's extraction of the drawn unit (capacitance only),
+* summed over vss and vdd for each node. The p-wells of M1 to M4 sit on
+* their sources over the deep n-well, and the follower n-wells on the gates
+* of M1 and M2, so well area makes up much of the load on sp, dp, gp and
+* gn. The tail wiring that the mirror adds on sp and sn belongs to the
+* mirror.
+cw_sp sp vss 16.1f
+cw_sn sn vss 16.1f
+cw_dp dp vss 22.1f
+cw_dn dn vss 22.1f
+cw_gp gp vss 27.4f
+cw_gn gn vss 27.4f
+cw_fip fip vss 3.8f
+cw_fin fin vss 3.8f
+cw_lp lp vss 0.8f
+cw_ln ln vss 0.8f
+
+* Coupling between nodes
+* Strips of M1 and M2 (drain to source) and of the diodes (tank pin to
+* drain), the gate bars and trunks, and the follower bias line. The plates
+* include Magic's metal 4 over metal 3 inside each MIM, which the kit's MIM
+* model already counts, so that this schematic stays close to the extraction.
+cw_m1_strips dp sp 12.9f
+cw_m2_strips dn sn 12.9f
+cw_m3_strips lp dp 10.6f
+cw_m4_strips ln dn 10.6f
+cw_cn_plates sp sn 10.3f
+cw_ccp_plates dp fip 18.7f
+cw_ccn_plates dn fin 18.7f
+cw_m5_gate fip gn 4.5f
+cw_m6_gate fin gp 4.5f
+cw_m1_gate_source gp sp 3.7f
+cw_m2_gate_source gn sn 3.7f
+cw_m1_gate_drain gp dp 2.9f
+cw_m2_gate_drain gn dn 2.8f
+cw_gn_dp gn dp 1.2f
+cw_gp_dn gp dn 1.1f
+cw_drains dp dn 0.8f
+cw_gates gp gn 0.6f
+cw_lp_gp lp gp 0.3f
+cw_ln_gn ln gn 0.3f
+cw_fb fb vss 11.5f
+cw_fb_dp fb dp 1.0f
+cw_fb_dn fb dn 1.0f
+cw_fb_gp fb gp 1.1f
+cw_fb_gn fb gn 1.1f
 .ends vco_nic

@@ -11,11 +11,11 @@ SPECS = {
     "diode": ("nfet", {"w": 4, "l": 0.15, "nf": 8, "guard": 0}),
     "diode_dummy": ("nfet", {"w": 4, "l": 0.15, "nf": 1, "guard": 0}),
     "bleed": ("pfet", {"w": 4.8, "l": 0.15, "nf": 6, "guard": 0}),
-    "bias": ("pfet", {"w": 4, "l": 0.15, "nf": 4, "guard": 0}),
-    "follower": ("pfet", {"w": 4, "l": 0.15, "nf": 8, "guard": 0}),
+    "bias": ("pfet", {"w": 4, "l": 0.15, "nf": 6, "guard": 0}),
+    "follower": ("pfet", {"w": 4, "l": 0.15, "nf": 12, "guard": 0}),
     "follower_dummy": ("pfet", {"w": 4, "l": 0.15, "nf": 1, "guard": 0}),
     "hold": ("nfet", {"w": 1, "l": 0.15, "nf": 1, "guard": 0}),
-    "cn": ("mim", {"w": 6.78, "l": 6.78}),
+    "cn": ("mim", {"w": 6.0, "l": 6.0}),
     "coupling": ("mim", {"w": 14, "l": 14}),
     "bias_resistor": ("res", {"w": 0.35, "l": 18, "nx": 6, "guard": 0}),
     "shunt": ("res", {"w": 1.41, "l": 4, "guard": 0}),
@@ -257,13 +257,17 @@ def draw(drawing, devices):
     coupling_y = link_y + 4.2 + 7.2
 
     # Trunk positions on the left; the right mirrors them
+    # The follower output trunk sits left of the bias pfet's centre, since
+    # its crossing toward the far core gate must stop short of the deep
+    # n-well ring's vdd riser.
     x_drain = column - 0.5 + 1.0
     x_gate = column - 1.3
     x_tank = column + 1.5
     x_source = 0.45
     x_bleed = 4.2
-    x_bias = 9.25
-    x_follower = 7.0
+    x_bias = 9.75
+    x_output = 9.25
+    x_follower = 6.3
 
     # Deep n-well with four p-well islands
     # Each of M1 to M4 has its body on its own source, so each sits in its
@@ -358,7 +362,7 @@ def draw(drawing, devices):
         drop(d, top, "met1", "met3", xg, gate_bar_y)
         trunk(d, top, "met3", xg, gate_bar_y, cross_y)
         drop(d, top, "met2", "met3", xg, cross_y)
-        far = -sign * x_bias
+        far = -sign * x_output
         d.rect(top, "met2", min(xg, far) - 0.2, cross_y - 0.2, max(xg, far) + 0.2, cross_y + 0.2)
 
         # Bleed M9 or M10 and bias M7 or M8 share the vdd well
@@ -377,7 +381,7 @@ def draw(drawing, devices):
             tie_strap(d, top, (0, bleed_y - 1.4, 0, bleed_y + 0.2), inner, 1)
 
         # Follower output trunk, down to the crossing toward the far core gate
-        xo = sign * x_bias
+        xo = sign * x_output
         drop(d, top, "met2", "met3", xo, bleed_y + 1.4)
         out_cross = dnwell[3] + 1.2 if sign < 0 else dnwell[3] + 3.4
         drop(d, top, "met2", "met3", xo, out_cross)
@@ -387,7 +391,7 @@ def draw(drawing, devices):
         follower, follower_inner, follower_outer = matched(d, top, cells, "follower", "follower_dummy", "n", sign * x_follower, follower_y)
         top.shapes(d.index["nwell"]).insert(region_box(grow(follower_outer, NWELL_ENCLOSE)))
         follower.gates()
-        reach = sign * (x_bias + 0.2)
+        reach = sign * (x_output + 0.2)
         ring_side = follower_inner[2] + TAP if sign < 0 else follower_inner[0] - TAP
         out_strap = follower.strap(0, follower_y - 1.8, follower_y - 0.2, min(reach, ring_side), max(reach, ring_side))
         tie_strap(d, top, out_strap, follower_inner, inward)
@@ -445,7 +449,7 @@ def draw(drawing, devices):
 
     # Shared vdd well of the bleeds and the bias pfets
     top.shapes(d.index["nwell"]).insert(db.Region(vdd_well.bbox()))
-    x_end = x_bias + 2.4
+    x_end = x_bias + 2.9  # covers the bias ring's outer vias
     d.rect(top, "met2", -x_end, bleed_y - 1.4, x_end, bleed_y + 0.2)
     d.label(top, "met2", "vdd", 0, bleed_y - 0.6)
     fb_y = bleed_y + 2.4 + 0.16 + BAR / 2

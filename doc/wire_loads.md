@@ -29,12 +29,13 @@ Every MOSFET also carries junction areas from one rule. With finger width Wf = W
 | vco_alc | cw_gate_p, cw_gate_n | detector gates | 2.8 fF each | Bottom plates of the 0.2 pF coupling capacitors |
 | vco_alc | cw_peak, cw_replica | hold nodes | 2 fF each | Detector and replica hold nodes |
 | vco_alc | cw_ptail | ptail | 10 fF | Run to the pair's tail gate |
-| vco_nic | cw_cnp, cw_cnn | sp, sn | 1.61 fF each | Bottom plates of the two Cn halves |
-| vco_nic | cw_ccp, cw_ccn | dp, dn | 4.67 fF each | Bottom plates of the follower coupling capacitors |
-| vco_nic | cw_wellp, cw_welln | gn, gp | 7.52 fF each | Follower n-wells, tied to the follower sources |
-| vco_nic | cw_pwm1, cw_pwm2 | sp, sn | 8.64 fF each | p-well to deep n-well of M1 and M2 |
-| vco_nic | cw_pwm3, cw_pwm4 | dp, dn | 4.32 fF each | p-well to deep n-well of M3 and M4 |
-| vco_nic | cw_lp, cw_ln | lp, ln | 2 fF each | 10 um of routing to the tank bus |
+| vco_nic | cw_sp, cw_sn | sp, sn | 16.1 fF each | p-wells of M1 and M2 over the deep n-well, Cn's bottom plates and the source trunks, from the unit's extraction |
+| vco_nic | cw_dp, cw_dn | dp, dn | 22.1 fF each | p-wells of M3 and M4, the drain trunks and the coupling capacitors' bottom plates, from the extraction |
+| vco_nic | cw_gp, cw_gn | gp, gn | 27.4 fF each | Follower n-wells and the gate trunks, from the extraction |
+| vco_nic | cw_fip, cw_fin | fip, fin | 3.8 fF each | Follower input lines, from the extraction |
+| vco_nic | cw_lp, cw_ln | lp, ln | 0.8 fF each | Tank pins, from the extraction |
+| vco_nic | cw_fb | fb | 11.5 fF | Follower bias line across the unit, from the extraction |
+| vco_nic | cw_m1_strips to cw_fb_gn | between nodes | 0.3 to 18.7 fF | Couplings between the unit's nodes, from the extraction (cells/vco_nic.spice lists each) |
 | vco_mirror | cw_tb0 to cw_tb3 | tb[b] | 4·2^b fF | Tail gate line over the units of bit b |
 | vco_mirror | cw_f0 to cw_f3 | f[b] | 4·2^b fF | Follower bias line over the units of bit b |
 | vco_mirror | cw_h0 to cw_h3 | h[b] | 4·2^b fF | Hold line over the units of bit b |
@@ -52,3 +53,5 @@ Every MOSFET also carries junction areas from one rule. With finger width Wf = W
 | div8_tspc | cw_fdiv | fdiv | 2 fF | Output run |
 
 The off-chip inductor's pads and traces (50 fF per end) belong to the bench, not to a cell.
+
+vco_nic is drawn, so its loads are no longer estimates. Its schematic carries the capacitances that the project's extraction of the drawn unit gives, the couplings between its nodes included, so that a bench on the schematic sees what the extracted unit gives (within about 3 fF of step and 0.03 mS at 1.95 GHz in the nic_unit bench). Update them from build/extracted/vco_nic.spice whenever the drawing changes. The tail wiring of the drawn mirror, about 100 fF on each unit's sp and sn, is not among them, since it belongs to vco_mirror.
