@@ -99,9 +99,17 @@ The band bench on the schematics, whose mirror has no tail wiring, gives the fig
 | Step at the calibrated code, before | 63.9 MHz | 51.4 MHz |
 | Step at the calibrated code, after | 45.2 MHz | 35.6 MHz, under the 40 MHz of step_min |
 
+The same bench with a scratch copy of vco_core that adds the tail wiring, 2^b times 100 fF on each of the mirror's tail nets, shows the VCO as the drawn core would run it.
+
+| band, schematics with tail wiring, after | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Code 0 at vtune 0.2 V | 1.963 GHz | 1.958 GHz | 1.949 GHz |
+| Rises up to code | 3 | 3 | 4 |
+| Step at the calibrated code | 53.7 MHz | 41.7 MHz | 44.6 to 46.3 MHz |
+
 ## Open
 - The schematic of vco_mirror has no load on its tail nets s0p to s3n, so every bench on it misses about 100 fF per unit on each source. Without it the unit's step at ff_hot is -79 fF, step_min misses at ff_hot (35.6 MHz) and nic_flat misses at ff_hot (23.5 %). The mirror's schematic needs its drawn tail wiring, about 2^b times 100 fF on s[b]p and s[b]n.
 - The cancellation still rolls off by about 19 to 23 % between 100 MHz and 1.9 GHz at ff_hot. Without their capacitances the extracted devices give 13.5 %, and the drain and gate loads add the rest.
 - Without the tail wiring, one of 20 mismatch samples at tt misses nic_flat_mismatch (20.48 %).
-- Re(Y) at 2.45 GHz stays about -1.3 to -1.9 mS a unit (nic-unit-conductance.md).
+- Re(Y) at 2.45 GHz stays about -1.3 to -1.9 mS a unit (nic-unit-conductance.md). With the tail wiring, the frequency at vtune 0.2 V still falls above code 3 at tt and ss_cold and above code 4 at ff_hot, and the step at ss_cold is 41.7 MHz, close to the 40 MHz of step_min.
 - Re-check codes 2, 4 and 8 on the assembled VCO (nic-shared-bit-oscillation.md), since the followers changed.
