@@ -159,13 +159,13 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Serious
      - Amplitude loop vco_alc on the pair's tail. Unit rebalanced (Cn 0.185 pF, M1 64 um at L = 0.2 um, 2.6 mA tails, diode bleeds, 1.2 kohm drain shunt), gb from a replica through an nfet follower. Each unit's tail gate is fed from 100 uA, and its follower inputs are held at gb while it is off and for about 25 ns after switch-on.
      - Rows step_min, step_max (band bench); benches/nic_unit.sp
-     - Open: on the extracted core (run of dfdd49b) the step from code 0 to 1 is 45.2 MHz at tt, 23.9 MHz at ss_cold and 47.4 MHz at ff_hot; on the schematics it was 63.9, 51.8 and 51.4 MHz (cdee7b3)
+     - Open: on the extracted core (run of a8a24ff) the step from code 0 to 1 is 52.7 MHz at tt, 33.6 MHz at ss_cold and 48.4 MHz at ff_hot; on the schematics it was 63.9, 51.8 and 51.4 MHz (cdee7b3)
    * - FC2
      - With the loop, the supply current is highest at vtune 1.6 V, which the current bench did not run.
      - Serious
      - The current bench takes the worse of both vtune ends at the calibrated codes.
      - Row supply_current, tests/test_post.py
-     - Met: 6.86 mA at tt on the extracted core (run of dfdd49b)
+     - Met: 6.85 mA at tt on the extracted core (run of a8a24ff)
    * - FC3
      - make typical ran 13 minutes and then stopped with a make error, so the tuning curve never printed.
      - Serious
@@ -177,13 +177,13 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Minor
      - The wave bench prints the largest gate-oxide voltage over a cycle (varactor_oxide_v).
      - Wave bench, README
-     - Printed on the extracted core (run of dfdd49b): 2.006 V (tt), 1.900 V (ss_cold), 2.114 V (ff_hot). The kit's documentation states the models valid to 1.95 V of VGS, which tt and ff_hot exceed; no reliability limit beyond that range has been compared, so this stays open
+     - Printed on the extracted core (run of a8a24ff): 2.005 V (tt), 1.898 V (ss_cold), 2.114 V (ff_hot). The kit's documentation states the models valid to 1.95 V of VGS, which tt and ff_hot exceed; no reliability limit beyond that range has been compared, so this stays open
    * - FC5
      - The frequency falls at some codes, and a binary search would return a wrong code without err.
      - Serious
      - The band bench prints whether the frequency rises at every swept code (rising) and where it first falls.
      - Band bench, search_code (not built)
-     - Open: on the extracted core (run of dfdd49b) the frequency at vtune 0.2 V rises up to code 2 at every corner, then falls
+     - Open: on the extracted core (run of a8a24ff) the frequency at vtune 0.2 V rises up to code 2 at tt and up to code 3 at ss_cold and ff_hot, then falls
    * - FC6
      - The drain shunts put res_high_po across the tank whenever a unit is on.
      - Minor
@@ -195,7 +195,7 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Serious
      - The tank is sized on the extracted core (22 units of L = 0.3 um a side), so typical calibrates at code 0 and the current row carries no unit; row core_capacitance_top keeps code 0 at 1.98 GHz at tt.
      - Rows supply_current, band_top, core_capacitance_top; calibrated codes in the band bench
-     - Met on the extracted core: every corner calibrates at code 0, band_top 1.994 to 2.023 GHz, supply_current 6.86 mA (run of dfdd49b)
+     - Met on the extracted core: every corner calibrates at code 0, band_top 1.994 to 2.024 GHz, supply_current 6.85 mA (run of a8a24ff)
    * - FC8
      - A loop level made from iref and a resistor spreads past the swing window.
      - Serious
@@ -243,7 +243,7 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Minor
      - The unit off is 16.3 fF at tt on the schematic with its wire loads (nic_unit bench), and 18.4 fF on the drawn unit's extraction (row nic_off_capacitance, at most 20 fF).
      - Row tuning_ratio at ff_hot, nic_unit bench, signoff/vco_nic.toml, row core_capacitance_top in signoff/vco_core.toml
-     - Met: tuning_ratio 1.393 at ff_hot on the extracted core, core_capacitance_top 2.063 pF (run of dfdd49b)
+     - Met: tuning_ratio 1.393 at ff_hot on the extracted core (run of a8a24ff), core_capacitance_top 2.063 pF (run of dfdd49b)
    * - FC16
      - The extracted core would simulate about 70 times slower.
      - Minor

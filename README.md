@@ -54,36 +54,36 @@ vco_cal takes clk_ref (16 MHz), rst_n and fdiv, and drives code[3:0], busy, done
 
 ## Results
 
-Every figure below comes from the sign-off run of signoff/vco.toml on commit dfdd49b (2026-12-25, 37 min beside other runs), on the drawn core's flat extraction with fingers merged (`make extract`), capacitance only. The blocks outside the core (vco_alc, vco_buf and the dividers) are still schematics with estimated wire loads (doc/wire_loads.md).
+Every figure below comes from the sign-off run of signoff/vco.toml on commit a8a24ff (2026-12-25, 29 min), on the drawn core's flat extraction with fingers merged (`make extract`), capacitance only. The blocks outside the core (vco_alc, vco_buf and the dividers) are still schematics with estimated wire loads (doc/wire_loads.md).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| band_top, f at vtune 0.2 V (GHz) | at least 1.92 | 2.009 | 1.994 | 2.023 | met |
-| band_bottom, f at vtune 1.6 V (GHz) | at most 1.72 | 1.422 | 1.397 | 1.452 | met |
+| band_top, f at vtune 0.2 V (GHz) | at least 1.92 | 2.010 | 1.994 | 2.024 | met |
+| band_bottom, f at vtune 1.6 V (GHz) | at most 1.72 | 1.423 | 1.397 | 1.453 | met |
 | tuning_ratio | at least 1.22 | 1.413 | 1.428 | 1.393 | met |
-| step_min, NIC step per LSB (MHz) | at least 40 | 45.2 | 23.9 | 47.4 | missed at ss_cold |
-| step_max, NIC step per LSB (MHz) | at most 70 | 45.2 | 23.9 | 47.4 | met |
+| step_min, NIC step per LSB (MHz) | at least 40 | 52.7 | 33.6 | 48.4 | missed at ss_cold |
+| step_max, NIC step per LSB (MHz) | at most 70 | 52.7 | 33.6 | 48.4 | met |
 | swing, differential peak (mV) | at least 400 | 468 | 444 | 498 | met |
-| hd3 (dBc) | at most -20 | -38.9 | -36.8 | -39.7 | met |
-| startup, enable to 90 % swing (ns) | at most 50 | 17.9 | 37.1 | 31.0 | met |
-| nic_flat, worst code (%) | at most 20 | 4.98 | 8.56 | 19.06 | met |
-| nic_flat_mismatch, worst of 20 samples (%) | at most 20 | 13.28 | 33.16 | 36.08 | missed |
+| hd3 (dBc) | at most -20 | -38.9 | -36.7 | -39.7 | met |
+| startup, enable to 90 % swing (ns) | at most 50 | 18.0 | 39.9 | 31.0 | met |
+| nic_flat, worst code (%) | at most 20 | 6.52 | 3.74 | 18.28 | met |
+| nic_flat_mismatch, worst of 20 samples (%) | at most 20 | 18.44 | 14.95 | 29.22 | missed at ff_hot |
 | first_decision | 1 (correct) | 1 | 1 | 1 | met |
-| chip_count, first count against the tank | at most 1 count | 0.453 |  |  | met |
-| supply_current at the calibrated code (mA) | at most 10 | 6.86 |  |  | met |
-| alc_settle_code, code step 0 to 7 (ns) | at most 62.5 | 99.6 | 99.7 | 77.8 | missed |
-| alc_overshoot_code (%) | at most 15 | 143.7 | 140.2 | 0.8 | missed |
-| alc_settle_tune, vtune step 0.2 to 1.6 V (ns) | at most 62.5 | 27.6 | 31.0 | 23.1 | met |
-| alc_overshoot_tune (%) | at most 15 | 0.44 | 1.28 | 0.34 | met |
+| chip_count, first count against the tank | at most 1 count | 0.118 |  |  | met |
+| supply_current at the calibrated code (mA) | at most 10 | 6.85 |  |  | met |
+| alc_settle_code, code step 0 to 7 (ns) | at most 62.5 | 99.6 | 99.6 | 99.7 | missed |
+| alc_overshoot_code (%) | at most 15 | 138.6 | 133.3 | 127.7 | missed |
+| alc_settle_tune, vtune step 0.2 to 1.6 V (ns) | at most 62.5 | 27.9 | 30.9 | 23.1 | met |
+| alc_overshoot_tune (%) | at most 15 | 0.47 | 1.27 | 0.30 | met |
 | Calibrated code | | 0 | 0 | 0 | |
 
 Every corner calibrates at code 0, so each step row is the step from code 0 to code 1. The alc rows are the project's own rows for the amplitude loop's stability, and the others are the specification's. The tuning curves at both vtune ends for codes 0 to 7 are in the band bench's log.
 
-The tank was re-planned for the extraction (22 varactor units of L = 0.3 um a side behind 16 pF, see Layout), which moved code 0 back to 2.009 GHz at tt. On the extraction a unit switched on moves the tank less than on the schematic, most of all at ss_cold, and with mismatch the cancellation spreads more between 100 MHz and 1.9 GHz, so step_min at ss_cold and nic_flat_mismatch miss (signoff/pending). At vtune 0.2 V the frequency falls with the code from code 3 at every corner. From there on the units switched on hold the tank without the pair, and the amplitude loop drives the pair's tail to its bottom. The first search trial, code 7, runs in that state, and its count still matches the tank's frequency within 0.45, 0.35 and 0.23 counts, so the first decision is correct at every corner. The code-step rows of the loop miss for the same reason at tt and ss_cold (doc/failures/alc-code-step-overshoot.md).
+The tank was re-planned for the extraction (22 varactor units of L = 0.3 um a side behind 16 pF, see Layout), which moved code 0 back to 2.010 GHz at tt, and the unit was resized for its extracted loads (followers at 0.9 mA, Cn 0.144 pF, doc/failures/nic-extracted-conductance.md). On the extraction a unit switched on still moves the tank less at ss_cold than at the other corners, and with mismatch at ff_hot the cancellation spreads more between 100 MHz and 1.9 GHz, so step_min at ss_cold and nic_flat_mismatch at ff_hot miss (signoff/pending). At vtune 0.2 V the frequency falls with the code from code 3 at tt and from code 4 at ss_cold and ff_hot. From there on the units switched on hold the tank without the pair, and the amplitude loop drives the pair's tail to its bottom. The first search trial, code 7, runs in that state, and the first decision is correct at every corner. The code-step rows of the loop miss for the same reason (doc/failures/alc-code-step-overshoot.md).
 
 On the schematics with the earlier tank (clean-clone run of cdee7b3, in the history of this file) every row of the table but the two code-step rows was met.
 
-The wave bench prints the largest gate-oxide voltage of a varactor over a cycle: 2.006 V at tt, 1.900 V at ss_cold and 2.114 V at ff_hot in the run of dfdd49b. The SkyWater SKY130 PDK documentation (device details, 1.8 V PMOS FET) gives 0 to -1.95 V of VGS as the range where the models are valid. The varactor leaves that range by 0.06 V at tt and 0.16 V at ff_hot. No reliability limit of the oxide beyond that range has been compared. The bench also prints the smallest drain-source voltage of a NIC tail at the code above the calibrated one, 0.17 V (tt), 0.21 V (ss_cold) and 0.15 V (ff_hot), and of its M1, 0.18 V, 0.10 V and 0.32 V in the clean-clone run of 2dab3b2. In the run of dfdd49b the core's label for M1's drain sat on M1's gate, so that run's M1 figures are not used; the clean-clone run of 2dab3b2 gave the same figure for every row as that run.
+The wave bench prints the largest gate-oxide voltage of a varactor over a cycle: 2.005 V at tt, 1.898 V at ss_cold and 2.114 V at ff_hot. The SkyWater SKY130 PDK documentation (device details, 1.8 V PMOS FET) gives 0 to -1.95 V of VGS as the range where the models are valid. The varactor leaves that range by 0.06 V at tt and 0.16 V at ff_hot. No reliability limit of the oxide beyond that range has been compared. The bench also prints the smallest drain-source voltage of a NIC M1 at the code above the calibrated one, 0.19 V (tt), 0.10 V (ss_cold) and 0.35 V (ff_hot), and of its tail, 0.18, 0.22 and 0.16 V.
 
 The search, model, logic and flow rows (search_time, search_code, model_agreement, phase_noise, logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast) have no bench yet. The rows that are not met, and the parts that are not built, are listed in signoff/pending with their reasons.
 
@@ -103,17 +103,17 @@ Each unit's sources drop straight to the tail pair below it, and its follower bi
 
 Every drawn cell has a configuration of kind analog in signoff/ with one row on that block alone, judged on its extraction. signoff/vco_core.toml lists the core with its leaves, so that each passes LVS on its own. LVS compares each layout with its schematic less its estimated wire loads (build/layout/CELL.spice, written by `make layout`), since the loads are ideal capacitors, which LVS refuses. `make extract` extracts vco_nic and vco_core with parallel fingers merged (scripts/extract.py). signoff/vco_nic.toml judges the unit on that netlist, and the benches of signoff/vco.toml simulate the core's, which holds the leaves' devices and wiring; the leaves' own configurations use signoff's extraction. The core labels the nets that the wave bench probes (a unit's M1 drain and source for each bit, the varactor gates), so the flat extraction keeps their names. doc/vco_nic_layout.png and doc/vco_core_layout.png are drawn from the GDS by `make picture`.
 
-| Row, sign-off runs of dfdd49b | Limit | tt | ss_cold | ff_hot | Status |
+| Row, sign-off runs of a8a24ff | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | DRC errors, every cell | 0 | 0 | | | met |
 | LVS, every cell | match | match | | | met |
-| nic_off_capacitance, one unit off between lp and ln at 1.95 GHz (fF) | at most 20 | 18.39 | 18.25 | 18.48 | met |
+| nic_off_capacitance, one unit off between lp and ln at 1.95 GHz (fF) | at most 20 | 18.42 | 18.31 | 18.47 | met |
 | pair_capacitance, the pair at 3.7 mA of tail, 1.9 GHz (fF) | at most 124 | 141.4 | 144.0 | 138.9 | missed |
 | pair_conductance, negative (mS) | at least 8 | 10.50 | 11.37 | 9.455 | met |
 | tank_capacitance_low, vtune 0.2 V, 1.9 GHz (pF) | at most 1.46 | 1.426 | 1.464 | 1.395 | missed at ss_cold |
 | tank_capacitance_high, vtune 1.6 V (pF) | at least 3.19 | 3.438 | 3.592 | 3.273 | met |
 | tail_weighting, bit 3 over eight times bit 0 (%) | 98 to 102 | 100.0 | 100.0 | 100.0 | met |
-| core_capacitance_top, code 0, vtune 0.2 V, 1.95 GHz (pF) | at most 2.12 | 2.063 | | | met |
+| core_capacitance_top, code 0, vtune 0.2 V, 1.95 GHz (pF) | at most 2.12 | 2.062 | | | met |
 
 The capacitance limits are the schematics' values with their wire loads, and the core's limit keeps code 0 at 1.98 GHz at tt. The pair's extraction finds coupling inside its finger strips that no wire load held (doc/failures/pair-finger-coupling.md). The tank misses by 4 fF at ss_cold, which is about what Magic adds by counting metal 4 over metal 3 inside each MIM (signoff/pending, mim_wiring_double_count). The tail weighting is exactly 100 % on the extraction, since every tail is the same drawing; with 30 mismatch samples at tt it spread from 94.4 to 105.8 % in a scratch run of the mirror's first drawing (column pitch 51.94 um). The varactor's loss in the extraction follows how the netlist groups its fingers (doc/failures/varactor-loss-by-finger-count.md), so the benches on the extraction see less tank loss at vtune 0.2 V than the schematic did.
 
@@ -129,7 +129,7 @@ To run the tests (pytest, then the whole sign-off run), run:
 
     make check
 
-`make check` runs pytest, then `signoff run` on every configuration in signoff/, side by side, and prints each run's log whole when it ends (build/logs/). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 27 min 36 s on 8 cores in the clean-clone run of 2dab3b2, on the extracted core with every configuration side by side. On the schematics it had taken 19 min 33 s (cdee7b3), 31 min 44 s (ae97a71) and 35 min 28 s (c845122) with the same circuit and figures. `make typical` runs the band bench at tt alone. On the extracted core it took about 6 minutes on two cores (the same bench in a scratch run of d93f491 with nothing else running); on the schematics it had taken about 19 minutes. It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
+`make check` runs pytest, then `signoff run` on every configuration in signoff/, side by side, and prints each run's log whole when it ends (build/logs/). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 27 min 36 s on 8 cores in the clean-clone run of 2dab3b2, on the extracted core with every configuration side by side, before the unit was resized. On the schematics it had taken 19 min 33 s (cdee7b3), 31 min 44 s (ae97a71) and 35 min 28 s (c845122) with the same circuit and figures. `make typical` runs the band bench at tt alone. On the extracted core it took about 6 minutes on two cores (the same bench in a scratch run of d93f491 with nothing else running); on the schematics it had taken about 19 minutes. It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
 
 `make layout` draws every cell of the core with Magic's device generators and klayout.db, and writes their GDS to build/gds/; `make extract` writes the project's extraction of vco_nic to build/extracted/. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml and writes doc/crossings.md, with every figure and the commit that it ran (about 65 minutes with four benches side by side). The run of e3ff459 met every row of those benches at the seven crossings except the two code-step rows of the amplitude loop, which miss there as at the locked corners; band_top stayed between 1.937 and 2.017 GHz, the steps between 42.1 and 67.3 MHz and the tuning ratio between 1.283 and 1.332. `python3 scripts/crossings.py --report-only` writes the report again from the runs kept in build/crossings.
 
