@@ -8,10 +8,12 @@ XNK kick en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd
 XPK kick en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the integrator's far plate at vdd
 
 * Level divider, 20 uA
-* The level is the drop from replica_gate to detector_bias, 0.127 of vdd,
-* so the swing follows the supply and not the resistor corner.
+* The level is the drop from replica_gate to detector_bias, 0.121 of vdd,
+* so the swing follows the supply and not the resistor corner. It is kept
+* low, since a NIC unit's cancellation compresses with the swing and its
+* step at ss_cold needs the margin.
 XR1 vdd replica_gate vss sky130_fd_pr__res_high_po W=0.69 L=72.2 $ replica gate at 0.62 vdd keeps the amplifier inputs low
-XR2 replica_gate detector_bias vss sky130_fd_pr__res_high_po W=0.69 L=24 $ the level
+XR2 replica_gate detector_bias vss sky130_fd_pr__res_high_po W=0.69 L=22.8 $ the level
 XR3 detector_bias vss vss sky130_fd_pr__res_high_po W=0.69 L=93.7
 XCRG replica_gate vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 $ 0.5 pF, 10 ns with the divider
 XCDB detector_bias vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8

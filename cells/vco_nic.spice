@@ -8,24 +8,26 @@ XM3 lp lp dp dp sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32
 XM4 ln ln dn dn sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * Diode bleeds
-* Each bleed carries about 1.3 mA of its tail past the diode, so the diode
-* runs near 1.25 mA with 0.1 V less gate-source drop and less gm. Its current
-* reaches the tank through the diode, so it is a noise source like the tail.
-XM9 dp fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=28.8 nf=6 ad=4.176 as=5.568 pd=30.54 ps=40.72 $ 1.2 times a follower source
-XM10 dn fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=28.8 nf=6 ad=4.176 as=5.568 pd=30.54 ps=40.72
+* Each bleed carries about 1.7 mA of its tail past the diode, so the diode
+* runs near 0.9 mA with less gate-source drop, which M1 needs as drain
+* headroom at ss_cold. Its current reaches the tank through the diode, so
+* it is a noise source like the tail.
+XM9 dp fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=38.4 nf=8 ad=5.568 as=6.96 pd=40.72 ps=50.9 $ 1.6 times a follower source
+XM10 dn fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=38.4 nf=8 ad=5.568 as=6.96 pd=40.72 ps=50.9
 
 * Cross-coupled core
 XM1 dp gp sp sp sky130_fd_pr__nfet_01v8 L=0.2 W=64 nf=8 ad=9.28 as=11.6 pd=65.9 ps=82.4 $ L=0.2 cuts gds at ff_hot from 1.85 to 0.71 mS
 XM2 dn gn sn sn sky130_fd_pr__nfet_01v8 L=0.2 W=64 nf=8 ad=9.28 as=11.6 pd=65.9 ps=82.4
 
-* Cn, 0.144 pF as two crossed halves
+* Cn, 0.121 pF as two crossed halves
 * Crossing the halves gives sp and sn equal bottom-plate load. The drawn
 * unit adds about 10 fF between sp and sn, and in the core each source also
 * carries about 100 fF of the mirror's tail wiring, which acts as another
-* 50 fF of Cn. Cn is sized for that sum, since the source pole's lag, and
-* with it the negative Re(Y), grows with the square of the capacitance there.
-XCN1 sp sn sky130_fd_pr__cap_mim_m3_1 W=6 L=6
-XCN2 sn sp sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+* 50 fF of Cn. The source pole's lag grows with that sum, and the diode's
+* lead with the diode's 1/gm, so Cn sets their balance: the cancellation
+* peaks at 1.9 GHz at ss_cold and falls at ff_hot by about the same share.
+XCN1 sp sn sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+XCN2 sn sp sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
 
 * Follower inputs, AC-coupled
 XCCP fip dp sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.4 pF, bottom plate on the drain

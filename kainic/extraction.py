@@ -223,6 +223,24 @@ def spread_junctions(merged, fingers):
         raise ExtractionError(f"fingers that no merged device holds: {names}")
 
 
+def carry_copies(merged):
+    """Give each merged device the kit's mult, equal to its M.
+
+    The kit's models scale a device's mismatch by 1/sqrt(l w mult) and ignore
+    ngspice's M, so a merged device of n fingers with mult = 1 would draw the
+    mismatch of one finger for all n of them.
+    """
+    for device in merged.devices:
+        copies = device.copies()
+        if copies == 1:
+            continue
+        if any(name.lower() == "mult" for name in device.params):
+            raise ExtractionError(f"{device.name}: has both M and mult")
+        if copies != int(copies):
+            raise ExtractionError(f"{device.name}: M={copies:g} is not a whole number")
+        device.params["mult"] = f"{int(copies)}"
+
+
 def parallel_schematic(devices):
     """Schematic devices with instances in parallel summed, as extraction merges them."""
     merged = {}
@@ -329,6 +347,7 @@ def finish(merged, fingers, schematic, cell, source):
         raise ExtractionError(f"{cell}: a port is labelled on pieces that the layout does not join: {merged.ports}")
     extra = [port for port in merged.ports if port not in schematic.ports]
     spread_junctions(merged, fingers)
+    carry_copies(merged)
 
     # Name the inner nets
     names, unmatched = name_nets(schematic, merged)

@@ -335,8 +335,8 @@ def draw(drawing, devices):
     add("n", 1, 0.15, 1, nets("en_b", "nbias", "vss"))
 
     # pfet bias line
-    add("n", 1, 0.5, 4, nets("iref", "pb", "vss"))
-    add("p", 4, 0.5, 4, nets("pb", "pb", "vdd", kind="p"))
+    add("n", 1, 0.5, 16, nets("iref", "pb", "vss"))
+    add("p", 4, 0.5, 16, nets("pb", "pb", "vdd", kind="p"))
 
     # gb replica and buffer
     add("p", 3.2, 0.5, 16, nets("pb", "g", "vdd", kind="p"))

@@ -9,12 +9,12 @@ SPECS = {
     "core_dummy": ("nfet", {"w": 8, "l": 0.2, "nf": 1, "guard": 0}),
     "diode": ("nfet", {"w": 4, "l": 0.15, "nf": 8, "guard": 0}),
     "diode_dummy": ("nfet", {"w": 4, "l": 0.15, "nf": 1, "guard": 0}),
-    "bleed": ("pfet", {"w": 4.8, "l": 0.15, "nf": 6, "guard": 0}),
+    "bleed": ("pfet", {"w": 4.8, "l": 0.15, "nf": 8, "guard": 0}),
     "bias": ("pfet", {"w": 4, "l": 0.15, "nf": 6, "guard": 0}),
     "follower": ("pfet", {"w": 4, "l": 0.15, "nf": 12, "guard": 0}),
     "follower_dummy": ("pfet", {"w": 4, "l": 0.15, "nf": 1, "guard": 0}),
     "hold": ("nfet", {"w": 1, "l": 0.15, "nf": 1, "guard": 0}),
-    "cn": ("mim", {"w": 6.0, "l": 6.0}),
+    "cn": ("mim", {"w": 5.5, "l": 5.5}),
     "coupling": ("mim", {"w": 14, "l": 14}),
     "bias_resistor": ("res", {"w": 0.35, "l": 18, "nx": 6, "guard": 0}),
     "shunt": ("res", {"w": 1.41, "l": 4, "guard": 0}),
@@ -261,7 +261,7 @@ def draw(drawing, devices):
     x_gate = column - 1.3
     x_tank = column + 1.5
     x_source = 0.45
-    x_bleed = 4.2
+    x_bleed = 3.7
     x_bias = 9.75
     x_output = 9.25
     x_follower = 6.3
@@ -351,7 +351,7 @@ def draw(drawing, devices):
         drop(d, top, "met2", "met3", xs, source_low)
         d.rect(top, "met2", min(xs, other_x) - 0.2, source_low - 0.2, max(xs, other_x) + 0.2, source_low + 0.2)
         drop(d, top, "met2", "met3", other_x, source_low)
-        d.rect(top, "met3", other_x - 0.3, source_low, other_x + 0.3, cn_y - 3.0)
+        d.rect(top, "met3", other_x - 0.3, source_low, other_x + 0.3, plate[1] + 0.2)
 
         # Gate trunk from the far follower
         xg = sign * x_gate

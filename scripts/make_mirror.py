@@ -16,7 +16,7 @@ GATE_DIODE_WIDTH = 13.75  # switched tail diode per unit, 100 uA at the tail den
 SINK_WIDTH = 2.0         # nfet sink per unit for the follower bias, L=0.5, 50 uA
 FOLLOWER_DIODE_WIDTH = 0.8  # pfet diode per unit at f[b], L=0.15
 FOLLOWER_COPIES = 4      # sink and diode pairs per unit, against the 112:1 mirror into the bleeds
-PB_COPIES = 4            # sink and diode pairs of the pb line, which feeds every tail
+PB_COPIES = 16           # sink and diode pairs of the pb line, which feeds every tail
 REPLICA_COPIES = 4       # copies of the gb replica and buffer diode, which set every unit's sp
 FOLLOWER_REPLICA_WIDTH = 2.56  # 40 uA at the follower density
 M1_REPLICA_WIDTH = 0.8      # 40 uA at the M1 density
@@ -59,8 +59,9 @@ def mirror():
         nfet("XNBP", "nbias", "en_b", "vss", "vss", 1, 0.15, 1, "pull-down when off"),
         "",
         "* pfet bias line",
-        "* Four copies of the sink and diode average their mismatch, which",
-        "* otherwise moved every tail current by several percent at once.",
+        "* Sixteen copies of the sink and diode average their mismatch, which",
+        "* otherwise moved every tail current by several percent at once and",
+        "* with it the flatness of every unit's cancellation. They draw 400 uA.",
     ]
     for copy in range(PB_COPIES):
         lines += [

@@ -63,9 +63,16 @@ def test_known_netlist():
     line = device_line(text, "X0")
     assert line.startswith("X0 y a mid vss sky130_fd_pr__nfet_01v8")
     assert "ad=0.2 pd=1.5 as=0.2 ps=2" in line
-    assert line.endswith("M=2")
+    assert line.endswith("M=2 mult=2")
+    assert "mult" not in device_line(text, "X2")
     assert "C1 mid a 0.25f" in text
     assert notes == {"extra_labels": [], "unmatched": [], "unnamed": []}
+
+
+def test_merged_device_with_its_own_mult_fails():
+    print("extraction: a merged device that already carries mult is refused")
+    with pytest.raises(ExtractionError, match="both M and mult"):
+        build(merged=MERGED.replace("l=0.15 M=2", "l=0.15 M=2 mult=3"))
 
 
 def test_missing_port_fails():
