@@ -312,7 +312,7 @@ def draw(drawing, devices):
     """Place and wire the bias mirror; returns its top cell."""
     d = drawing
     wanted = {"tail": fet("n", 15, 0.5, 22), "tail_dummy": fet("n", 15, 0.5, 1),
-              "tail_diode": fet("n", 2.75, 0.5, 5),
+              "tail_diode": fet("n", 2.75, 0.5, 10),
               "reference": mim_spec(22.2), "hold_capacitor": mim_spec(12.2),
               "hold_resistor": HOLD_RESISTOR, "replica_resistor": REPLICA_RESISTOR}
     small = []
@@ -362,11 +362,11 @@ def draw(drawing, devices):
         add("p", 1, 0.15, 1, nets("en", f"nb{bit}", "vdd", kind="p"))
         add("n", 0.65, 0.15, 1, nets(f"nb{bit}", f"on{bit}", "vss"))
         add("p", 1, 0.15, 1, nets(f"nb{bit}", f"on{bit}", "vdd", kind="p"))
-        add("p", 5, 0.15, units, nets(f"nb{bit}", f"tb{bit}", f"ts{bit}", kind="p"))
+        add("p", 5, 0.15, 2 * units, nets(f"nb{bit}", f"tb{bit}", f"ts{bit}", kind="p"))
         add("n", 2, 0.15, units, nets(f"nb{bit}", f"tb{bit}", "vss"))
         add("n", 4, 0.15, units, nets(f"on{bit}", f"f{bit}", f"fs{bit}"))
         add("p", 1, 0.15, 1, nets(f"on{bit}", f"f{bit}", "vdd", kind="p"))
-        add("p", 4, 0.5, 5 * units, nets("pb", f"ts{bit}", "vdd", kind="p"))
+        add("p", 4, 0.5, 10 * units, nets("pb", f"ts{bit}", "vdd", kind="p"))
         add("n", 2, 0.5, 4 * units, nets("iref", f"fs{bit}", "vss"))
         add("p", 0.8, 0.15, 4 * units, nets(f"f{bit}", f"f{bit}", "vdd", kind="p"))
 

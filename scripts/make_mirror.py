@@ -11,8 +11,8 @@ TAIL_LENGTH = 0.5        # long enough that the tail output resistance leaves th
 TAIL_FINGERS = 22
 TAIL_DIODE_WIDTH = 2.75  # tail gate diode per unit, 20 uA at the tail density
 TAIL_SOURCE_WIDTH = 4.0  # pfet source of the always-on tail replica, L=0.5, 20 uA
-GATE_SOURCE_WIDTH = 20.0  # pfet source per unit for the switched tail diode, L=0.5, 100 uA
-GATE_DIODE_WIDTH = 13.75  # switched tail diode per unit, 100 uA at the tail density
+GATE_SOURCE_WIDTH = 40.0  # pfet source per unit for the switched tail diode, L=0.5, 200 uA
+GATE_DIODE_WIDTH = 27.5   # switched tail diode per unit, 200 uA at the tail density
 SINK_WIDTH = 2.0         # nfet sink per unit for the follower bias, L=0.5, 50 uA
 FOLLOWER_DIODE_WIDTH = 0.8  # pfet diode per unit at f[b], L=0.15
 FOLLOWER_COPIES = 4      # sink and diode pairs per unit, against the 112:1 mirror into the bleeds
@@ -120,7 +120,7 @@ def mirror():
             pfet(f"XPB{bit}", f"nb{bit}", "en", "vdd", "vdd", 1, 0.15),
             nfet(f"XNI{bit}", f"on{bit}", f"nb{bit}", "vss", "vss", 0.65, 0.15),
             pfet(f"XPI{bit}", f"on{bit}", f"nb{bit}", "vdd", "vdd", 1, 0.15),
-            pfet(f"XTW{bit}", f"tb{bit}", f"nb{bit}", f"ts{bit}", "vdd", 5 * units, 0.15, 1, "switch"),
+            pfet(f"XTW{bit}", f"tb{bit}", f"nb{bit}", f"ts{bit}", "vdd", 10 * units, 0.15, 2 * units, "switch, 5 um per 100 uA"),
             nfet(f"XTP{bit}", f"tb{bit}", f"nb{bit}", "vss", "vss", 2 * units, 0.15, 1, "pull-down when off"),
             nfet(f"XFW{bit}", f"f{bit}", f"on{bit}", f"fs{bit}", "vss", FOLLOWER_COPIES * units, 0.15, 1, "switch"),
             pfet(f"XFP{bit}", f"f{bit}", f"on{bit}", "vdd", "vdd", 1, 0.15, 1, "pull-up when off"),
@@ -132,12 +132,16 @@ def mirror():
         # Repeat the unit devices
         # Copies of one unit device keep every bit at the same finger geometry
         # and give each copy its own mismatch draw. Each unit's tail gate
-        # diode runs at 100 uA, since its two tails hold about 3 pF of gate:
-        # at 20 uA the gate took over 100 ns to charge after a code step.
+        # diode runs at 200 uA. Its two tails hold about 3 pF of gate, and at
+        # 20 uA the gate took over 100 ns to charge after a code step. The
+        # width beyond that halves the mismatch of the lone unit of bit 0,
+        # whose tail current sets the flatness of its cancellation. Keep the
+        # fingers of these mirrors at the widths of their references (4 and
+        # 2.75 um): wider fingers moved every tail current.
         for copy in range(units):
             lines += [
-                pfet(f"XTS{bit}_{copy}", f"ts{bit}", "pb", "vdd", "vdd", GATE_SOURCE_WIDTH, 0.5, 5, first_only(copy, "100 uA")),
-                nfet(f"XTD{bit}_{copy}", f"tb{bit}", f"tb{bit}", "vss", "vss", GATE_DIODE_WIDTH, TAIL_LENGTH, 5,
+                pfet(f"XTS{bit}_{copy}", f"ts{bit}", "pb", "vdd", "vdd", GATE_SOURCE_WIDTH, 0.5, 10, first_only(copy, "200 uA")),
+                nfet(f"XTD{bit}_{copy}", f"tb{bit}", f"tb{bit}", "vss", "vss", GATE_DIODE_WIDTH, TAIL_LENGTH, 10,
                      first_only(copy, "tail gate diode")),
                 nfet(f"XT{bit}P_{copy}", f"s{bit}p", f"tb{bit}", "vss", "vss", TAIL_WIDTH, TAIL_LENGTH, TAIL_FINGERS,
                      first_only(copy, "2.6 mA")),
