@@ -113,3 +113,4 @@ The same bench with a scratch copy of vco_core that adds the tail wiring, 2^b ti
 - Without the tail wiring, one of 20 mismatch samples at tt misses nic_flat_mismatch (20.48 %).
 - Re(Y) at 2.45 GHz stays about -1.3 to -1.9 mS a unit (nic-unit-conductance.md). With the tail wiring, the frequency at vtune 0.2 V still falls above code 3 at tt and ss_cold and above code 4 at ff_hot, and the step at ss_cold is 41.7 MHz, close to the 40 MHz of step_min.
 - Re-check codes 2, 4 and 8 on the assembled VCO (nic-shared-bit-oscillation.md), since the followers changed.
+- Later runs showed that the wide spread of nic_flat_mismatch on the extraction came from its merged devices, which drew the mismatch of one finger (extracted-mismatch-one-finger.md). A scratch copy of the flat core with a tail pair for every unit spread as widely, so the resonance of units that share a bit's sources was not its cause.

@@ -15,3 +15,6 @@ The two units of bit 1 oscillated against each other near 0.3 GHz, with 0.36 V a
 
 ## Fix
 The shunt went back to 1.2 kohm and the bias resistors to 100 kohm. With 10 kohm the mode also appeared at ss_cold with the 1.2 kohm shunt, and code 2 fell below code 1 at ff_hot in the static deck (2.011 against 2.023 GHz), so the mode is a hazard of any unit that shares its source nodes with another, and the one-unit bench cannot show it. Check codes 2, 4 and 8 on the assembled VCO after every change to the unit.
+
+## Open
+The bleeds of 8 fingers (nic-step-headroom-ss-cold.md) leave each diode near 0.9 mA, and with its larger 1/gm the mode is back at code 2. The sign-off run of fecaebd gave at vtune 0.2 V 2.062 GHz at code 1 and 1.957 GHz at code 2 at tt, and 2.067 and 1.999 GHz at ff_hot. A scratch copy of the flat extraction of d3ff47b in which every unit had its own tail pair, with the wiring of each bit's tail nets shared out among its units, gave 2.024, 2.067 and 2.113 GHz for codes 0 to 2 at ff_hot, where the unedited copy fell at code 2. Separate tails remove the mode, since Cn then degenerates M1 in it too. They are not drawn yet.

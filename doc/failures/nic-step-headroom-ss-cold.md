@@ -44,4 +44,4 @@ The table below gives nic_flat on the same flat netlists with mult (extracted-mi
 Cn trades the peak at ss_cold against the fall at ff_hot, since the source pole's lag grows with it.
 
 ## Fix
-The bleeds M9 and M10 have 8 fingers (38.4 um, about 1.7 mA), Cn is 0.121 pF (two halves of 5.5 um), the mirror's pb line has 16 sink and diode pairs, and the amplitude loop's level is 0.121 of vdd in place of 0.127. The figures of the sign-off run on the drawn and extracted result are in the README.
+The bleeds M9 and M10 have 8 fingers (38.4 um, about 1.7 mA), Cn is 0.121 pF (two halves of 5.5 um), the mirror's pb line has 16 sink and diode pairs, and the amplitude loop's level is 0.121 of vdd in place of 0.127. In the sign-off run of fecaebd on the drawn core's extraction, with the tail gate bias of extracted-mismatch-one-finger.md, the step was 53.2 MHz at tt, 42.4 MHz at ss_cold and 43.3 MHz at ff_hot, the swing 444, 422 and 473 mV, and nic_flat 1.96, 11.25 and 14.47 %. With less current in the diodes the frequency now falls from code 1 to code 2 at tt and ff_hot (nic-shared-bit-oscillation.md).
