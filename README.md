@@ -131,7 +131,7 @@ To run the tests (pytest, then the whole sign-off run), run:
 
     make check
 
-`make check` runs pytest, then `signoff run` on every configuration in signoff/, side by side, and prints each run's log whole when it ends (build/logs/). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 31 min 7 s on 8 cores in the clean-clone run of 8c43fb7, with the same figures as the run of a8a24ff above, and 27 min 36 s in the clean-clone run of 2dab3b2 before the unit was resized, both on the extracted core with every configuration side by side. On the schematics it had taken 19 min 33 s (cdee7b3), 31 min 44 s (ae97a71) and 35 min 28 s (c845122) with the same circuit and figures. `make typical` runs the band bench at tt alone. On the extracted core it took about 6 minutes on two cores (the same bench in a scratch run of d93f491 with nothing else running); on the schematics it had taken about 19 minutes. It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
+`make check` runs pytest, then `signoff run` on every configuration in signoff/, side by side, and prints each run's log whole when it ends (build/logs/). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 27 min 54 s on 8 cores in the clean-clone run of a958c8d, with the same figures as the run of fecaebd above, on the extracted core with every configuration side by side. Earlier clean-clone runs of the extracted core took 31 min 7 s (8c43fb7) and 27 min 36 s (2dab3b2). On the schematics it had taken 19 min 33 s (cdee7b3), 31 min 44 s (ae97a71) and 35 min 28 s (c845122) with the same circuit and figures. `make typical` runs the band bench at tt alone. On the extracted core it took about 6 minutes on two cores (the same bench in a scratch run of d93f491 with nothing else running); on the schematics it had taken about 19 minutes. It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
 
 `make layout` draws every cell of the core with Magic's device generators and klayout.db, and writes their GDS to build/gds/; `make extract` writes the project's extraction of vco_nic to build/extracted/. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml and writes doc/crossings.md, with every figure and the commit that it ran (about 65 minutes with four benches side by side). The run of e3ff459 met every row of those benches at the seven crossings except the two code-step rows of the amplitude loop, which miss there as at the locked corners; band_top stayed between 1.937 and 2.017 GHz, the steps between 42.1 and 67.3 MHz and the tuning ratio between 1.283 and 1.332. `python3 scripts/crossings.py --report-only` writes the report again from the runs kept in build/crossings.
 
