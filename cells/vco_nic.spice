@@ -4,7 +4,7 @@
 * Diodes from the tank
 * M1 to M4 sit in deep n-well with bodies on their sources, which saves about
 * 0.1 V of gate-source drop against bodies on vss.
-XM3 lp lp dp dp sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 1/gm leads the arm's lag, narrow for low off capacitance
+XM3 lp lp dp dp sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 1/gm advances the arm's phase against its lag, narrow for low off capacitance
 XM4 ln ln dn dn sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * Diode bleeds
@@ -23,8 +23,8 @@ XM2 dn gn sn sn sky130_fd_pr__nfet_01v8 L=0.2 W=64 nf=8 ad=9.28 as=11.6 pd=65.9 
 * Crossing the halves gives sp and sn equal bottom-plate load. The drawn
 * unit adds about 10 fF between sp and sn, and in the core each source also
 * carries about 100 fF of the mirror's tail wiring, which acts as another
-* 50 fF of Cn. The source pole's lag grows with that sum, and the diode's
-* lead with the diode's 1/gm, so Cn sets their balance: the cancellation
+* 50 fF of Cn. The source pole's lag grows with that sum, and the phase
+* advance of the diode with its 1/gm, so Cn sets their balance: the cancellation
 * peaks at 1.9 GHz at ss_cold and falls at ff_hot by about the same share.
 XCN1 sp sn sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
 XCN2 sn sp sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5

@@ -139,7 +139,7 @@ To run the tests (pytest, then the whole sign-off run), run:
 
 | Bench | Deck | What it does |
 |---|---|---|
-| band | benches/drive.py band, benches/band.sp | Steps codes 0 to 7 every 82.5 ns after a 50 ns lead, at vtune 0.2 V and 1.6 V in two parallel decks, then applies the calibration rule |
+| band | benches/drive.py band, benches/band.sp | Steps codes 0 to 7 every 82.5 ns after 50 ns at code 0, at vtune 0.2 V and 1.6 V in two parallel decks, then applies the calibration rule |
 | current | benches/drive.py current | The same two sweeps, with the supply current of the calibrated codes at both vtune ends; the figure is the worse |
 | wave | benches/drive.py wave, benches/wave.sp | Sweeps codes 0 to 7 at vtune 0.2 V, picks the calibrated codes, and starts each of them and the code above from enable at both vtune ends; prints the smallest drain-source voltages of a NIC M1 and its tail and the largest varactor gate-oxide voltage |
 | nic_ac | benches/nic_ac.sp | Runs .ac on vco_core at every code and measures the flatness of the switched cancellation |

@@ -45,7 +45,7 @@ All runs are on the extraction with 100 fF of tail wiring on each source, nic_un
 | As above, shunt 1.0 kohm | -122.8 fF | -0.597 mS |
 | Followers scaled 1.75 times, Cn 0.149 pF | -128.5 fF | -0.653 mS |
 
-Narrower diodes cost headroom before they lead enough, and a wider M1 loads the followers more than it speeds the sources. More follower current alone raises the gate level and collapses the step at ss_cold. A lower shunt works but costs step and risks the mode of nic-shared-bit-oscillation.md.
+Narrower diodes cost headroom before they advance the phase enough, and a wider M1 loads the followers more than it speeds the sources. More follower current alone raises the gate level and collapses the step at ss_cold. A lower shunt works but costs step and risks the mode of nic-shared-bit-oscillation.md.
 
 ## Fix
 The followers M5 and M6 are now 48 um and their sources M7 and M8 24 um, so each follower carries 0.9 mA at the same gate level, and Cn is 0.144 pF (two 6 um halves), sized with the 10 fF that the drawing adds between the sources and the 50 fF that the mirror's tail wiring adds. A unit switched on now draws 6.9 mA at tt, 0.6 mA more. The layout keeps the cell's outline and every pin. The follower and bias pfets grew in place, and the follower output trunk stayed where it was, since its crossing must stop short of the deep n-well ring's vdd riser. The schematic's wire loads are now the extraction's, couplings included.

@@ -25,7 +25,7 @@ Each row edits the core's flat extraction in a scratch copy and runs the band be
 | As above, replica resistor L = 3.0 um | 40.6 MHz | 53.1 MHz | 43.8 MHz |
 | As above without the replica change, amplitude level 5 % lower | 43.4 MHz | | 44.2 MHz |
 
-A lower gb gives M1 room that the tail loses, and at ff_hot the tail then leaves saturation and the cancellation's flatness falls (19 % nominal with the replica resistor at 1.5 um and bleeds of 7 fingers). Wider diodes add capacitance to every unit switched off, about 1.6 fF a unit for 36 um, which would take nic_off_capacitance over its 20 fF. Wider bleeds take current from the diode, whose lower gate-source drop is M1's room, but its 1/gm then grows, and the lead that it gives the cancellation makes it peak at 1.9 GHz at ss_cold.
+A lower gb gives M1 room that the tail loses, and at ff_hot the tail then leaves saturation and the cancellation's flatness falls (19 % nominal with the replica resistor at 1.5 um and bleeds of 7 fingers). Wider diodes add capacitance to every unit switched off, about 1.6 fF a unit for 36 um, which would take nic_off_capacitance over its 20 fF. Wider bleeds take current from the diode, whose lower gate-source drop is M1's room, but its 1/gm then grows, and the phase advance that it gives the cancellation makes it peak at 1.9 GHz at ss_cold.
 
 The table below gives nic_flat on the same flat netlists with mult (extracted-mismatch-one-finger.md), as the nominal figure at ss_cold and ff_hot and the worst of 20 mismatch samples where they were run. A negative share means that the cancellation at 1.9 GHz exceeds that at 100 MHz.
 

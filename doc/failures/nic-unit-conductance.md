@@ -4,7 +4,7 @@
 A unit switched on must keep Re(Y) at or above about -0.3 mS at 0.45 and 0.6 V, 1.95 and 2.45 GHz, so that the seven units of the first search trial cannot hold the tank without the pair. The unit meets this at 1.95 GHz at tt (-0.26 mS at 0.45 V) but gives -1.08 mS at 2.45 GHz at tt, -1.45 mS at ss_cold and -0.41 mS at ff_hot (nic_unit bench).
 
 ## Cause
-Two lags add up in the NIC loop. M1's source node sees 2Cn plus the tail's drain capacitance against M1's gm, a pole near 5 GHz, and the pfet followers have their pole near 10 to 11 GHz (0.6 mA each). The diode's 1/gm leads by about 8 to 15 degrees and cannot cancel both, so the negative part of Re(Y) grows roughly with the square of frequency. The drain shunt adds a flat positive conductance, so it can set Re(Y) at one frequency only, and every 0.1 mS it adds costs about 4 fF of cancellation.
+Two lags add up in the NIC loop. M1's source node sees 2Cn plus the tail's drain capacitance against M1's gm, a pole near 5 GHz, and the pfet followers have their pole near 10 to 11 GHz (0.6 mA each). The diode's 1/gm advances the phase by about 8 to 15 degrees and cannot cancel both, so the negative part of Re(Y) grows roughly with the square of frequency. The drain shunt adds a flat positive conductance, so it can set Re(Y) at one frequency only, and every 0.1 mS it adds costs about 4 fF of cancellation.
 
 ## Attempts
 The runs were made at tt, 0.45 V, with scratch copies of the unit; the shunt here was an ideal resistor.
@@ -41,7 +41,7 @@ Once a unit settles within 40 ns of switch-on (see nic-switch-on-settling.md), t
 
 Codes 0 to 2 regulate at the loop's level. From code 3 on, the units' negative Re(Y) at 2.2 GHz and above exceeds what the loop can take back by lowering the pair's tail, and the swing runs away. A static code 7 deck at tt gives 2.157 GHz at 1.0 V with the pair's tail gate at 0.05 V. A lower loop level for trials at code 6 or more would not help, since a unit's Re(Y) at 2.45 GHz is -0.87 mS at 50 mV and -1.0 mS at 450 mV. Seven units give about -6 to -7 mS against a tank loss near 1.8 mS at 2.4 GHz, so each unit must keep Re(Y) above about -0.2 mS up to 2.5 GHz.
 
-A 0.6 kohm shunt reaches that (-0.17 mS at 2.45 GHz, code 7 at 2.48 GHz and 0.52 V in the VCO), but it costs about 25 fF of cancellation and makes the two units of bit 1 oscillate against each other (see nic-shared-bit-oscillation.md). A flat shunt is therefore not the fix. The lag itself must shrink: a faster M1 source node (less tail drain capacitance, or more M1 gm per unit of Cn) or a lead that grows with frequency in the follower path.
+A 0.6 kohm shunt reaches that (-0.17 mS at 2.45 GHz, code 7 at 2.48 GHz and 0.52 V in the VCO), but it costs about 25 fF of cancellation and makes the two units of bit 1 oscillate against each other (see nic-shared-bit-oscillation.md). A flat shunt is therefore not the fix. The lag itself must shrink: a faster M1 source node (less tail drain capacitance, or more M1 gm per unit of Cn) or a phase advance that grows with frequency in the follower path.
 
 ## With the L = 0.2 um core
 M1 and M2 moved to L = 0.2 um to narrow the step's spread over the corners (nic-step-corner-spread.md). The unit's Re(Y) at 450 mV is now -0.50 mS at 1.95 GHz and -1.67 mS at 2.45 GHz at tt (nic_unit bench, commit 9fa99e8), so the frequency at vtune 0.2 V rises only up to code 3 at tt and ss_cold and up to code 4 at ff_hot (clean-clone CI run of cdee7b3). The calibrated code and its neighbour lie well inside that range at every corner, and the first trial at code 7 still counts within 0.53 of its collapsed tank. This conductance stays the open limit of the unit.
