@@ -5,7 +5,7 @@
 * Timing
 * Enable rises at 1 ns, the step comes once the swing has settled, and the
 * run ends long enough after it for a settled value.
-.param lead=120n edge=0.2n tune_edge=5n
+.param warmup=120n edge=0.2n tune_edge=5n
 
 * Step selection, changed between the runs by alterparam
 .param code_step=1 tune_step=0
@@ -18,12 +18,12 @@ vlogic vlogic 0 {vdd}
 * The code bits leave as complements for the bench inverters.
 ven en_b 0 pwl(0 {vdd} 1n {vdd} {1n+edge} 0)
 vd3 d3_b 0 {vdd}
-vd2 d2_b 0 pwl(0 {vdd} {lead} {vdd} {lead+edge} {vdd*(1-code_step)})
-vd1 d1_b 0 pwl(0 {vdd} {lead} {vdd} {lead+edge} {vdd*(1-code_step)})
-vd0 d0_b 0 pwl(0 {vdd} {lead} {vdd} {lead+edge} {vdd*(1-code_step)})
+vd2 d2_b 0 pwl(0 {vdd} {warmup} {vdd} {warmup+edge} {vdd*(1-code_step)})
+vd1 d1_b 0 pwl(0 {vdd} {warmup} {vdd} {warmup+edge} {vdd*(1-code_step)})
+vd0 d0_b 0 pwl(0 {vdd} {warmup} {vdd} {warmup+edge} {vdd*(1-code_step)})
 
 * Tuning through the fixture's 1 kohm
-vtune_source tune_in 0 pwl(0 0.2 {lead} 0.2 {lead+tune_edge} {0.2+1.4*tune_step})
+vtune_source tune_in 0 pwl(0 0.2 {warmup} 0.2 {warmup+tune_edge} {0.2+1.4*tune_step})
 
 * Device under test
 xbench vdd vlogic tune_in en_b d3_b d2_b d1_b d0_b lp ln outp outn fdiv en d3 d2 d1 d0 bench_kainic

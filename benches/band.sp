@@ -1,6 +1,6 @@
 * band: code sweep at one vtune
 * benches/drive.py puts the models, the cells, the top, the fixture and the
-* sweep sources ahead of this file, with the parameters tune, lead, dwell
+* sweep sources ahead of this file, with the parameters tune, warmup, dwell
 * and stop. The band, current and wave benches run it.
 
 * Supplies and tuning

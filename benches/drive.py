@@ -102,7 +102,7 @@ def run_decks(decks):
 
 def sweep_deck(folder, tune_name):
     tune = post.TUNES[tune_name]
-    parameters = {"tune": tune, "lead": sweep.LEAD, "dwell": sweep.DWELL, "stop": sweep.STOP}
+    parameters = {"tune": tune, "warmup": sweep.WARMUP, "dwell": sweep.DWELL, "stop": sweep.STOP}
     title = f"code sweep 0 to {sweep.CODES - 1} at vtune {tune} V, {os.environ.get('SIGNOFF_CORNER', '')}"
     return Deck(folder / post.SWEEP_FOLDERS[tune_name], title,
                 common_includes() + [ROOT / "benches/sweep_sources.spice"], parameters, "benches/band.sp")

@@ -6,12 +6,12 @@ from .measure import MeasurementError, frequency
 # Sweep timing
 # Each code dwells for the amplitude loop to settle (one reference cycle)
 # and then for the measurement. The decks take these values from here.
-LEAD = 50e-9
+WARMUP = 50e-9
 SETTLE = 62.5e-9
 MEASURE = 20e-9
 DWELL = SETTLE + MEASURE
 CODES = 8
-STOP = LEAD + CODES * DWELL
+STOP = WARMUP + CODES * DWELL
 
 
 def decode(bits, vdd):

@@ -159,7 +159,7 @@ def test_sweep_refuses_a_missing_code():
 def test_sweep_timing_leaves_the_loop_one_reference_cycle():
     from kainic import sweep
     assert sweep.DWELL == pytest.approx(62.5e-9 + sweep.MEASURE)
-    assert sweep.STOP == pytest.approx(sweep.LEAD + 8 * sweep.DWELL)
+    assert sweep.STOP == pytest.approx(sweep.WARMUP + 8 * sweep.DWELL)
 
 
 def test_mean_over_a_known_current():
