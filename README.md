@@ -77,7 +77,7 @@ Every figure below comes from the sign-off run of signoff/vco.toml on commit fec
 | alc_overshoot_tune (%) | at most 15 | 0.40 | 1.29 | 0.32 | met |
 | Calibrated code | | 0 | 0 | 0 | |
 
-Every corner calibrates at code 0, so each step row is the step from code 0 to code 1. The alc rows are the project's own rows for the amplitude loop's stability, and the others are the specification's. The tuning curves at both vtune ends for codes 0 to 7 are in the band bench's log.
+Every corner calibrates at code 0, so each step row is the step from code 0 to code 1. The two code-step rows of the amplitude loop are the project's own rows, and the others are the specification's. The alc bench steps vtune at code 0, which is the calibrated code at every corner in the band bench's run. The tuning curves at both vtune ends for codes 0 to 7 are in the band bench's log.
 
 At ss_cold a unit's step was short of M1's drain headroom. The bleeds now carry more of each tail past the diodes, Cn is 0.121 pF, and the amplitude loop's level is about 5 % lower, since the units compress with the swing (doc/failures/nic-step-headroom-ss-cold.md). The mismatch spread of the cancellation's flatness on the extraction was mostly an artefact: the merged devices drew the mismatch of one finger, and the extraction now writes mult with M. What remained came from the mirror's pb line and from the bias of bit 0's lone unit, which are now wider (doc/failures/extracted-mismatch-one-finger.md).
 
