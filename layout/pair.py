@@ -9,8 +9,8 @@ from nic import DUMMY_GAP, TAP, VIA_PAD, Transistor, drop, ring, trunk
 # and the drains' at the bottom, so that drain and source metal do not face
 # each other: this took 11 fF from each tank node to the tail.
 SPECS = {
-    "half": ("nfet", {"w": 5, "l": 0.15, "nf": 10, "guard": 0, "viasrc": "+40", "viadrn": "-40"}),
-    "half_dummy": ("nfet", {"w": 5, "l": 0.15, "nf": 1, "guard": 0}),
+    "half": ("nfet", {"w": 4, "l": 0.15, "nf": 10, "guard": 0, "viasrc": "+40", "viadrn": "-40"}),
+    "half_dummy": ("nfet", {"w": 4, "l": 0.15, "nf": 1, "guard": 0}),
     "tail": ("nfet", {"w": 6, "l": 0.25, "nf": 16, "guard": 0}),
     "tail_dummy": ("nfet", {"w": 6, "l": 0.25, "nf": 1, "guard": 0}),
 }

@@ -87,9 +87,9 @@ def tank(units, unit_width, unit_fingers, length, area, res_length):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--units", type=int, default=22)
-    parser.add_argument("--unit-width", type=float, default=200)
-    parser.add_argument("--unit-fingers", type=int, default=40)
-    parser.add_argument("--length", type=float, default=0.3)
+    parser.add_argument("--unit-width", type=float, default=190)
+    parser.add_argument("--unit-fingers", type=int, default=38)
+    parser.add_argument("--length", type=float, default=0.32)
     parser.add_argument("--area", type=float, default=8000, help="coupling area per side, um2")
     parser.add_argument("--res-length", type=float, default=21)
     parser.add_argument("--output", default=str(ROOT / "cells/vco_tank.spice"))

@@ -79,3 +79,15 @@ The core outside the tank is unchanged. Its buses and the units' off capacitance
 step_max misses on the schematics at tt, because code 0 sits at about 1.77 pF there instead of 2.06 pF on the extracted core, and a fixed step of capacitance moves the frequency as C to the power −1.5. That scaling puts the step on the extracted core near 65 MHz, but it overstates the schematic's own change (82 MHz against the 75 MHz measured), so only a run on the extracted core settles it. At vtune 0.2 V the frequency now first falls at code 3 at every corner (2.300 to 2.217 GHz at tt), where the first tank first fell at code 4 (tt, ss_cold) or code 5 (ff_hot), and at ss_cold code 4 drops to 1.986 GHz. This is probably the collapse of doc/failures/alc-code-step-overshoot.md, reached at a lower code now that the band sits higher, which was not checked. At vtune 1.6 V the frequency rises at every code at tt and ss_cold, and at ff_hot it falls at codes 2 and 4 (1.547 to 1.517 GHz, 1.541 to 1.513 GHz), where the first tank fell at code 2 only. The schematics give the right band only once the benches simulate the extracted core, or once the core's schematic carries the 0.28 pF of bus and unit loads that the extraction finds.
 
 Since dfdd49b the benches of signoff/vco.toml simulate the core's flat extraction. Its sign-off run gave code 0 at 2.009, 1.994 and 2.023 GHz (tt, ss_cold, ff_hot), tuning ratios of 1.413, 1.428 and 1.393, and steps of 45.2, 23.9 and 47.4 MHz, so the band rows hold and step_min misses at ss_cold. nic_flat_mismatch misses at ss_cold and ff_hot (worst 36.08 %). Both follow from the unit's behaviour on its extraction, not from the tank.
+
+## Tank row at ss_cold
+The tank of 22 units of L = 0.3 um behind 8,000 um2 of Cc missed tank_capacitance_low by 4 fF at ss_cold. Three variants were drawn by layout/tank.py and run through signoff's extraction (`signoff run signoff/vco_tank.toml`), each with DRC and LVS passing.
+
+| Variant | Tank at 0.2 V, ss_cold (pF, at most 1.46) | Tank at 1.6 V, ff_hot (pF, at least 3.19) |
+|---|---|---|
+| L = 0.3 um, 22 units of W = 200 um, 8,000 um2 (before) | 1.464 | 3.273 |
+| The same with 7,400 um2 of Cc | 1.443 | 3.161 |
+| L = 0.32 um, 22 units of W = 190 um in 38 fingers, 8,000 um2 | 1.430 | 3.282 |
+| L = 0.33 um, 22 units of W = 180 um in 36 fingers, 8,000 um2 | 1.380 | 3.232 |
+
+A smaller Cc trades the top capacitance for the bottom one, since the varactor's large end loses more in series. A longer gate of the same area keeps the capacitance at vtune 1.6 V and lowers that at 0.2 V, because the overlap and the fringe scale with the width. The tank is now 22 units a side of W = 190 um in 38 fingers of 5 um at L = 0.32 um, which meets both rows with 2 % and 2.9 % to spare. The core's row core_capacitance_top went from 2.063 to 2.003 pF at tt, with the narrower pair (doc/failures/pair-finger-coupling.md) in the same run.
