@@ -54,38 +54,46 @@ vco_cal takes clk_ref (16 MHz), rst_n and fdiv, and drives code[3:0], busy, done
 
 ## Results
 
-Every figure below comes from the sign-off run of signoff/vco.toml on commit fecaebd (2026-12-25, 24 min), on the drawn core's flat extraction with fingers merged (`make extract`), capacitance only. The blocks outside the core (vco_alc, vco_buf and the dividers) are still schematics with estimated wire loads (doc/wire_loads.md).
+Every figure below comes from the sign-off run of signoff/vco.toml in the clean-clone run of .ci/run on commit 46a9cf5 (2026-12-25), on the drawn core's flat extraction with fingers merged (`make extract`), capacitance only. The blocks outside the core (vco_alc, vco_buf and the dividers) are still schematics with estimated wire loads (doc/wire_loads.md), which is why signoff's table says "met on the schematic" for the whole-circuit benches.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| band_top, f at vtune 0.2 V (GHz) | at least 1.92 | 2.009 | 1.994 | 2.023 | met |
-| band_bottom, f at vtune 1.6 V (GHz) | at most 1.72 | 1.422 | 1.397 | 1.453 | met |
-| tuning_ratio | at least 1.22 | 1.413 | 1.428 | 1.393 | met |
-| step_min, NIC step per LSB (MHz) | at least 40 | 53.2 | 42.4 | 43.3 | met |
-| step_max, NIC step per LSB (MHz) | at most 70 | 53.2 | 42.4 | 43.3 | met |
+| band_top, f at vtune 0.2 V (GHz) | at least 1.92 | 2.036 | 2.020 | 2.052 | met |
+| band_bottom, f at vtune 1.6 V (GHz) | at most 1.72 | 1.424 | 1.398 | 1.455 | met |
+| tuning_ratio | at least 1.22 | 1.430 | 1.445 | 1.410 | met |
+| step_min, NIC step per LSB (MHz) | at least 40 | 54.9 | 43.1 | 44.7 | met |
+| step_max, NIC step per LSB (MHz) | at most 70 | 54.9 | 43.1 | 44.7 | met |
 | swing, differential peak (mV) | at least 400 | 444 | 422 | 473 | met |
-| hd3 (dBc) | at most -20 | -39.2 | -37.6 | -40.0 | met |
-| startup, enable to 90 % swing (ns) | at most 50 | 24.7 | 39.2 | 31.7 | met |
+| hd3 (dBc) | at most -20 | -40.1 | -38.3 | -40.5 | met |
+| startup, enable to 90 % swing (ns) | at most 50 | 26.3 | 42.2 | 33.7 | met |
 | nic_flat, worst code (%) | at most 20 | 1.96 | 11.25 | 14.47 | met |
-| nic_flat_mismatch, worst of 20 samples (%) | at most 20 | 6.28 | 16.47 | 18.57 | met |
+| nic_flat_mismatch, worst of 20 samples (%) | at most 20 | 5.61 | 14.93 | 19.50 | met |
 | first_decision | 1 (correct) | 1 | 1 | 1 | met |
-| chip_count, first count against the tank | at most 1 count | 0.265 |  |  | met |
-| supply_current at the calibrated code (mA) | at most 10 | 6.90 |  |  | met |
-| alc_settle_code, code step 0 to 7 (ns) | at most 62.5 | 99.6 | 99.6 | 99.7 | missed |
-| alc_overshoot_code (%) | at most 15 | 142.2 | 141.6 | 115.2 | missed |
-| alc_settle_tune, vtune step 0.2 to 1.6 V (ns) | at most 62.5 | 27.7 | 30.8 | 23.1 | met |
-| alc_overshoot_tune (%) | at most 15 | 0.40 | 1.29 | 0.32 | met |
+| chip_count, first count against the tank | at most 1 count | 0.753 |  |  | met |
+| supply_current at the calibrated code (mA) | at most 10 | 6.95 |  |  | met |
+| alc_settle_tune, vtune step 0.2 to 1.6 V (ns) | at most 62.5 | 27.1 | 30.6 | 22.7 | met |
+| alc_overshoot_tune (%) | at most 15 | 0.48 | 1.31 | 0.35 | met |
+| alc_settle_code, code step 0 to 7 (ns) | at most 62.5 | 99.7 | 99.6 | 99.6 | missed |
+| alc_overshoot_code (%) | at most 15 | 145.3 | 143.7 | 119.6 | missed |
 | Calibrated code | | 0 | 0 | 0 | |
 
-Every corner calibrates at code 0, so each step row is the step from code 0 to code 1. The two code-step rows of the amplitude loop are the project's own rows, and the others are the specification's. The alc bench steps vtune at code 0, which is the calibrated code at every corner in the band bench's run. The tuning curves at both vtune ends for codes 0 to 7 are in the band bench's log.
+Every corner calibrates at code 0, so each step row is the step from code 0 to code 1. The two code-step rows of the amplitude loop are the project's own rows, and the others are the specification's. The alc bench steps vtune at code 0, which is the calibrated code at every corner in the band bench's run. The band bench's log gives the tuning curve at both vtune ends. At vtune 0.2 V it reads as follows (GHz).
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.036 | 2.090 | 1.983 | 2.048 | 2.169 | 2.085 | 2.067 | 2.032 |
+| ss_cold | 2.020 | 2.063 | 2.103 | 2.141 | 2.119 | 2.082 | 2.060 | 2.027 |
+| ff_hot | 2.052 | 2.097 | 2.025 | 2.075 | 2.241 | 2.154 | 2.145 | 2.114 |
+
+The pair is 80 um wide and the tank's varactors have L = 0.32 um, so that the drawn pair and tank meet their own capacitance rows (doc/failures/pair-finger-coupling.md, doc/failures/core-extracted-capacitance.md). With 60 fF less on the core at code 0, band_top rose by about 27 MHz at each corner and the steps by 1 to 3 MHz. The narrower pair starts the tank 3 ns later at ss_cold (42.2 ns against 39.2 ns with the 100 um pair in the run of fecaebd).
 
 At ss_cold a unit's step was short of M1's drain headroom. The bleeds now carry more of each tail past the diodes, Cn is 0.121 pF, and the amplitude loop's level is about 5 % lower, since the units compress with the swing (doc/failures/nic-step-headroom-ss-cold.md). The mismatch spread of the cancellation's flatness on the extraction was mostly an artefact: the merged devices drew the mismatch of one finger, and the extraction now writes mult with M. What remained came from the mirror's pb line and from the bias of bit 0's lone unit, which are now wider (doc/failures/extracted-mismatch-one-finger.md).
 
-The tuning curve is not monotonic in the code. At vtune 0.2 V the frequency falls from code 1 to code 2 at tt (2.062 to 1.957 GHz) and at ff_hot (2.067 to 1.999 GHz), and from code 3 to code 4 at ss_cold. The two units of bit 1 share their sources, and with less current in the diodes their antisymmetric latch mode (doc/failures/nic-shared-bit-oscillation.md) is back at code 2. In a scratch copy of the flat core that gave every unit its own tail pair, codes 0 to 2 at ff_hot rose (2.024, 2.067 and 2.113 GHz), so separate tails are the planned cure. At higher codes the units switched on hold the tank without the pair, and the amplitude loop drives the pair's tail to its bottom. The first search trial, code 7, runs in that state, and the first decision is correct at every corner. The code-step rows of the loop miss for the same reason (doc/failures/alc-code-step-overshoot.md). signoff/pending lists the non-monotonic code as the project's row code_monotonic.
+The tuning curve is not monotonic in the code. At vtune 0.2 V the frequency falls from code 1 to code 2 at tt and ff_hot, and from code 3 to code 4 at ss_cold. The two units of bit 1 share their sources, and with less current in the diodes their antisymmetric latch mode (doc/failures/nic-shared-bit-oscillation.md) is back at code 2. In a scratch copy of the flat core that gave every unit its own tail pair, codes 0 to 2 at ff_hot rose (2.024, 2.067 and 2.113 GHz), so separate tails are the planned cure. At higher codes the units switched on hold the tank without the pair, and the amplitude loop drives the pair's tail to its bottom. The first search trial, code 7, runs in that state, and the first decision is correct at every corner. The code-step rows of the loop miss for the same reason (doc/failures/alc-code-step-overshoot.md). signoff/pending lists the non-monotonic code as the project's row code_monotonic.
 
 On the schematics with the earlier tank (clean-clone run of cdee7b3, in the history of this file) every row of the table but the two code-step rows was met.
 
-The wave bench prints the largest gate-oxide voltage of a varactor over a cycle: 1.994 V at tt, 1.888 V at ss_cold and 2.102 V at ff_hot. The SkyWater SKY130 PDK documentation (device details, 1.8 V PMOS FET) gives 0 to -1.95 V of VGS as the range where the models are valid. The varactor leaves that range by 0.04 V at tt and 0.15 V at ff_hot. No reliability limit of the oxide beyond that range has been compared. The bench also prints the smallest drain-source voltage of a NIC M1 at the code above the calibrated one, 0.24 V (tt), 0.12 V (ss_cold) and 0.43 V (ff_hot), and of its tail, 0.19, 0.22 and 0.17 V.
+The wave bench prints the largest gate-oxide voltage of a varactor over a cycle: 1.995 V at tt, 1.889 V at ss_cold and 2.103 V at ff_hot. The SkyWater SKY130 PDK documentation (device details, 1.8 V PMOS FET) gives 0 to -1.95 V of VGS as the range where the models are valid. The varactor leaves that range by 0.05 V at tt and 0.15 V at ff_hot. No reliability limit of the oxide beyond that range has been compared. The bench also prints the smallest drain-source voltage of a NIC M1 at the code above the calibrated one, 0.23 V (tt), 0.12 V (ss_cold) and 0.42 V (ff_hot), and of its tail, 0.19, 0.22 and 0.17 V.
 
 The search, model, logic and flow rows (search_time, search_code, model_agreement, phase_noise, logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast) have no bench yet. The rows that are not met, and the parts that are not built, are listed in signoff/pending with their reasons.
 
@@ -96,12 +104,12 @@ layout/ draws the core as one klayout.db script a cell, from devices that the ki
 | Cell | Script | Size (um) | How it is drawn |
 |---|---|---|---|
 | vco_nic | layout/nic.py | 50.8 by 77.2 | M1 to M4 in one deep n-well split into four p-wells; each pair mirrored about the centre line with dummies, since M1 to M6 keep their bodies on their own sources |
-| vco_pair | layout/pair.py | 19.6 by 26.1 | M1 and M2 as a cross-quad of two halves each with dummies, the tail below in its own ring |
-| vco_tank | layout/tank.py | 130.0 by 245.2 | 22 varactor units of L = 0.3 um a side in rows, ten 28.28 um coupling MIMs a side (16 pF) with their bottom plates on the varactor gates, the two sides mirrored |
-| vco_mirror | layout/mirror.py | 919.6 by 112.7 | A row of passives and small devices, and a row of 15 tail columns in the bit order 3 2 3 3 2 3 1 0 1 3 2 3 3 2 3 with a dummy tail at each end, at the units' pitch of 58.8 um |
-| vco_core | layout/core.py | 930.7 by 546.5 | The 15 units in one row, each straight above its tail column; lp and ln buses on metal 5 above the row; the pair and the tank above the buses, flipped so that their lp and ln face down; the bias lines on metal 4 tracks between the row and the mirror |
+| vco_pair | layout/pair.py | 19.6 by 24.1 | M1 and M2 (W = 80 um in fingers of 4 um) as a cross-quad of two halves each with dummies, the tail below in its own ring |
+| vco_tank | layout/tank.py | 130.0 by 245.2 | 22 varactor units of W = 190 um and L = 0.32 um a side in rows, ten 28.28 um coupling MIMs a side (16 pF) with their bottom plates on the varactor gates, the two sides mirrored |
+| vco_mirror | layout/mirror.py | 919.9 by 113.0 | A row of passives and small devices, and a row of 15 tail columns in the bit order 3 2 3 3 2 3 1 0 1 3 2 3 3 2 3 with a dummy tail at each end, at the units' pitch of 58.8 um |
+| vco_core | layout/core.py | 933.8 by 544.5 | The 15 units in one row, each straight above its tail column; lp and ln buses on metal 5 above the row; the pair and the tank above the buses, flipped so that their lp and ln face down; the bias lines on metal 4 tracks between the row and the mirror |
 
-Each unit's sources drop straight to the tail pair below it, and its follower bias and hold lines leave through the channel on its right. The tank was re-planned for its extraction (doc/failures/core-extracted-capacitance.md): at L = 0.3 um a varactor's gate fringe is a smaller share of its capacitance, so 22 units a side behind 16 pF give the core 2.063 pF at code 0 and a small-signal ratio of 1.405 on the extraction, where 44 units of L = 0.15 um gave 2.657 pF and 1.243. MIMs are tiled for the generator's 30 um limit on a side (scripts/make_tank.py). The layout script prints the resistance of the tank's path from its squares. In `make layout` of dfdd49b the tank's straps from the buses to its pins are 0.062 ohm (lp) and 0.042 ohm (ln) of metal 4, and the tank's own metal 4 to its coupling MIMs, as they see it in parallel, is 0.099 ohm a side, together under the 0.3 ohm a side of the plan. The units see the metal 5 buses, 2.13 ohm a side from the middle to the far unit.
+Each unit's sources drop straight to the tail pair below it, and its follower bias and hold lines leave through the channel on its right. The tank was re-planned for its extraction (doc/failures/core-extracted-capacitance.md). A long varactor gate carries less overlap and fringe for its capacitance, so 22 units a side of L = 0.32 um behind 16 pF, with the pair at 80 um, give the core 2.003 pF at code 0 and a small-signal ratio of 1.424 on the extraction (run of signoff/vco_core.toml on 46a9cf5), where 44 units of L = 0.15 um gave 2.657 pF and 1.243. MIMs are tiled for the generator's 30 um limit on a side (scripts/make_tank.py). The layout script prints the resistance of the tank's path from its squares. In `make layout` of dfdd49b the tank's straps from the buses to its pins are 0.062 ohm (lp) and 0.042 ohm (ln) of metal 4, and the tank's own metal 4 to its coupling MIMs, as they see it in parallel, is 0.099 ohm a side, together under the 0.3 ohm a side of the plan. The units see the metal 5 buses, 2.13 ohm a side from the middle to the far unit.
 
 Every drawn cell has a configuration of kind analog in signoff/ with one row on that block alone, judged on its extraction. signoff/vco_core.toml lists the core with its leaves, so that each passes LVS on its own. LVS compares each layout with its schematic less its estimated wire loads (build/layout/CELL.spice, written by `make layout`), since the loads are ideal capacitors, which LVS refuses. `make extract` extracts vco_nic and vco_core with parallel fingers merged (scripts/extract.py). signoff/vco_nic.toml judges the unit on that netlist, and the benches of signoff/vco.toml simulate the core's, which holds the leaves' devices and wiring; the leaves' own configurations use signoff's extraction. The core labels the nets that the wave bench probes (a unit's M1 drain and source for each bit, the varactor gates), so the flat extraction keeps their names. doc/vco_nic_layout.png and doc/vco_core_layout.png are drawn from the GDS by `make picture`.
 
@@ -110,14 +118,14 @@ Every drawn cell has a configuration of kind analog in signoff/ with one row on 
 | DRC errors, every cell | 0 | 0 | | | met |
 | LVS, every cell | match | match | | | met |
 | nic_off_capacitance, one unit off between lp and ln at 1.95 GHz (fF) | at most 20 | 18.44 | 18.35 | 18.48 | met |
-| pair_capacitance, the pair at 3.7 mA of tail, 1.9 GHz (fF) | at most 124 | 141.4 | 144.0 | 138.9 | missed |
-| pair_conductance, negative (mS) | at least 8 | 10.50 | 11.37 | 9.455 | met |
-| tank_capacitance_low, vtune 0.2 V, 1.9 GHz (pF) | at most 1.46 | 1.426 | 1.464 | 1.395 | missed at ss_cold |
-| tank_capacitance_high, vtune 1.6 V (pF) | at least 3.19 | 3.438 | 3.592 | 3.273 | met |
+| pair_capacitance, the pair at 3.7 mA of tail, 1.9 GHz (fF) | at most 124 | 116.6 | 118.5 | 114.8 | met |
+| pair_conductance, negative (mS) | at least 8 | 9.328 | 9.969 | 8.848 | met |
+| tank_capacitance_low, vtune 0.2 V, 1.9 GHz (pF) | at most 1.46 | 1.391 | 1.430 | 1.361 | met |
+| tank_capacitance_high, vtune 1.6 V (pF) | at least 3.19 | 3.448 | 3.604 | 3.282 | met |
 | tail_weighting, bit 3 over eight times bit 0 (%) | 98 to 102 | 100.0 | 100.0 | 100.0 | met |
-| core_capacitance_top, code 0, vtune 0.2 V, 1.95 GHz (pF) | at most 2.12 | 2.063 | | | met |
+| core_capacitance_top, code 0, vtune 0.2 V, 1.95 GHz (pF) | at most 2.12 | 2.003 | | | met |
 
-The figures of vco_nic, vco_mirror and vco_core come from their runs on the trees of d3ff47b (the unit, unchanged since) and fecaebd, those of vco_pair and vco_tank from the runs of a8a24ff, since neither cell has changed. The capacitance limits are the schematics' values with their wire loads, and the core's limit keeps code 0 at 1.98 GHz at tt. The pair's extraction finds coupling inside its finger strips that no wire load held (doc/failures/pair-finger-coupling.md). The tank misses by 4 fF at ss_cold, which is about what Magic adds by counting metal 4 over metal 3 inside each MIM (signoff/pending, mim_wiring_double_count). The tail weighting is exactly 100 % on the extraction, since every tail is the same drawing; with 30 mismatch samples at tt it spread from 94.4 to 105.8 % in a scratch run of the mirror's first drawing (column pitch 51.94 um). The varactor's loss in the extraction follows how the netlist groups its fingers (doc/failures/varactor-loss-by-finger-count.md), so the benches on the extraction see less tank loss at vtune 0.2 V than the schematic did.
+The figures come from the sign-off runs of every configuration in the clean-clone run of .ci/run on 46a9cf5. The capacitance limits are the schematics' values with their wire loads, and the core's limit keeps code 0 at 1.98 GHz at tt. The pair's extraction finds coupling inside its finger strips that no wire load held, so the pair was narrowed from 100 to 80 um (doc/failures/pair-finger-coupling.md). The tank of L = 0.3 um missed its row at vtune 0.2 V by 4 fF at ss_cold, and its gates are now 0.32 um long with the same area (doc/failures/core-extracted-capacitance.md). Magic still counts metal 4 over metal 3 inside each MIM, about 9 fF of the tank's figure at vtune 0.2 V (signoff/pending, mim_wiring_double_count). The tail weighting is exactly 100 % on the extraction, since every tail is the same drawing; with 30 mismatch samples at tt it spread from 94.4 to 105.8 % in a scratch run of the mirror's first drawing (column pitch 51.94 um). The varactor's loss in the extraction follows how the netlist groups its fingers (doc/failures/varactor-loss-by-finger-count.md), so the benches on the extraction see less tank loss at vtune 0.2 V than the schematic did.
 
 ## Getting started
 
@@ -131,9 +139,9 @@ To run the tests (pytest, then the whole sign-off run), run:
 
     make check
 
-`make check` runs pytest, then `signoff run` on every configuration in signoff/, side by side, and prints each run's log whole when it ends (build/logs/). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 27 min 54 s on 8 cores in the clean-clone run of a958c8d, with the same figures as the run of fecaebd above, on the extracted core with every configuration side by side. Earlier clean-clone runs of the extracted core took 31 min 7 s (8c43fb7) and 27 min 36 s (2dab3b2). On the schematics it had taken 19 min 33 s (cdee7b3), 31 min 44 s (ae97a71) and 35 min 28 s (c845122) with the same circuit and figures. `make typical` runs the band bench at tt alone. On the extracted core it took about 6 minutes on two cores (the same bench in a scratch run of d93f491 with nothing else running); on the schematics it had taken about 19 minutes. It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
+`make check` runs pytest, then `signoff run` on every configuration in signoff/, side by side, and prints each run's log whole when it ends (build/logs/). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 29 min 16 s on 8 cores in the clean-clone run of 46a9cf5 that made the figures above, on the extracted core with every configuration side by side. Earlier clean-clone runs of the extracted core took 27 min 54 s (a958c8d), 31 min 7 s (8c43fb7) and 27 min 36 s (2dab3b2). The band and wave benches, each a code sweep followed by start-up runs, are its critical path (16 and 21 minutes a corner with every corner running at once). On the schematics it had taken 19 min 33 s (cdee7b3), 31 min 44 s (ae97a71) and 35 min 28 s (c845122) with the same circuit and figures. `make typical` runs the band bench at tt alone. On the extracted core it took about 6 minutes on two cores (the same bench in a scratch run of d93f491 with nothing else running); on the schematics it had taken about 19 minutes. It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
 
-`make layout` draws every cell of the core with Magic's device generators and klayout.db, and writes their GDS to build/gds/; `make extract` writes the project's extraction of vco_nic to build/extracted/. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml and writes doc/crossings.md, with every figure and the commit that it ran (about 65 minutes with four benches side by side). The run of e3ff459 met every row of those benches at the seven crossings except the two code-step rows of the amplitude loop, which miss there as at the locked corners; band_top stayed between 1.937 and 2.017 GHz, the steps between 42.1 and 67.3 MHz and the tuning ratio between 1.283 and 1.332. `python3 scripts/crossings.py --report-only` writes the report again from the runs kept in build/crossings.
+`make layout` draws every cell of the core with Magic's device generators and klayout.db, and writes their GDS to build/gds/; `make extract` writes the project's extractions of vco_nic and vco_core to build/extracted/. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml and writes doc/crossings.md, with every figure and the commit that it ran (about 65 minutes with four benches side by side). The run of e3ff459 met every row of those benches at the seven crossings except the two code-step rows of the amplitude loop, which miss there as at the locked corners; band_top stayed between 1.937 and 2.017 GHz, the steps between 42.1 and 67.3 MHz and the tuning ratio between 1.283 and 1.332. `python3 scripts/crossings.py --report-only` writes the report again from the runs kept in build/crossings.
 
 ## Benches
 
