@@ -2,7 +2,7 @@
 .subckt vco_pair lp ln ptail vss
 
 * Cross-coupled pair
-XM1 lp ln tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ -9.5 mS at 3.7 mA, 4 um fingers
+XM1 lp ln tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ -9.3 mS at 3.7 mA on the extraction at tt
 XM2 ln lp tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ narrowed for the drawn strips' coupling
 
 * Tail on the loop's gate line
