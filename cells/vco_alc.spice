@@ -8,13 +8,13 @@ XNK kick en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd
 XPK kick en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the integrator's far plate at vdd
 
 * Level divider, 20 uA
-* The level is the drop from replica_gate to detector_bias, 0.121 of vdd,
+* The level is the drop from replica_gate to detector_bias, 0.100 of vdd,
 * so the swing follows the supply and not the resistor corner. It is kept
 * low, since a NIC unit's cancellation compresses with the swing and its
 * step at ss_cold needs the margin.
 XR1 vdd replica_gate vss sky130_fd_pr__res_high_po W=0.69 L=72.2 $ replica gate at 0.62 vdd keeps the amplifier inputs low
-XR2 replica_gate detector_bias vss sky130_fd_pr__res_high_po W=0.69 L=22.8 $ the level
-XR3 detector_bias vss vss sky130_fd_pr__res_high_po W=0.69 L=93.7
+XR2 replica_gate detector_bias vss sky130_fd_pr__res_high_po W=0.69 L=18.9 $ the level
+XR3 detector_bias vss vss sky130_fd_pr__res_high_po W=0.69 L=97.6
 XCRG replica_gate vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8 $ 0.5 pF, 10 ns with the divider
 XCDB detector_bias vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 
@@ -32,10 +32,11 @@ XMPS peak nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.8 nf=1 ad=0.232 as=0.2
 XMPR peak en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starts low
 
 * Replica detector
-* One finger at 30 uA against the detector's four at 20 uA is six times the
-* current density. Its extra n kT/q ln 6 of gate-source drop equals the
-* detector's own drop on a sine of about 6 n kT/q and tracks it in temperature.
-XMRP vdd replica_gate replica vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one detector finger
+* A copy of the detector at 30 uA against its 20 uA, 1.5 times the current
+* density. Its extra n kT/q ln 1.5 of gate-source drop offsets the drop that
+* the detector keeps on a sine, so the swing is flat in temperature. A
+* replica of three times the density left the swing 9 % lower at 85 C.
+XMRP vdd replica_gate replica vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two 4 um fingers, as the detector
 XCRP replica vss sky130_fd_pr__cap_mim_m3_1 W=12.2 L=12.2
 XMRS replica nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 30 uA
 XMRR replica en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starts low with the detector
