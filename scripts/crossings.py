@@ -14,13 +14,14 @@ CONFIG = "crossings/crossings.toml"
 CORNERS = ["ss_hot", "ff_cold", "ff_hot_low", "tt_rc_low", "tt_rc_high",
            "tt_res_low_cap_high", "tt_res_high_cap_low"]
 
-# Shortest bench of each block
+# Benches run at each crossing
 BENCHES = {
     "nic_unit": "vco_nic and vco_mirror",
     "nic_ac": "vco_nic, vco_mirror and vco_pair",
     "alc": "vco_alc, vco_pair and vco_tank in the whole circuit",
     "band": "vco_tank, vco_pair and the NIC code steps",
     "chip": "vco_buf, div2_cml, div8_tspc and vco_cal",
+    "wave": "vco_pair and vco_alc: swing, hd3 and start-up from enable",
 }
 
 
@@ -124,7 +125,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", action="append", choices=sorted(BENCHES))
     parser.add_argument("--corner", action="append", choices=CORNERS)
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--report", default="doc/crossings.md")
     parser.add_argument("--report-only", action="store_true",
                         help="write the report from the runs kept in build/crossings, running nothing")
