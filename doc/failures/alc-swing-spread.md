@@ -20,7 +20,7 @@ Each run is the plain deck of the tank, pair, loop, buffer, mirror and bench ind
 The replica runs at six times the detector's current density (one finger at 30 uA against four fingers at 20 uA). For a sine of about 6 n·kT/q, the extra gate-source drop n·kT/q·ln 6 matches the detector's drop and follows it with temperature. The error amplifier is a folded cascode with a DC gain of several hundred, so the residual offset is below 4 mV at the detector at every corner. Its input pair was later left undegenerated for loop speed (see the note on the code-step overshoot).
 
 ## Hot and low supply
-The detector was later redrawn as two fingers of 4 um, and the replica stayed one finger of 4 um, so the replica ran at three times the detector's density, not six. With the level lowered to 0.121 of vdd for the NIC step at ss_cold, the wave bench at the crossing ss 1.7 V 85 C (`signoff sim crossings/crossings.toml wave --corner ss_hot` on 46a9cf5) found a swing of 383 mV, under the 400 mV of the swing row. Its start-up (34.7 ns) and hd3 (-41.7 dBc) were met.
+The detector was later redrawn as two fingers of 4 um, and the replica stayed one finger of 4 um, so the replica ran at three times the detector's density, not six. With the level lowered to 0.121 of vdd for the NIC step at ss_cold, the wave bench at the crossing ss 1.7 V 85 C (`signoff sim crossings/crossings.toml wave --corner ss_hot` on 46a9cf5) found a swing of 383 mV, under the 400 mV of the swing row. Its start-up (34.7 ns) and hd3 (-41.7 dBc) were met. The same bench on d117783, before the pair was narrowed, gave 383.2 mV, so the miss came with the lower level and not with the pair.
 
 The swing fell with temperature at both process corners, about 9 % at ss from -40 to 85 C, because the replica's extra n·kT/q·ln 3 grew faster than the drop that the detector keeps on a sine. Each attempt below changes only vco_alc, in a scratch copy of the wave bench's start-up deck (code 0, vtune 0.2 V, 100 ns from enable, the extracted core of 46a9cf5, signoff's .spiceinit), and gives the differential peak swing over the last 15 ns in mV.
 
