@@ -159,13 +159,13 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Serious
      - Amplitude loop vco_alc on the pair's tail. Unit rebalanced (Cn 0.185 pF, M1 64 um at L = 0.2 um, 2.6 mA tails, diode bleeds, 1.2 kohm drain shunt), gb from a replica through an nfet follower. Each unit's tail gate is fed from 100 uA, and its follower inputs are held at gb while it is off and for about 25 ns after switch-on.
      - Rows step_min, step_max (band bench); benches/nic_unit.sp
-     - Met on the extracted core (clean-clone run of 46a9cf5): the step from code 0 to 1 is 54.9 MHz at tt, 43.1 MHz at ss_cold and 44.7 MHz at ff_hot
+     - Met on the extracted core (clean-clone run of 48ec70c): the step from code 0 to 1 is 54.4 MHz at tt, 43.4 MHz at ss_cold and 44.6 MHz at ff_hot
    * - FC2
      - With the loop, the supply current is highest at vtune 1.6 V, which the current bench did not run.
      - Serious
      - The current bench takes the worse of both vtune ends at the calibrated codes.
      - Row supply_current, tests/test_post.py
-     - Met: 6.95 mA at tt on the extracted core (clean-clone run of 46a9cf5)
+     - Met: 7.00 mA at tt on the extracted core (clean-clone run of 48ec70c)
    * - FC3
      - make typical ran 13 minutes and then stopped with a make error, so the tuning curve never printed.
      - Serious
@@ -177,13 +177,13 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Minor
      - The wave bench prints the largest gate-oxide voltage over a cycle (varactor_oxide_v).
      - Wave bench, README
-     - Printed on the extracted core (clean-clone run of 46a9cf5): 1.995 V (tt), 1.889 V (ss_cold), 2.103 V (ff_hot). The kit's documentation states the models valid to 1.95 V of VGS, which tt and ff_hot exceed; no reliability limit beyond that range has been compared, so this stays open
+     - Printed on the extracted core (clean-clone run of 48ec70c): 1.998 V (tt), 1.887 V (ss_cold), 2.107 V (ff_hot). The kit's documentation states the models valid to 1.95 V of VGS, which tt and ff_hot exceed; no reliability limit beyond that range has been compared, so this stays open
    * - FC5
      - The frequency falls at some codes, and a binary search would return a wrong code without err.
      - Serious
      - The band bench prints whether the frequency rises at every swept code (rising) and where it first falls.
      - Band bench, search_code (not built)
-     - Open: on the extracted core (clean-clone run of 46a9cf5) the frequency at vtune 0.2 V falls from code 1 to code 2 at tt and ff_hot and from code 3 to code 4 at ss_cold (pending row code_monotonic)
+     - Open: on the extracted core (clean-clone run of 48ec70c) the frequency at vtune 0.2 V falls from code 1 to code 2 at ff_hot and from code 3 to code 4 at ss_cold, and stays level from code 3 to code 4 at tt (pending row code_monotonic)
    * - FC6
      - The drain shunts put res_high_po across the tank whenever a unit is on.
      - Minor
@@ -195,13 +195,13 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Serious
      - The tank is sized on the extracted core (22 units of L = 0.32 um a side), so typical calibrates at code 0 and the current row carries no unit; row core_capacitance_top keeps code 0 at 1.98 GHz at tt.
      - Rows supply_current, band_top, core_capacitance_top; calibrated codes in the band bench
-     - Met on the extracted core: every corner calibrates at code 0, band_top 2.020 to 2.052 GHz, supply_current 6.95 mA (clean-clone run of 46a9cf5)
+     - Met on the extracted core: every corner calibrates at code 0, band_top 2.020 to 2.052 GHz, supply_current 7.00 mA (clean-clone run of 48ec70c)
    * - FC8
      - A loop level made from iref and a resistor spreads past the swing window.
      - Serious
-     - The level is a res_high_po ratio of vdd, and the replica detector runs at six times the detector's density so that it tracks the detector's drop with temperature.
-     - Row swing at every corner
-     - Met: swing 444 mV (tt), 422 mV (ss_cold), 473 mV (ff_hot) on the extracted core (clean-clone run of 46a9cf5)
+     - The level is a res_high_po ratio of vdd (0.100), and the replica detector runs at 1.5 times the detector's density, which leaves the swing flat in temperature (doc/failures/alc-swing-spread.md).
+     - Row swing at every corner; the wave bench at the crossings (make crossings)
+     - Met: swing 450 mV (tt), 417 mV (ss_cold), 481 mV (ff_hot) on the extracted core (clean-clone run of 48ec70c)
    * - FC9
      - A high start tail meets the seven units of the reset code.
      - Serious
@@ -213,19 +213,19 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Serious
      - Not fixed. A unit gives about -1.7 mS at 2.45 GHz at tt, so seven units hold the tank at the first trial and the loop loses control (doc/failures/nic-unit-conductance.md). A lower loop level does not help, since the conductance is negative at small swing too. A damper across the tank, driven from ptail, held code 7 but made the first trial miscount at ff_hot and was taken out (doc/failures/alc-code-step-overshoot.md).
      - Row first_decision, alc bench
-     - Open: code 7 runs collapsed at every corner (2.03 to 2.11 GHz at vtune 0.2 V in the band bench), but first_decision is met at every corner and chip_count is 0.753 counts at tt (clean-clone run of 46a9cf5)
+     - Open: code 7 runs collapsed at every corner (2.03 to 2.11 GHz at vtune 0.2 V in the band bench), but first_decision is met at every corner and chip_count is 0.753 counts at tt (clean-clone run of 48ec70c)
    * - FC11
      - CI time grows past 30 minutes.
      - Serious
      - Codes 0 to 7 only, two parallel decks in the band bench, varactors as one instance with m per side (35 % faster).
      - The run time in the README
-     - Met: 29 min 16 s for the whole of .ci/run on 8 cores on the extracted core (clean-clone run of 46a9cf5), 27 min 54 s before the pair and tank changes (a958c8d); earlier runs took 31 min 7 s (8c43fb7), 31 min 44 s (ae97a71) and 35 min 28 s (c845122), so the margin is small
+     - Met: 28 min 36 s for the whole of .ci/run on 8 cores on the extracted core (clean-clone run of 48ec70c), 29 min 16 s on 46a9cf5 and 27 min 54 s on a958c8d; earlier runs took 31 min 7 s (8c43fb7), 31 min 44 s (ae97a71) and 35 min 28 s (c845122), so the margin is small
    * - FC12
      - The loop gain spreads about four times, so the loop may be stable at one end only.
      - Minor
      - The alc bench steps the code at vtune 0.2 V and vtune at code 0, at every corner, and prints overshoot and settling.
      - Rows alc_settle_code, alc_overshoot_code, alc_settle_tune, alc_overshoot_tune
-     - Vtune step met at every corner (settles in 22.7 to 30.6 ns, clean-clone run of 46a9cf5), now locked rows of the specification; code step missed (99.55 to 99.7 ns) because the units hold the tank at code 7
+     - Vtune step met at every corner (settles in 22.7 to 32.0 ns, clean-clone run of 48ec70c), now locked rows of the specification; code step missed (99.56 to 99.7 ns) because the units hold the tank at code 7
    * - FC13
      - Extraction is capacitance only, so the lp and ln bus resistance is unseen.
      - Minor
@@ -243,7 +243,7 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Minor
      - The unit off is 16.3 fF at tt on the schematic with its wire loads (nic_unit bench), and 18.4 fF on the drawn unit's extraction (row nic_off_capacitance, at most 20 fF).
      - Row tuning_ratio at ff_hot, nic_unit bench, signoff/vco_nic.toml, row core_capacitance_top in signoff/vco_core.toml
-     - Met: tuning_ratio 1.410 at ff_hot on the extracted core, core_capacitance_top 2.003 pF (clean-clone run of 46a9cf5)
+     - Met: tuning_ratio 1.410 at ff_hot on the extracted core, core_capacitance_top 2.003 pF (clean-clone runs of 46a9cf5 and 48ec70c)
    * - FC16
      - The extracted core would simulate about 70 times slower.
      - Minor

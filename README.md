@@ -54,46 +54,48 @@ vco_cal takes clk_ref (16 MHz), rst_n and fdiv, and drives code[3:0], busy, done
 
 ## Results
 
-Every figure below comes from the sign-off run of signoff/vco.toml in the clean-clone run of .ci/run on commit 46a9cf5 (2026-12-25), on the drawn core's flat extraction with fingers merged (`make extract`), capacitance only. The blocks outside the core (vco_alc, vco_buf and the dividers) are still schematics with estimated wire loads (doc/wire_loads.md), which is why signoff's table says "met on the schematic" for the whole-circuit benches.
+Every figure below comes from the sign-off run of signoff/vco.toml in the clean-clone run of .ci/run on commit 48ec70c (2026-12-26), on the drawn core's flat extraction with fingers merged (`make extract`), capacitance only. The blocks outside the core (vco_alc, vco_buf and the dividers) are still schematics with estimated wire loads (doc/wire_loads.md), which is why signoff's table says "met on the schematic" for the whole-circuit benches.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | band_top, f at vtune 0.2 V (GHz) | at least 1.92 | 2.036 | 2.020 | 2.052 | met |
 | band_bottom, f at vtune 1.6 V (GHz) | at most 1.72 | 1.424 | 1.398 | 1.455 | met |
 | tuning_ratio | at least 1.22 | 1.430 | 1.445 | 1.410 | met |
-| step_min, NIC step per LSB (MHz) | at least 40 | 54.9 | 43.1 | 44.7 | met |
-| step_max, NIC step per LSB (MHz) | at most 70 | 54.9 | 43.1 | 44.7 | met |
-| swing, differential peak (mV) | at least 400 | 444 | 422 | 473 | met |
-| hd3 (dBc) | at most -20 | -40.1 | -38.3 | -40.5 | met |
+| step_min, NIC step per LSB (MHz) | at least 40 | 54.4 | 43.4 | 44.6 | met |
+| step_max, NIC step per LSB (MHz) | at most 70 | 54.4 | 43.4 | 44.6 | met |
+| swing, differential peak (mV) | at least 400 | 450 | 417 | 481 | met |
+| hd3 (dBc) | at most -20 | -40.0 | -38.4 | -40.4 | met |
 | startup, enable to 90 % swing (ns) | at most 50 | 26.3 | 42.2 | 33.7 | met |
 | nic_flat, worst code (%) | at most 20 | 1.96 | 11.25 | 14.47 | met |
 | nic_flat_mismatch, worst of 20 samples (%) | at most 20 | 5.61 | 14.93 | 19.50 | met |
 | first_decision | 1 (correct) | 1 | 1 | 1 | met |
 | chip_count, first count against the tank | at most 1 count | 0.753 |  |  | met |
-| supply_current at the calibrated code (mA) | at most 10 | 6.95 |  |  | met |
-| alc_settle_tune, vtune step 0.2 to 1.6 V (ns) | at most 62.5 | 27.1 | 30.6 | 22.7 | met |
-| alc_overshoot_tune (%) | at most 15 | 0.48 | 1.31 | 0.35 | met |
+| supply_current at the calibrated code (mA) | at most 10 | 7.00 |  |  | met |
+| alc_settle_tune, vtune step 0.2 to 1.6 V (ns) | at most 62.5 | 27.4 | 32.0 | 22.7 | met |
+| alc_overshoot_tune (%) | at most 15 | 0.49 | 0.61 | 0.33 | met |
 | alc_settle_code, code step 0 to 7 (ns) | at most 62.5 | 99.7 | 99.6 | 99.6 | missed |
-| alc_overshoot_code (%) | at most 15 | 145.3 | 143.7 | 119.6 | missed |
+| alc_overshoot_code (%) | at most 15 | 142.5 | 145.2 | 116.6 | missed |
 | Calibrated code | | 0 | 0 | 0 | |
 
 Every corner calibrates at code 0, so each step row is the step from code 0 to code 1. The two code-step rows of the amplitude loop are the project's own rows, and the others are the specification's. The alc bench steps vtune at code 0, which is the calibrated code at every corner in the band bench's run. The band bench's log gives the tuning curve at both vtune ends. At vtune 0.2 V it reads as follows (GHz).
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.036 | 2.090 | 1.983 | 2.048 | 2.169 | 2.085 | 2.067 | 2.032 |
-| ss_cold | 2.020 | 2.063 | 2.103 | 2.141 | 2.119 | 2.082 | 2.060 | 2.027 |
-| ff_hot | 2.052 | 2.097 | 2.025 | 2.075 | 2.241 | 2.154 | 2.145 | 2.114 |
+| tt | 2.036 | 2.090 | 2.143 | 2.177 | 2.176 | 2.090 | 2.068 | 2.033 |
+| ss_cold | 2.020 | 2.063 | 2.103 | 2.140 | 2.118 | 2.082 | 2.060 | 2.027 |
+| ff_hot | 2.052 | 2.096 | 2.027 | 2.072 | 2.240 | 2.154 | 2.145 | 2.114 |
 
-The pair is 80 um wide and the tank's varactors have L = 0.32 um, so that the drawn pair and tank meet their own capacitance rows (doc/failures/pair-finger-coupling.md, doc/failures/core-extracted-capacitance.md). With 60 fF less on the core at code 0, band_top rose by about 27 MHz at each corner and the steps by 1 to 3 MHz. The narrower pair starts the tank 3 ns later at ss_cold (42.2 ns against 39.2 ns with the 100 um pair in the run of fecaebd).
+The pair is 80 um wide and the tank's varactors have L = 0.32 um, so that the drawn pair and tank meet their own capacitance rows (doc/failures/pair-finger-coupling.md, doc/failures/core-extracted-capacitance.md). With 60 fF less on the core at code 0, band_top rose by about 27 MHz at each corner and the steps by 1 to 2 MHz. The narrower pair starts the tank 3 ns later at ss_cold (42.2 ns against 39.2 ns with the 100 um pair in the run of fecaebd).
 
-At ss_cold a unit's step was short of M1's drain headroom. The bleeds now carry more of each tail past the diodes, Cn is 0.121 pF, and the amplitude loop's level is about 5 % lower, since the units compress with the swing (doc/failures/nic-step-headroom-ss-cold.md). The mismatch spread of the cancellation's flatness on the extraction was mostly an artefact: the merged devices drew the mismatch of one finger, and the extraction now writes mult with M. What remained came from the mirror's pb line and from the bias of bit 0's lone unit, which are now wider (doc/failures/extracted-mismatch-one-finger.md).
+The amplitude loop's swing is flat in temperature. Its replica detector runs at 1.5 times the detector's current density, and its level is 0.100 of vdd. With a replica of three times the density and a level of 0.121, the swing fell about 9 % from -40 to 85 C and was 383 mV at the crossing ss 1.7 V 85 C (doc/failures/alc-swing-spread.md). The swing now lies between 417 and 481 mV at the three corners, and ss_cold runs slightly below its former 422 mV, so its NIC step is not reduced.
 
-The tuning curve is not monotonic in the code. At vtune 0.2 V the frequency falls from code 1 to code 2 at tt and ff_hot, and from code 3 to code 4 at ss_cold. The two units of bit 1 share their sources, and with less current in the diodes their antisymmetric latch mode (doc/failures/nic-shared-bit-oscillation.md) is back at code 2. In a scratch copy of the flat core that gave every unit its own tail pair, codes 0 to 2 at ff_hot rose (2.024, 2.067 and 2.113 GHz), so separate tails are the planned cure. At higher codes the units switched on hold the tank without the pair, and the amplitude loop drives the pair's tail to its bottom. The first search trial, code 7, runs in that state, and the first decision is correct at every corner. The code-step rows of the loop miss for the same reason (doc/failures/alc-code-step-overshoot.md). signoff/pending lists the non-monotonic code as the project's row code_monotonic.
+At ss_cold a unit's step was short of M1's drain headroom. The bleeds now carry more of each tail past the diodes and Cn is 0.121 pF, since the units compress with the swing (doc/failures/nic-step-headroom-ss-cold.md). The mismatch spread of the cancellation's flatness on the extraction was mostly an artefact: the merged devices drew the mismatch of one finger, and the extraction now writes mult with M. What remained came from the mirror's pb line and from the bias of bit 0's lone unit, which are now wider (doc/failures/extracted-mismatch-one-finger.md).
+
+The tuning curve is not monotonic in the code. At vtune 0.2 V the frequency falls from code 1 to code 2 at ff_hot, from code 3 to code 4 at ss_cold, and stays level from code 3 to code 4 at tt. The two units of bit 1 share their sources, and with less current in the diodes their antisymmetric latch mode (doc/failures/nic-shared-bit-oscillation.md) can take over. In a scratch copy of the flat core that gave every unit its own tail pair, codes 0 to 2 at ff_hot rose (2.024, 2.067 and 2.113 GHz), so separate tails are the planned cure. At higher codes the units switched on hold the tank without the pair, and the amplitude loop drives the pair's tail to its bottom. The first search trial, code 7, runs in that state, and the first decision is correct at every corner. The code-step rows of the loop miss for the same reason (doc/failures/alc-code-step-overshoot.md). signoff/pending lists the non-monotonic code as the project's row code_monotonic.
 
 On the schematics with the earlier tank (clean-clone run of cdee7b3, in the history of this file) every row of the table but the two code-step rows was met.
 
-The wave bench prints the largest gate-oxide voltage of a varactor over a cycle: 1.995 V at tt, 1.889 V at ss_cold and 2.103 V at ff_hot. The SkyWater SKY130 PDK documentation (device details, 1.8 V PMOS FET) gives 0 to -1.95 V of VGS as the range where the models are valid. The varactor leaves that range by 0.05 V at tt and 0.15 V at ff_hot. No reliability limit of the oxide beyond that range has been compared. The bench also prints the smallest drain-source voltage of a NIC M1 at the code above the calibrated one, 0.23 V (tt), 0.12 V (ss_cold) and 0.42 V (ff_hot), and of its tail, 0.19, 0.22 and 0.17 V.
+The wave bench prints the largest gate-oxide voltage of a varactor over a cycle: 1.998 V at tt, 1.887 V at ss_cold and 2.107 V at ff_hot. The SkyWater SKY130 PDK documentation (device details, 1.8 V PMOS FET) gives 0 to -1.95 V of VGS as the range where the models are valid. The varactor leaves that range by 0.05 V at tt and 0.16 V at ff_hot. No reliability limit of the oxide beyond that range has been compared. The bench also prints the smallest drain-source voltage of a NIC M1 at the code above the calibrated one, 0.23 V (tt), 0.12 V (ss_cold) and 0.42 V (ff_hot), and of its tail, 0.19, 0.22 and 0.17 V.
 
 The search, model, logic and flow rows (search_time, search_code, model_agreement, phase_noise, logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast) have no bench yet. The rows that are not met, and the parts that are not built, are listed in signoff/pending with their reasons.
 
@@ -125,7 +127,7 @@ Every drawn cell has a configuration of kind analog in signoff/ with one row on 
 | tail_weighting, bit 3 over eight times bit 0 (%) | 98 to 102 | 100.0 | 100.0 | 100.0 | met |
 | core_capacitance_top, code 0, vtune 0.2 V, 1.95 GHz (pF) | at most 2.12 | 2.003 | | | met |
 
-The figures come from the sign-off runs of every configuration in the clean-clone run of .ci/run on 46a9cf5. The capacitance limits are the schematics' values with their wire loads, and the core's limit keeps code 0 at 1.98 GHz at tt. The pair's extraction finds coupling inside its finger strips that no wire load held, so the pair was narrowed from 100 to 80 um (doc/failures/pair-finger-coupling.md). The tank of L = 0.3 um missed its row at vtune 0.2 V by 4 fF at ss_cold, and its gates are now 0.32 um long with the same area (doc/failures/core-extracted-capacitance.md). Magic still counts metal 4 over metal 3 inside each MIM, about 9 fF of the tank's figure at vtune 0.2 V (signoff/pending, mim_wiring_double_count). The tail weighting is exactly 100 % on the extraction, since every tail is the same drawing; with 30 mismatch samples at tt it spread from 94.4 to 105.8 % in a scratch run of the mirror's first drawing (column pitch 51.94 um). The varactor's loss in the extraction follows how the netlist groups its fingers (doc/failures/varactor-loss-by-finger-count.md), so the benches on the extraction see less tank loss at vtune 0.2 V than the schematic did.
+The figures come from the sign-off runs of every configuration in the clean-clone runs of .ci/run on 46a9cf5 and 48ec70c, which gave the same figures for these cells. The capacitance limits are the schematics' values with their wire loads, and the core's limit keeps code 0 at 1.98 GHz at tt. The pair's extraction finds coupling inside its finger strips that no wire load held, so the pair was narrowed from 100 to 80 um (doc/failures/pair-finger-coupling.md). The tank of L = 0.3 um missed its row at vtune 0.2 V by 4 fF at ss_cold, and its gates are now 0.32 um long with the same area (doc/failures/core-extracted-capacitance.md). Magic still counts metal 4 over metal 3 inside each MIM, about 9 fF of the tank's figure at vtune 0.2 V (signoff/pending, mim_wiring_double_count). The tail weighting is exactly 100 % on the extraction, since every tail is the same drawing; with 30 mismatch samples at tt it spread from 94.4 to 105.8 % in a scratch run of the mirror's first drawing (column pitch 51.94 um). The varactor's loss in the extraction follows how the netlist groups its fingers (doc/failures/varactor-loss-by-finger-count.md), so the benches on the extraction see less tank loss at vtune 0.2 V than the schematic did.
 
 ## Getting started
 
@@ -139,7 +141,7 @@ To run the tests (pytest, then the whole sign-off run), run:
 
     make check
 
-`make check` runs pytest, then `signoff run` on every configuration in signoff/, side by side, and prints each run's log whole when it ends (build/logs/). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 29 min 16 s on 8 cores in the clean-clone run of 46a9cf5 that made the figures above, on the extracted core with every configuration side by side. Earlier clean-clone runs of the extracted core took 27 min 54 s (a958c8d), 31 min 7 s (8c43fb7) and 27 min 36 s (2dab3b2). The band and wave benches, each a code sweep followed by start-up runs, are its critical path (16 and 21 minutes a corner with every corner running at once). On the schematics it had taken 19 min 33 s (cdee7b3), 31 min 44 s (ae97a71) and 35 min 28 s (c845122) with the same circuit and figures. `make typical` runs the band bench at tt alone. On the extracted core it took about 6 minutes on two cores (the same bench in a scratch run of d93f491 with nothing else running); on the schematics it had taken about 19 minutes. It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
+`make check` runs pytest, then `signoff run` on every configuration in signoff/, side by side, and prints each run's log whole when it ends (build/logs/). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 28 min 36 s on 8 cores in the clean-clone run of 48ec70c that made the figures above, on the extracted core with every configuration side by side. Earlier clean-clone runs of the extracted core took 29 min 16 s (46a9cf5), 27 min 54 s (a958c8d), 31 min 7 s (8c43fb7) and 27 min 36 s (2dab3b2). The wave and band benches are its critical path (about 19 and 14 minutes a corner, every corner running at once). On the schematics it had taken 19 min 33 s (cdee7b3), 31 min 44 s (ae97a71) and 35 min 28 s (c845122) with the same circuit and figures. `make typical` runs the band bench at tt alone. On the extracted core it took about 6 minutes on two cores (the same bench in a scratch run of d93f491 with nothing else running); on the schematics it had taken about 19 minutes. It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
 
 `make layout` draws every cell of the core with Magic's device generators and klayout.db, and writes their GDS to build/gds/; `make extract` writes the project's extractions of vco_nic and vco_core to build/extracted/. `make crossings` runs the shortest benches at the crossings of crossings/crossings.toml and writes doc/crossings.md, with every figure and the commit that it ran (about 65 minutes with four benches side by side). The run of e3ff459 met every row of those benches at the seven crossings except the two code-step rows of the amplitude loop, which miss there as at the locked corners; band_top stayed between 1.937 and 2.017 GHz, the steps between 42.1 and 67.3 MHz and the tuning ratio between 1.283 and 1.332. `python3 scripts/crossings.py --report-only` writes the report again from the runs kept in build/crossings.
 
