@@ -231,7 +231,7 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Minor
      - layout/core.py prints the resistance of the tank's straps, the units' buses and an ln crossing from their squares, and fails if the tank's strap exceeds 0.3 ohm.
      - make layout
-     - Done: straps 0.062 and 0.042 ohm, with the tank's own 0.099 ohm a side (make layout of dfdd49b)
+     - Done: straps 0.060 and 0.040 ohm, with the tank's own 0.099 ohm a side (make layout of 48ec70c)
    * - FC14
      - A fresh machine needed three commands.
      - Minor

@@ -101,7 +101,7 @@ The search, model, logic and flow rows (search_time, search_code, model_agreemen
 
 ## Layout
 
-layout/ draws the core as one klayout.db script a cell, from devices that the kit's Magic generators draw, and `make layout` writes the GDS to build/gds/. The script places and wires only this core.
+layout/ draws the core as one klayout.db script a cell, from devices that the kit's Magic generators draw, and `make layout` writes the GDS to build/gds/. The script places and wires only this core. The sizes below are the bounding boxes of that GDS on 48ec70c.
 
 | Cell | Script | Size (um) | How it is drawn |
 |---|---|---|---|
@@ -111,7 +111,7 @@ layout/ draws the core as one klayout.db script a cell, from devices that the ki
 | vco_mirror | layout/mirror.py | 919.9 by 113.0 | A row of passives and small devices, and a row of 15 tail columns in the bit order 3 2 3 3 2 3 1 0 1 3 2 3 3 2 3 with a dummy tail at each end, at the units' pitch of 58.8 um |
 | vco_core | layout/core.py | 933.8 by 544.5 | The 15 units in one row, each straight above its tail column; lp and ln buses on metal 5 above the row; the pair and the tank above the buses, flipped so that their lp and ln face down; the bias lines on metal 4 tracks between the row and the mirror |
 
-Each unit's sources drop straight to the tail pair below it, and its follower bias and hold lines leave through the channel on its right. The tank was re-planned for its extraction (doc/failures/core-extracted-capacitance.md). A long varactor gate carries less overlap and fringe for its capacitance, so 22 units a side of L = 0.32 um behind 16 pF, with the pair at 80 um, give the core 2.003 pF at code 0 and a small-signal ratio of 1.424 on the extraction (run of signoff/vco_core.toml on 46a9cf5), where 44 units of L = 0.15 um gave 2.657 pF and 1.243. MIMs are tiled for the generator's 30 um limit on a side (scripts/make_tank.py). The layout script prints the resistance of the tank's path from its squares. In `make layout` of dfdd49b the tank's straps from the buses to its pins are 0.062 ohm (lp) and 0.042 ohm (ln) of metal 4, and the tank's own metal 4 to its coupling MIMs, as they see it in parallel, is 0.099 ohm a side, together under the 0.3 ohm a side of the plan. The units see the metal 5 buses, 2.13 ohm a side from the middle to the far unit.
+Each unit's sources drop straight to the tail pair below it, and its follower bias and hold lines leave through the channel on its right. The tank was re-planned for its extraction (doc/failures/core-extracted-capacitance.md). A long varactor gate carries less overlap and fringe for its capacitance, so 22 units a side of L = 0.32 um behind 16 pF, with the pair at 80 um, give the core 2.003 pF at code 0 and a small-signal ratio of 1.424 on the extraction (run of signoff/vco_core.toml on 46a9cf5), where 44 units of L = 0.15 um gave 2.657 pF and 1.243. MIMs are tiled for the generator's 30 um limit on a side (scripts/make_tank.py). The layout script prints the resistance of the tank's path from its squares. In `make layout` of 48ec70c the tank's straps from the buses to its pins are 0.060 ohm (lp) and 0.040 ohm (ln) of metal 4, and the tank's own metal 4 to its coupling MIMs, as they see it in parallel, is 0.099 ohm a side, together under the 0.3 ohm a side of the plan. The units see the metal 5 buses, 2.13 ohm a side from the middle to the far unit.
 
 Every drawn cell has a configuration of kind analog in signoff/ with one row on that block alone, judged on its extraction. signoff/vco_core.toml lists the core with its leaves, so that each passes LVS on its own. LVS compares each layout with its schematic less its estimated wire loads (build/layout/CELL.spice, written by `make layout`), since the loads are ideal capacitors, which LVS refuses. `make extract` extracts vco_nic and vco_core with parallel fingers merged (scripts/extract.py). signoff/vco_nic.toml judges the unit on that netlist, and the benches of signoff/vco.toml simulate the core's, which holds the leaves' devices and wiring; the leaves' own configurations use signoff's extraction. The core labels the nets that the wave bench probes (a unit's M1 drain and source for each bit, the varactor gates), so the flat extraction keeps their names. doc/vco_nic_layout.png and doc/vco_core_layout.png are drawn from the GDS by `make picture`.
 
