@@ -219,7 +219,7 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Serious
      - Codes 0 to 7 only, two parallel decks in the band bench, varactors as one instance with m per side (35 % faster).
      - The run time in the README
-     - Met: 28 min 36 s for the whole of .ci/run on 8 cores on the extracted core (clean-clone run of 48ec70c), 29 min 16 s on 46a9cf5 and 27 min 54 s on a958c8d; earlier runs took 31 min 7 s (8c43fb7), 31 min 44 s (ae97a71) and 35 min 28 s (c845122), so the margin is small
+     - Open, at the edge: 28 min 36 s for the whole of .ci/run on 8 cores on the extracted core (clean-clone run of 48ec70c) and 30 min 5 s on c92d27d with the same circuit, 29 min 16 s on 46a9cf5 and 27 min 54 s on a958c8d; earlier runs took 31 min 7 s (8c43fb7), 31 min 44 s (ae97a71) and 35 min 28 s (c845122), so the margin is small
    * - FC12
      - The loop gain spreads about four times, so the loop may be stable at one end only.
      - Minor
