@@ -87,7 +87,7 @@ typical: setup extract
 	fi
 
 # Crossings of the ranges, outside CI
-# Each block's shortest bench runs once at every crossing corner of
+# Each block's benches run once at every crossing corner of
 # crossings/crossings.toml, and the tables go to doc/crossings.md.
 crossings: setup cosim extract
 	$(PYTHON) scripts/crossings.py
