@@ -38,7 +38,8 @@ class Deck:
     def text(self):
         lines = [f"* {self.title}"]
         lines += [f'.include "{path}"' for path in self.includes]
-        lines.append(".param " + " ".join(f"{name}={value:.6g}" for name, value in self.parameters.items()))
+        if self.parameters:
+            lines.append(".param " + " ".join(f"{name}={value:.6g}" for name, value in self.parameters.items()))
         if self.control:
             lines += [".control", self.control, ".endc"]
         lines += [f'.include "{ROOT / self.body}"', ".end"]
@@ -100,10 +101,10 @@ def run_decks(decks):
         raise MeasurementError("; ".join(failures))
 
 
-def sweep_deck(folder, tune_name):
+def sweep_deck(folder, tune_name, codes):
     tune = post.TUNES[tune_name]
-    parameters = {"tune": tune, "warmup": sweep.WARMUP, "dwell": sweep.DWELL, "stop": sweep.STOP}
-    title = f"code sweep 0 to {sweep.CODES - 1} at vtune {tune} V, {os.environ.get('SIGNOFF_CORNER', '')}"
+    parameters = {"tune": tune, "warmup": sweep.WARMUP, "dwell": sweep.DWELL, "stop": sweep.stop_time(codes)}
+    title = f"code sweep 0 to {codes - 1} at vtune {tune} V, {os.environ.get('SIGNOFF_CORNER', '')}"
     return Deck(folder / post.SWEEP_FOLDERS[tune_name], title,
                 common_includes() + [ROOT / "benches/sweep_sources.spice"], parameters, "benches/band.sp")
 
@@ -119,17 +120,17 @@ def startup_deck(folder, code, tune_name):
 
 
 def band(folder):
-    run_decks([sweep_deck(folder, name) for name in post.TUNES])
+    run_decks([sweep_deck(folder, name, post.BAND_CODES[name]) for name in post.TUNES])
     post.band(folder)
 
 
 def current(folder):
-    run_decks([sweep_deck(folder, name) for name in post.TUNES])
+    run_decks([sweep_deck(folder, name, post.SHORT_CODES) for name in post.TUNES])
     post.current(folder)
 
 
 def wave(folder):
-    run_decks([sweep_deck(folder, "low")])
+    run_decks([sweep_deck(folder, "low", post.SHORT_CODES)])
     codes = post.startup_codes(folder)
     print("starting", ", ".join(str(code) for code in codes), "from enable at both vtune ends")
     run_decks([startup_deck(folder, code, name) for code in codes for name in post.TUNES])

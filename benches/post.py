@@ -18,6 +18,13 @@ CHIP_RELEASE = 100e-9
 TUNES = {"low": 0.2, "high": 1.6}
 SWEEP_FOLDERS = {"low": "sweep_low", "high": "sweep_high"}
 
+# Codes of each sweep
+# The rows read only the calibrated codes, which lie in 0 to 3 at every
+# corner, so every deck but the band bench's at vtune 0.2 V stops at code 3.
+# A calibrated code above a deck's last code fails the bench.
+BAND_CODES = {"low": 8, "high": 4}
+SHORT_CODES = 4
+
 # Inner nodes of the wave bench
 # Every probe below the top's ports is named here and nowhere else. When the
 # units and the tank move into another level of the top, change CORE.
@@ -102,19 +109,32 @@ def startup_folder(code, tune_name):
     return f"startup_{code}_{tune_name}"
 
 
-def sweep_of(folder, tune_name, extra=()):
+def sweep_of(folder, tune_name, count, extra=()):
     """Frequencies, stretches and columns of the code sweep at one vtune end."""
     columns, code = read_sweep(sweep_path(folder, tune_name), extra)
-    frequencies, intervals = sweep.sweep_frequencies(columns["time"], columns["vd"], code, MEASURE_TIME)
+    frequencies, intervals = sweep.sweep_frequencies(columns["time"], columns["vd"], code, MEASURE_TIME, count)
     return frequencies, intervals, columns
 
 
+def short_sweep_codes(frequencies):
+    """Calibrated codes from a sweep that stops short of code 7.
+
+    Such a sweep cannot tell a code above its last from no code at all, so a
+    sweep in which no code reaches 61 counts fails.
+    """
+    codes, reached = rules.calibrated_codes(frequencies)
+    if not reached:
+        raise MeasurementError(f"no code of 0 to {max(frequencies)} reaches {rules.PASS_HZ / 1e9:.3f} GHz "
+                               f"at vtune {TUNES['low']} V; this deck sweeps no further")
+    return codes
+
+
 def report_curve(curves):
-    """Print the frequency of each swept code at each vtune end."""
+    """Print the frequency of each swept code at each vtune end that swept it."""
     print("tuning curve")
-    for code in sorted(next(iter(curves.values()))):
+    for code in sorted(set().union(*curves.values())):
         print(f"code {code:2d}: " + ", ".join(f"{curves[name][code] / 1e9:.4f} GHz at vtune {TUNES[name]} V"
-                                         for name in curves))
+                                         for name in curves if code in curves[name]))
 
 
 def report_rising(tune_name, frequencies):
@@ -137,12 +157,12 @@ def report_codes(codes, reached, frequencies):
 
 def band(folder):
     print("band: reading the code sweeps at vtune 0.2 V and 1.6 V")
-    curves = {name: sweep_of(folder, name)[0] for name in TUNES}
+    curves = {name: sweep_of(folder, name, BAND_CODES[name])[0] for name in TUNES}
     report_curve(curves)
     rises = report_rising("low", curves["low"])
     report_rising("high", curves["high"])
+    report_codes(*rules.calibrated_codes(curves["low"]), curves["low"])
     figures = rules.band_figures(curves["low"], curves["high"])
-    report_codes(figures["codes"], figures["reached"], curves["low"])
     for name in ("fmax_ghz", "fmin_ghz", "ratio", "step_min_mhz", "step_max_mhz"):
         print(f"{name} = {figures[name]:.5g}")
     print(f"rising = {rises}")
@@ -150,10 +170,10 @@ def band(folder):
 
 def current(folder):
     print("current: reading the code sweeps at vtune 0.2 V and 1.6 V")
-    sweeps = {name: sweep_of(folder, name, extra=("ivdd",)) for name in TUNES}
+    sweeps = {name: sweep_of(folder, name, SHORT_CODES, extra=("ivdd",)) for name in TUNES}
     low = sweeps["low"][0]
-    codes, reached = rules.calibrated_codes(low)
-    report_codes(codes, reached, low)
+    codes = short_sweep_codes(low)
+    report_codes(codes, True, low)
 
     # Average the supply current of each calibrated code at both ends
     worst = None
@@ -175,11 +195,11 @@ def with_code_above(codes):
 
 def startup_codes(folder):
     """Codes that the wave bench starts from enable."""
-    frequencies = sweep_of(folder, "low")[0]
+    frequencies = sweep_of(folder, "low", SHORT_CODES)[0]
     report_curve({"low": frequencies})
     report_rising("low", frequencies)
-    codes, reached = rules.calibrated_codes(frequencies)
-    report_codes(codes, reached, frequencies)
+    codes = short_sweep_codes(frequencies)
+    report_codes(codes, True, frequencies)
     return with_code_above(codes)
 
 
@@ -199,7 +219,7 @@ def read_startup(path):
 
 def wave(folder):
     print("wave: reading the start-up runs")
-    codes, _ = rules.calibrated_codes(sweep_of(folder, "low")[0])
+    codes = short_sweep_codes(sweep_of(folder, "low", SHORT_CODES)[0])
     above = codes[-1] + 1
     expected = {(code, tune) for code in with_code_above(codes) for tune in TUNES.values()}
 

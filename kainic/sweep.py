@@ -14,6 +14,13 @@ CODES = 8
 STOP = WARMUP + CODES * DWELL
 
 
+def stop_time(codes):
+    """End of a sweep over codes 0 to codes - 1."""
+    if not 1 <= codes <= 16:
+        raise MeasurementError(f"a sweep covers 1 to 16 codes, not {codes}")
+    return WARMUP + codes * DWELL
+
+
 def decode(bits, vdd):
     """Code from the d3..d0 pin voltages, MSB first."""
     if len(bits) != 4:

@@ -162,6 +162,14 @@ def test_sweep_timing_leaves_the_loop_one_reference_cycle():
     assert sweep.STOP == pytest.approx(sweep.WARMUP + 8 * sweep.DWELL)
 
 
+def test_short_sweep_stops_after_its_last_code():
+    from kainic import sweep
+    assert sweep.stop_time(4) == pytest.approx(50e-9 + 4 * 82.5e-9)
+    for codes in (0, 17):
+        with pytest.raises(MeasurementError):
+            sweep.stop_time(codes)
+
+
 def test_mean_over_a_known_current():
     from kainic import sweep
     t = np.linspace(0, 10e-9, 1001)

@@ -20,10 +20,10 @@ def bit_columns(code):
     return [((code >> bit) & 1) * VDD for bit in (3, 2, 1, 0)]
 
 
-def write_sweep(folder, tune_name, frequencies, currents, dwell=22e-9, step=10e-12):
-    """A sweep of codes 0 to 7 as benches/band.sp writes it."""
-    t = np.arange(0, 8 * dwell, step)
-    code = np.minimum((t // dwell).astype(int), 7)
+def write_sweep(folder, tune_name, frequencies, currents, dwell=22e-9, step=10e-12, codes=8):
+    """A sweep of codes 0 to codes - 1 as benches/band.sp writes it."""
+    t = np.arange(0, codes * dwell, step)
+    code = np.minimum((t // dwell).astype(int), codes - 1)
     phase = 2 * np.pi * np.cumsum([frequencies[value] for value in code]) * step
     columns = [t, 0.4 * np.sin(phase), *np.array([bit_columns(value) for value in code]).T,
                np.array([currents[value] for value in code])]
@@ -64,12 +64,13 @@ def supply(monkeypatch, tmp_path):
 def test_band_prints_curve_codes_and_figures(tmp_path, supply, capsys):
     print("band on a 50 MHz ladder with a ratio of 1.25")
     write_sweep(tmp_path, "low", ladder(1.90, 50), [5e-3] * 8)
-    write_sweep(tmp_path, "high", ladder(1.90, 50, 1.25), [5e-3] * 8)
+    write_sweep(tmp_path, "high", ladder(1.90, 50, 1.25), [5e-3] * 8, codes=4)
     post.band(tmp_path)
     output = capsys.readouterr().out
     found = figures(output)
     assert "calibrated codes: 1 2" in output
-    assert "code  7: 2.2500 GHz at vtune 0.2 V, 1.8000 GHz at vtune 1.6 V" in output
+    assert "code  3: 2.0500 GHz at vtune 0.2 V, 1.6400 GHz at vtune 1.6 V" in output
+    assert "code  7: 2.2500 GHz at vtune 0.2 V\n" in output
     assert found["fmax_ghz"] == pytest.approx(1.95, rel=1e-3)
     assert found["fmin_ghz"] == pytest.approx(1.60, rel=1e-3)
     assert found["ratio"] == pytest.approx(1.25, rel=1e-3)
@@ -82,7 +83,7 @@ def test_band_reports_where_the_frequency_falls(tmp_path, supply, capsys):
     low = ladder(1.90, 50)
     low[4] = low[3] - 20e6
     write_sweep(tmp_path, "low", low, [5e-3] * 8)
-    write_sweep(tmp_path, "high", ladder(1.90, 50, 1.25), [5e-3] * 8)
+    write_sweep(tmp_path, "high", ladder(1.90, 50, 1.25), [5e-3] * 8, codes=4)
     post.band(tmp_path)
     output = capsys.readouterr().out
     assert figures(output)["rising"] == 0
@@ -90,18 +91,26 @@ def test_band_reports_where_the_frequency_falls(tmp_path, supply, capsys):
 
 
 def test_band_prints_the_highest_frequency_when_no_code_passes(tmp_path, supply, capsys):
+    print("no code passes, and the 1.6 V deck stops at code 3, so the bench fails after the printout")
     write_sweep(tmp_path, "low", ladder(1.70, 20), [5e-3] * 8)
-    write_sweep(tmp_path, "high", ladder(1.70, 20, 1.25), [5e-3] * 8)
-    post.band(tmp_path)
+    write_sweep(tmp_path, "high", ladder(1.70, 20, 1.25), [5e-3] * 8, codes=4)
+    with pytest.raises(MeasurementError, match="code 7"):
+        post.band(tmp_path)
     output = capsys.readouterr().out
     assert "no swept code reaches 1.952 GHz; code 7, the highest at 1.8400 GHz" in output
-    assert figures(output)["fmax_ghz"] == pytest.approx(1.84, rel=1e-3)
+
+
+def test_band_refuses_a_high_sweep_of_eight_codes(tmp_path, supply):
+    write_sweep(tmp_path, "low", ladder(1.90, 50), [5e-3] * 8)
+    write_sweep(tmp_path, "high", ladder(1.90, 50, 1.25), [5e-3] * 8)
+    with pytest.raises(MeasurementError, match="need 0 to 3"):
+        post.band(tmp_path)
 
 
 def test_band_refuses_c_hi_at_the_top_of_the_sweep(tmp_path, supply):
     write_sweep(tmp_path, "low", ladder(1.61, 50), [5e-3] * 8)
-    write_sweep(tmp_path, "high", ladder(1.61, 50, 1.25), [5e-3] * 8)
-    with pytest.raises(MeasurementError, match="code 8"):
+    write_sweep(tmp_path, "high", ladder(1.61, 50, 1.25), [5e-3] * 8, codes=4)
+    with pytest.raises(MeasurementError, match="code 7"):
         post.band(tmp_path)
 
 
@@ -120,25 +129,25 @@ def test_current_takes_the_worst_code_and_end(tmp_path, supply, capsys, low_curr
     print("current at codes 1 and 2 at both vtune ends, worst of four")
     for name, chosen in (("low", low_currents), ("high", high_currents)):
         currents = [5e-3] * 8
-        currents[5] = 12e-3
+        currents[3] = 12e-3
         for code, value in chosen.items():
             currents[code] = value
-        write_sweep(tmp_path, name, ladder(1.90, 50, 1.0 if name == "low" else 1.25), currents)
+        write_sweep(tmp_path, name, ladder(1.90, 50, 1.0 if name == "low" else 1.25), currents, codes=4)
     post.current(tmp_path)
     assert figures(capsys.readouterr().out)["ivdd_ma"] == pytest.approx(worst, rel=1e-6)
 
 
 def test_current_refuses_a_sweep_without_current(tmp_path, supply):
-    write_sweep(tmp_path, "low", ladder(1.90, 50), [5e-3] * 8)
-    path = write_sweep(tmp_path, "high", ladder(1.90, 50, 1.25), [5e-3] * 8)
+    write_sweep(tmp_path, "low", ladder(1.90, 50), [5e-3] * 8, codes=4)
+    path = write_sweep(tmp_path, "high", ladder(1.90, 50, 1.25), [5e-3] * 8, codes=4)
     path.write_text(path.read_text().replace("ivdd", "iother", 1))
     with pytest.raises(MeasurementError):
         post.current(tmp_path)
 
 
 def test_current_refuses_a_negative_current(tmp_path, supply):
-    write_sweep(tmp_path, "low", ladder(1.90, 50), [-5e-3] * 8)
-    write_sweep(tmp_path, "high", ladder(1.90, 50, 1.25), [-5e-3] * 8)
+    write_sweep(tmp_path, "low", ladder(1.90, 50), [-5e-3] * 8, codes=4)
+    write_sweep(tmp_path, "high", ladder(1.90, 50, 1.25), [-5e-3] * 8, codes=4)
     with pytest.raises(MeasurementError):
         post.current(tmp_path)
 
@@ -169,7 +178,7 @@ def write_startup(folder, code, tune_name, swing=0.5, tau=5e-9, gate_offset=0.0,
 
 def wave_case(folder):
     """Codes 1 and 2 calibrate, so the runs are codes 1, 2 and 3 at both ends."""
-    write_sweep(folder, "low", ladder(1.90, 50), [5e-3] * 8)
+    write_sweep(folder, "low", ladder(1.90, 50), [5e-3] * 8, codes=4)
     for code in (1, 2, 3):
         for name in post.TUNES:
             write_startup(folder, code, name)
@@ -223,10 +232,17 @@ def test_wave_refuses_a_short_run(tmp_path, supply):
 
 
 def test_startup_codes_are_the_calibrated_codes_and_the_code_above(tmp_path, supply):
-    write_sweep(tmp_path, "low", ladder(1.90, 50), [5e-3] * 8)
+    write_sweep(tmp_path, "low", ladder(1.90, 50), [5e-3] * 8, codes=4)
     assert post.startup_codes(tmp_path) == [1, 2, 3]
-    write_sweep(tmp_path, "low", ladder(2.00, 50), [5e-3] * 8)
+    write_sweep(tmp_path, "low", ladder(2.00, 50), [5e-3] * 8, codes=4)
     assert post.startup_codes(tmp_path) == [0, 1]
+
+
+def test_short_sweep_without_a_passing_code_fails(tmp_path, supply):
+    print("codes 0 to 3 all below 61 counts: the calibrated code may lie above the deck")
+    write_sweep(tmp_path, "low", ladder(1.80, 30), [5e-3] * 8, codes=4)
+    with pytest.raises(MeasurementError, match="sweeps no further"):
+        post.startup_codes(tmp_path)
 
 
 def write_chip(folder, codes, tank_hz=2.4e9, count=75, err=0, step=20e-12, stop=920e-9):
