@@ -7,12 +7,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/vco_cal_cosim.so
 RTL := rtl/vco_cal_cosim.sv rtl/vco_cal.sv
 PACKAGES := numpy scipy pytest matplotlib
-TOOLS := ngspice verilator iverilog vvp signoff
+TOOLS := ngspice verilator iverilog vvp openroad sta signoff
 TYPICAL := build/typical
 DRAWN := vco_nic vco_pair vco_tank vco_mirror vco_core
 EXTRACTED := vco_nic vco_core
 
-.PHONY: all setup cosim layout extract picture typical crossings test signoff check clean
+.PHONY: all setup cosim layout extract picture plots model-table typical crossings test signoff check clean
 
 all: cosim
 
@@ -67,6 +67,19 @@ picture: layout
 	  PYTHONPATH=$$($(PYTHON_EXE) -c "import klayout, os; print(os.path.dirname(os.path.dirname(klayout.__file__)))") \
 	    $(PYTHON) layout/render.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
+
+# Datasheet plots from the last sign-off run
+# The tuning curves, frequency against code and the loop's vtune step come
+# from build/signoff/vco, so run make signoff first.
+plots: setup
+	$(PYTHON) scripts/plots.py build/signoff/vco doc
+
+# Model frequency table of the logic bench
+# Name the run that made build/signoff/vco, for the table's first line:
+# make model-table RUN="clean-clone run of abc1234".
+model-table: setup
+	@test -n "$(RUN)" || { echo "model-table: name the run, RUN=..."; exit 1; }
+	$(PYTHON) scripts/model_table.py build/signoff/vco "$(RUN)"
 
 # VCO at typical: tuning curve and calibrated codes
 # signoff sim exits 1 while a row is missed, which must not stop the printout.
