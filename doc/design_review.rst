@@ -250,3 +250,133 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - make extract writes the drawn vco_nic and vco_core with parallel fingers merged (scripts/extract.py), and the benches of signoff/vco.toml simulate the core's flat extraction.
      - The run time in the README
      - Done: the band bench on the extracted core took 6 minutes at tt alone (scratch run of d93f491); the varactor's loss in the extraction is open (doc/failures/varactor-loss-by-finger-count.md)
+
+Findings of the review of the drawn core and of revision 3
+-----------------------------------------------------------
+
+The landed core of commit d117783 was reviewed from its netlists, benches, failure notes, layout scripts and extraction. Its CI was repeated on a clean clone with an empty HOME, and short runs tried cases that no bench holds, with the inductor 10 % high, the reference current 10 % off either way, the inductor's Q at 8, ss at 1.75 V and 85 C, a 300 ns dwell a code, and the whole search on transistors to done. Those runs give the failing cases CC1 to CC14. Revision 3 of the plan answers them, and it was reviewed once by reading, which gave the cases RV1 to RV5 as hand estimates. The fix column gives what revision 3 plans, and the status column gives what stands on the project today. The NIC bank work of revision 3 is not built yet, so almost every row is open. The held-out cases that passed (the reference at 180 and 220 uA, the inductor's Q at 8 at ss_cold, ss at 1.75 V and 85 C) have no row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Status
+   * - CC1
+     - tt, vtune 0.2 V, each of codes 0 to 7 held 300 ns: the frequency rises from 2.009 GHz at code 0 to 2.067 GHz at code 1, falls to 1.971 GHz at code 2 and ends at 1.990 GHz at code 7. From code 2 to 5 the units alone hold the tank and the swing runs to 0.66 to 1.5 V.
+     - Serious
+     - A tail pair inside every unit, so that no two units share a source node, and each unit's Re(Y) at or above about -0.1 mS from 1.7 GHz up to its corner's code-7 frequency at the regulated swing.
+     - Code-table rows over codes 0 to 7 at vtune 0.2 V, read settled (not built yet)
+     - Open (code_monotonic). Separate tails are not drawn yet. On the clean-clone run of 48ec70c the frequency falls from code 1 to code 2 at ff_hot and from code 3 to code 4 at ss_cold.
+   * - CC2
+     - tt, inductor at 3.3 nH, the whole search on transistors: the trials at codes 7, 3, 5 and 4 count 61, 57, 62 and 62, and the search ends at code 4 where the code table gives code 1. Code 4 then draws 32 to 38 mA with 0.56 to 0.86 V of swing outside the loop.
+     - Serious
+     - The units of CC1, and a make target outside CI that runs the chip deck from reset to done at tt with the inductor at 3.0, 3.15 and 3.3 nH.
+     - That whole-search run, whose code must lie within one code of the code table's answer (not built yet)
+     - Open. No bench or make target runs the whole search on transistors.
+   * - CC3
+     - tt, inductor at 3.2 nH: code 0 counts 60.8, so code 1 is calibrated and the VCO draws 12.25 mA against the 10 mA row. One unit adds 6.9 mA at vtune 0.2 V and 7.5 mA at 1.6 V, where revision 2 budgeted 5 mA.
+     - Serious
+     - Tails sized for the first trial, about 5.5 to 6 mA a unit, with the 10 mA row resting on tt calibrating at code 0.
+     - Row supply_current, and the current bench's printout at the code above the calibrated one (not built yet)
+     - Open. supply_current is met at 7.00 mA at tt with no unit on (clean-clone run of 48ec70c). The current bench reads the calibrated codes only.
+   * - CC4
+     - tt: the 15 off units at 18.4 fF add 277 fF, 13 % of the tank at code 0. Without them the tank would run near 2.16 GHz, above the best settled code at 2.067 GHz.
+     - Serious
+     - The units of CC1, so that code 7 runs near 2.6 GHz at tt, well above what the off capacitance costs.
+     - The band bench's code 7 against code 0 with the off units' share, printed (not built yet), and row nic_off_capacitance
+     - Open. The off unit meets nic_off_capacitance with 18.44 fF at tt. Code 7 runs at 2.033 GHz at tt, below code 0 at 2.036 GHz (clean-clone run of 48ec70c).
+   * - CC5
+     - The drawn core, tt: all 15 units draw from one 1.6 um metal 2 band fed through one 0.6 um metal 3 channel. With that wiring's resistance in the nic_ac deck, the units draw 13.3 mA instead of 37.4 mA at code 7 (313 mV of sag), the cancellation falls from -887 to -514 fF and nic_flat goes from 2 to 96 %.
+     - Serious
+     - vdd and vss reach each unit on wide metal from both ends, each unit's bias reference sits beside it, and the layout script prints the worst rail drop at code 15 from its squares (under 20 mV).
+     - The layout script's rail drop, and nic_ac with the rails' resistance (both not built yet)
+     - Open. The extraction is capacitance only, and make layout prints the resistance of the tank's straps, the lp and ln buses and the ln crossing, not of the rails.
+   * - CC6
+     - The mirror's bit references are separate pfets of 10, 20, 40 and 80 fingers, 230 to 510 um from the pb diode on 1.2 um buses fed from one end, and at code 15 they sit 33 to 73 mV below the diode's rail. tail_weighting reads exactly 100 % because the extraction has no resistance.
+     - Serious
+     - Bit references as unit devices interleaved common-centroid with the pb diode, and mirror_dc able to run with the buses' resistance. Revision 3 leaves the unit's own mirrored pairs (centroids 9.8 to 12.6 um apart) as they are.
+     - Row tail_weighting, with mirror_dc run with the buses' resistance (not built yet)
+     - Open. tail_weighting reads 100.0 % at every corner on an extraction without resistance.
+   * - CC7
+     - A clean clone on 8 cores ran the whole CI in 31 min 3 s, against the 30 minutes aimed at and the 27 min 54 s that the README gave. The wave bench, at 20 minutes a corner, is the critical path.
+     - Serious
+     - The decks at vtune 1.6 V run only codes 0 to 3, the 300 ns code table stays outside CI, no bench reads another's results, and the README gives the time of the last clean-clone run.
+     - The clean-clone time of .ci/run in the README
+     - Open (ci_time). Clean-clone runs took 28 min 36 s on 48ec70c and 30 min 5 s on c92d27d, and the README gives both.
+   * - CC8
+     - The band bench reads each code 62.5 to 82.5 ns after its step, before it settles, so the step at ss_cold reads 42.4 MHz against 46.6 MHz settled. The error is conservative at the three corners, but nothing stops it flattering step_max.
+     - Minor
+     - Code-table readings taken after each code has settled (about 150 ns), from static starts or in the search's own order.
+     - Rows step_min and step_max, and the code-table rows (not built yet)
+     - Open. The band bench still gives each code 82.5 ns, 62.5 ns to settle and 20 ns to measure.
+   * - CC9
+     - FC4 overstated the varactor's stress. The largest gate-to-vtune voltage is 1.74 V at every corner, and the README's 2.10 V is gate to well at vtune 0.2 V.
+     - Minor
+     - None in revision 3. The wave bench's figure is the larger of gate to well and gate to channel, so it errs high.
+     - Wave bench (varactor_oxide_v)
+     - Open. The 1.74 V is the review's figure, and no bench prints gate to vtune alone. The wave bench prints 1.998 V (tt), 1.887 V (ss_cold) and 2.107 V (ff_hot), gate to well, on the clean-clone run of 48ec70c.
+   * - CC10
+     - lp and ln are not symmetric in the core. ln's risers cross under the lp bus (0.56 ohm each on metal 4), and ln carries 488 fF against 462 fF on lp.
+     - Minor
+     - None in revision 3, which leaves the core's lp and ln routing as drawn.
+     - make layout prints the ln crossing's resistance. No bench compares the two sides.
+     - Open
+   * - CC11
+     - tt and ss_cold with 3 nH: code 7 settles at 1.990 and 1.983 GHz (62.2 and 62.0 counts) while seven compressed units hold the tank at 0.96 to 1.08 V. An inductor 4 to 6 % high flips the first decision, and the search then climbs into codes 8 to 15, which no bench runs.
+     - Serious
+     - The units of CC1, so that code 7 runs near 2.6 to 2.8 GHz under the loop, and the chip bench prints the first trial's margin in counts against its settled frequency.
+     - Row first_decision, and the chip bench's margin of the first trial (not built yet)
+     - Open. first_decision is met at every corner with 3 nH and chip_count is 0.753 counts at tt (clean-clone run of 48ec70c), but no bench prints the margin.
+   * - CC12
+     - For a tank near 61 counts the rule accepts any count within one of the window's own mean, so both a pass with next code 3 and a fail with next code 11 score correct.
+     - Serious
+     - first_decision scores the decision against the trial's settled frequency, accepts either decision only within one count of the line, and prints the margin.
+     - tests/test_rules.py, with known answers on each side of the line
+     - Open. first_decision still takes the tank frequency over the count window itself. It scores a decision correct when err is low and the count lies within one of that frequency over 32 MHz. Within one count of 61 either decision then scores correct, and elsewhere only the one that agrees with that frequency. It prints the count's error, not a margin. Its tests cover 75 and 56 counts each way, a dead divider, a count off by two and both decisions at 1.94 GHz.
+   * - CC13
+     - tt, 3 nH: code 3 runs at 2.022 GHz after code 2 (band bench) and near 2.12 GHz after code 7 (chip bench). With 3.3 nH, code 3 reached from code 7 ran at 2.08 GHz and fell to 1.93 GHz inside the count window as the units of bit 1 latched.
+     - Serious
+     - A tail pair inside every unit, as for CC1, and code-table readings from static starts or in the search's own order.
+     - Code-table rows read from static starts or in the search's order (not built yet)
+     - Open (code_monotonic). The band bench still sweeps up from code 0.
+   * - CC14
+     - Chip bench at ff_hot, 3 nH: after the step from code 7 to code 3 the tank sits at 1 mV from 850 to 870 ns, and with 3.3 nH at tt it is dead from 860 to 890 ns and again inside the next window. ngspice restarts from the 1 mV left in the tank, where silicon starts again from noise with a low tail.
+     - Serious
+     - A floor on the pair's tail that starts the tank alone, so that a step that switches units off (7 to 3, 3 to 1, 1 to 0) reaches 90 % of the swing within 62.5 ns.
+     - The alc bench with steps 7 to 3, 3 to 1 and 1 to 0, and a row for 90 % of the swing within 62.5 ns of each (not built yet)
+     - Open. The floor is not built, and the alc bench steps the code from 0 to 7 only.
+   * - RV1
+     - tt, code 7 with -120 fF units runs near 2.60 GHz (2.76 GHz with 70 MHz steps), where the tank loses 1.55 mS. Seven units at -0.2 mS, growing as the square of frequency past 2.5 GHz, give -1.51 mS and leave the pair nothing.
+     - Serious
+     - Each unit keeps Re(Y) at or above about -0.1 mS from 1.7 GHz up to its corner's code-7 frequency at the regulated swing, so that seven units take at most half the tank's loss.
+     - The code-table row that keeps the swing within 10 % of the loop's level at codes 0 to 7 (not built yet), rows alc_settle_code and alc_overshoot_code
+     - Open (alc_settle_code, alc_overshoot_code). The last recorded Re(Y) of a unit at tt, on 9fa99e8, is -0.50 mS at 1.95 GHz and -1.67 mS at 2.45 GHz (doc/failures/nic-unit-conductance.md), and code 7 runs collapsed at 2.03 to 2.11 GHz.
+   * - RV2
+     - ff_hot, code 7: in a 5 mA unit the followers take 1.8 mA and the references 0.4 mA, which leaves each tail 1.4 mA where 1.3 times the reactive current at 2.63 GHz, 0.47 V and 0.17 pF needs 1.73 mA. A cascode would need about 0.15 V that ss_cold does not have.
+     - Serious
+     - Each tail carries at least 1.3 times the unit's reactive current at its corner's code-7 frequency and swing, about 5.5 to 6 mA a unit, and the tails switch on over a few nanoseconds.
+     - Row supply_current with the current at the code above the calibrated one, and the code-table rows up to code 7 (the printout and the rows not built yet)
+     - Open. The tails are not resized yet.
+   * - RV3
+     - A fixed capacitance step gives a frequency step that grows as the cube of frequency, so 60 MHz into code 1 is about 116 MHz into code 7 at tt. A unit small enough for 70 MHz there gives 35.5 MHz into code 1 at ff_hot.
+     - Serious
+     - The 40 to 70 MHz rows stay beside the calibrated code. Over codes 0 to 7 the rows are a rise at every code and each capacitance step within 15 % of code 1's.
+     - Rows step_min and step_max (band bench), and the code-table rows (not built yet)
+     - Open. step_min and step_max are met at the three corners with 43.4 to 54.4 MHz (clean-clone run of 48ec70c). step_min misses at the crossing ss 1.7 V 85 C with 29.8 MHz (crossings).
+   * - RV4
+     - Dwells of 150 to 300 ns make each sweep deck 12 to 21 minutes and the wave bench 26 to 35 minutes a corner.
+     - Serious
+     - The decks at vtune 1.6 V run only the codes that the rows read (0 to 3), the long table stays in a make target outside CI, and no bench reads another's results.
+     - The clean-clone time of .ci/run in the README
+     - Open (ci_time). No deck takes settled readings yet, and CI already takes 28 min 36 s to 30 min 5 s.
+   * - RV5
+     - ss_cold: code 7 regulated at 2.57 to 2.76 GHz asks the divider for about 3.0 to 3.2 GHz with 15 % to spare, at 0.42 V of swing, where the buffer's pair switches fully only at about 0.2 V a side. The one run that held code 7 near the loop's level counted 79 against 72.5.
+     - Serious
+     - The divider and buffer count code 7 at each corner with 15 % of frequency to spare, and the chip bench prints the first trial's count against its settled frequency.
+     - Row first_decision with the chip bench's margin of the first trial (not built yet). No bench drives the divider at 15 % above code 7.
+     - Open. Code 7 still runs collapsed at 2.03 to 2.11 GHz, so the divider has not counted it at the loop's level.
