@@ -149,15 +149,19 @@ To run the tests (pytest, then the whole sign-off run), run:
 
 | Bench | Deck | What it does |
 |---|---|---|
-| band | benches/drive.py band, benches/band.sp | Steps codes 0 to 7 every 82.5 ns after 50 ns at code 0, at vtune 0.2 V and 1.6 V in two parallel decks, then applies the calibration rule |
-| current | benches/drive.py current | The same two sweeps, with the supply current of the calibrated codes at both vtune ends; the figure is the worse |
-| wave | benches/drive.py wave, benches/wave.sp | Sweeps codes 0 to 7 at vtune 0.2 V, picks the calibrated codes, and starts each of them and the code above from enable at both vtune ends; prints the smallest drain-source voltages of a NIC M1 and its tail and the largest varactor gate-oxide voltage |
+| band | benches/drive.py band, benches/band.sp | Steps codes 0 to 7 every 82.5 ns after 50 ns at code 0 at vtune 0.2 V, and codes 0 to 3 at vtune 1.6 V in a parallel deck, then applies the calibration rule |
+| current | benches/drive.py current | Sweeps codes 0 to 3 at both vtune ends, with the supply current of the calibrated codes; the figure is the worse |
+| wave | benches/drive.py wave, benches/wave.sp | Sweeps codes 0 to 3 at vtune 0.2 V, picks the calibrated codes, and starts each of them and the code above from enable at both vtune ends; prints the smallest drain-source voltages of a NIC M1 and its tail and the largest varactor gate-oxide voltage |
 | nic_ac | benches/nic_ac.sp | Runs .ac on vco_core at every code and measures the flatness of the switched cancellation |
 | nic_unit | benches/nic_unit.sp | One unit with the mirror under a 1.95 and 2.45 GHz differential sine at 50 to 600 mV, on and off, and switched on under drive; prints C, G and device voltages (no row) |
 | nic_noise | benches/nic_noise.sp | Runs .noise on one unit with the mirror at bit 0, on and off, across the fixture inductor, and prints at 1.95 GHz the noise current that the unit injects into the tank, the share of each device group and both against the inductor's loss noise (no row) |
 | nic_off | benches/nic_off.sp | Runs .ac on vco_nic alone, switched off, and prints its capacitance between lp and ln at 1.95 GHz; signoff/vco_nic.toml runs it on the unit's extraction (row nic_off_capacitance) |
 | alc | benches/alc.sp | The whole circuit with a code step from 0 to 7 at vtune 0.2 V and a vtune step from 0.2 to 1.6 V at code 0; prints the swing's overshoot and settling |
 | chip | benches/chip.sp | Runs every block with vco_cal through d_cosim from reset through the first search decision |
+| model | benches/model.py model | Runs the model's block decks (the varactor branch against vtune, the whole VCO at code 0 in .ac, one unit on and off in .ac and under a sine, the loop's detector against a driven tank), builds the model, prints its tuning curves, and at tt runs the whole VCO on transistors at codes 0, 1, 3, 5 and 7 at vtune 0.9 V; ends with the phase-noise estimate from .noise |
+| search | benches/model.py search | The same block decks at vtune 0.2 V, the model's 16 codes with their flags, then vco_cal in Icarus against a VCO at those frequencies |
+| logic | benches/logic.py, benches/logic/ | Self-checking SystemVerilog bench of vco_cal around the model's frequency tables and the bench's own cases, and the Icarus reset test |
+| flow | benches/flow.py, flow/ | vco_cal through the stock OpenROAD flow for sky130hd, then OpenSTA at the slow and fast corners with a 5 % derate |
 
 The nic_noise bench refers every device's noise to a current source across lp and ln, so each figure is a differential noise current density across the tank and does not depend on the load. It checks the inductor's part against 4kT Re(1/Z) of the fixture inductor and fails when the two differ by more than 2 %. The deck turns KLU off, since KLU gives wrong noise densities. The runs at each corner on commit cdee7b3 (`signoff sim signoff/vco.toml nic_noise --corner C`; CI does not run this bench, since no row uses it) gave the figures below. One unit switched on injects 18 to 24 times the inductor's loss noise, mostly from its tails and followers, and its drain shunt gives about 2 % of that. A unit switched off adds about 0.9 %, two thirds of it from its shunt and most of the rest from the follower bias resistors and hold switches. A scratch .noise deck of the whole vco_core at code 0 (tt, commit f0b2a20, before the units' input hold and the L = 0.2 um core, ptail on nbias as in the nic_ac bench) gave 19.4 % for the 15 off units together, 18.8 % from their shunts. The figures are small-signal at the operating point with no swing. In the oscillator the tails pass through triode at the swing's trough, so their noise there differs.
 
@@ -174,6 +178,8 @@ The nic_noise bench refers every device's noise to a current source across lp an
 | Drain shunt, share | 2.0 % | 1.7 % | 2.3 % |
 | Diodes, share | 1.6 % | 2.4 % | 0.9 % |
 | One unit off, against the inductor loss | 0.93 % | 0.91 % | 0.88 % |
+
+The sweeps stop at code 3 wherever the rows read only the calibrated codes, which lie in 0 to 3 at every corner. A deck whose calibrated code lies above its last code fails its bench rather than guess. Only the band bench's deck at vtune 0.2 V sweeps codes 0 to 7, for the tuning curve up to the first trial.
 
 The benches share a fixture (benches/fixture.spice): the off-chip inductor as two 1.5 nH halves with Q 10 and 50 fF per end, the 200 uA reference with 1 Mohm and 1 pF, kit-transistor inverters on every logic input, 30 fF on outp and outn, vtune through 1 kohm, and thermal-level kicks on the tank (about 60 uV) and the divider just after enable. benches/post.py turns the waveforms into figures with the measurements in kainic/.
 
