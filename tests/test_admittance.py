@@ -27,8 +27,8 @@ def test_known_admittance():
     columns = {"frequency": np.array([1.9e9, 1.95e9]), "c": np.array([148e-15, 148e-15]),
                "g": np.array([-10.5e-3, -10.5e-3])}
     capacitance, conductance = across_tank(columns, "c", "g")
-    assert capacitance == pytest.approx(148e-15, rel=1e-6)
-    assert conductance == pytest.approx(-10.5e-3, rel=1e-6)
+    assert capacitance == pytest.approx(148e-15, rel=1e-6, abs=0)
+    assert conductance == pytest.approx(-10.5e-3, rel=1e-6, abs=0)
 
 
 def test_swapped_sources_fail():

@@ -158,13 +158,13 @@ def test_sweep_refuses_a_missing_code():
 
 def test_sweep_timing_leaves_the_loop_one_reference_cycle():
     from kainic import sweep
-    assert sweep.DWELL == pytest.approx(62.5e-9 + sweep.MEASURE)
+    assert sweep.DWELL == pytest.approx(62.5e-9 + sweep.MEASURE, rel=1e-6, abs=0)
     assert sweep.STOP == pytest.approx(sweep.WARMUP + 8 * sweep.DWELL)
 
 
 def test_short_sweep_stops_after_its_last_code():
     from kainic import sweep
-    assert sweep.stop_time(4) == pytest.approx(50e-9 + 4 * 82.5e-9)
+    assert sweep.stop_time(4) == pytest.approx(50e-9 + 4 * 82.5e-9, rel=1e-6, abs=0)
     for codes in (0, 17):
         with pytest.raises(MeasurementError):
             sweep.stop_time(codes)
@@ -200,8 +200,8 @@ def test_nic_cancellation_of_a_known_code():
     print("nic cancellation of code 3 at both ends of the sweep")
     from kainic import nic
     curves = nic_curves(-100e-15, -90e-15)
-    assert nic.cancellation(curves, 3, nic.LOW_HZ) == pytest.approx(-300e-15, rel=1e-6)
-    assert nic.cancellation(curves, 3, nic.HIGH_HZ) == pytest.approx(-270e-15, rel=1e-6)
+    assert nic.cancellation(curves, 3, nic.LOW_HZ) == pytest.approx(-300e-15, rel=1e-6, abs=0)
+    assert nic.cancellation(curves, 3, nic.HIGH_HZ) == pytest.approx(-270e-15, rel=1e-6, abs=0)
 
 
 def test_nic_flatness_counts_a_rise_as_well_as_a_fall():

@@ -14,8 +14,8 @@ def columns(capacitance, conductance=4e-5, first=1.95e9):
 def test_known_capacitance():
     print("nic_off: 18 fF at 1.95 GHz")
     capacitance, conductance = off_capacitance(columns(18e-15))
-    assert capacitance == pytest.approx(18e-15, rel=1e-6)
-    assert conductance == pytest.approx(4e-5)
+    assert capacitance == pytest.approx(18e-15, rel=1e-6, abs=0)
+    assert conductance == pytest.approx(4e-5, rel=1e-6, abs=0)
 
 
 def test_swapped_sources_fail():

@@ -73,8 +73,8 @@ def test_lone_resistor_from_ngspice(tmp_path):
     subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True, timeout=120)
     current = noise.referred(noise.read_densities(output))
     assert list(current) == ["r_lone"]
-    assert current["r_lone"] == pytest.approx(4 * noise.BOLTZMANN * 300.0 / 1200, rel=1e-3)
-    assert current["r_lone"] == pytest.approx(1.38e-23, rel=0.01)
+    assert current["r_lone"] == pytest.approx(4 * noise.BOLTZMANN * 300.0 / 1200, rel=1e-3, abs=0)
+    assert current["r_lone"] == pytest.approx(1.38e-23, rel=0.01, abs=0)
 
 
 def test_lone_resistor_in_the_unit(tmp_path):
@@ -82,8 +82,8 @@ def test_lone_resistor_in_the_unit(tmp_path):
     shunt = 4 * noise.BOLTZMANN * 300.0 / 1200
     densities = noise.read_densities(write_run(tmp_path / "run.txt", {"r.xnic.xrs.rbody": shunt}))
     groups = noise.grouped(densities)
-    assert groups["shunt"] == pytest.approx(1.38e-23, rel=0.01)
-    assert sum(groups.values()) == pytest.approx(groups["shunt"])
+    assert groups["shunt"] == pytest.approx(1.38e-23, rel=0.01, abs=0)
+    assert sum(groups.values()) == pytest.approx(groups["shunt"], rel=1e-6, abs=0)
 
 
 def test_tank_loss_by_hand():
@@ -91,8 +91,8 @@ def test_tank_loss_by_hand():
     kelvin = 300.15
     omega = 2 * 3.141592653589793 * 1.95e9
     conductance = 3.43 / (3.43 ** 2 + (omega * 3e-9) ** 2)
-    assert TANK_27 == pytest.approx(4 * 1.380649e-23 * kelvin * conductance, rel=1e-6)
-    assert TANK_27 == pytest.approx(4.17e-23, rel=0.01)
+    assert TANK_27 == pytest.approx(4 * 1.380649e-23 * kelvin * conductance, rel=1e-6, abs=0)
+    assert TANK_27 == pytest.approx(4.17e-23, rel=0.01, abs=0)
     assert noise.tank_loss_noise(noise.FREQUENCY, 85.0) > TANK_27 > noise.tank_loss_noise(noise.FREQUENCY, -40.0)
 
 
@@ -105,9 +105,9 @@ def test_shares_in_both_orders(tmp_path, shunt, tail):
     result = noise.figures(on, off, 27.0)
     assert result["on"]["shares"]["shunt"] == pytest.approx(100 * shunt / (shunt + tail))
     assert result["on"]["shares"]["tails"] == pytest.approx(100 * tail / (shunt + tail))
-    assert result["on"]["unit"] == pytest.approx(4e-23)
-    assert result["off"]["unit"] == pytest.approx(shunt / 100)
-    assert result["on"]["tank"] == pytest.approx(TANK_27)
+    assert result["on"]["unit"] == pytest.approx(4e-23, rel=1e-6, abs=0)
+    assert result["off"]["unit"] == pytest.approx(shunt / 100, rel=1e-6, abs=0)
+    assert result["on"]["tank"] == pytest.approx(TANK_27, rel=1e-6, abs=0)
 
 
 def test_groups_keep_close_names_apart():

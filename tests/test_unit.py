@@ -58,7 +58,7 @@ def test_capacitance_of_a_known_capacitor():
     print("a 100 fF capacitor and a 0.5 mS conductance at 1.95 GHz")
     data = run(1950, 450, capacitance=100e-15, conductance=0.5e-3)
     value = unit.admittance(data["time"], data["v(lp)"], data["v(ln)"], data["current_p"], data["current_n"], 1.95e9)
-    assert unit.capacitance(value, 1.95e9) == pytest.approx(100e-15, rel=0.01)
+    assert unit.capacitance(value, 1.95e9) == pytest.approx(100e-15, rel=0.01, abs=0)
     assert value.real == pytest.approx(0.5e-3, rel=0.01)
 
 
@@ -66,7 +66,7 @@ def test_negative_capacitance_keeps_its_sign():
     print("a -120 fF unit and a -0.3 mS conductance")
     data = run(2450, 600, capacitance=-120e-15, conductance=-0.3e-3)
     value = unit.admittance(data["time"], data["v(lp)"], data["v(ln)"], data["current_p"], data["current_n"], 2.45e9)
-    assert unit.capacitance(value, 2.45e9) == pytest.approx(-120e-15, rel=0.01)
+    assert unit.capacitance(value, 2.45e9) == pytest.approx(-120e-15, rel=0.01, abs=0)
     assert value.real == pytest.approx(-0.3e-3, rel=0.01)
 
 
