@@ -107,10 +107,10 @@ def test_cases_scale_stop_and_relax_the_model():
     own = search.read_tables(ROOT / "tests/cases/logic_tables.csv")
     cases = {name: (table, edge, cycles) for name, table, edge, cycles in logic.build_cases(tables, own)}
     assert cases["tt"][0] == tables["tt"]
-    assert cases["vtune_low_tt"][0][0] == pytest.approx(2.036e9 * 1.08)
-    assert cases["vtune_high_ff_hot"][0][15] == pytest.approx(2.59e9 * 0.85)
+    assert cases["vtune_low_tt"][0][0] == pytest.approx(tables["tt"][0] * 1.08)
+    assert cases["vtune_high_ff_hot"][0][15] == pytest.approx(tables["ff_hot"][15] * 0.85)
     assert cases["dead"][0] == [0.0] * 16
-    assert cases["relaxing_ss_cold"][0][5] == 2.16e9
+    assert cases["relaxing_ss_cold"][0][5] == tables["ss_cold"][5]
     assert cases["relaxing_ss_cold"][0][6:] == [1.2e9] * 10
     assert cases["reset_window_tt"][1:] == (17, 3)
     assert "threshold_first" in cases and "threshold_last" in cases

@@ -86,11 +86,14 @@ def test_rule_lets_a_count_near_the_threshold_go_either_way():
 # Tables in CSV
 
 def test_model_table_reads_every_corner():
-    tables = search.read_tables(search.ROOT / "tests/cases/model_frequencies.csv")
+    print("the model's table, read back against its own rows at vtune 0.2 V")
+    path = search.ROOT / "tests/cases/model_frequencies.csv"
+    tables = search.read_tables(path)
     assert sorted(tables) == ["ff_hot", "ss_cold", "tt"]
-    assert tables["tt"][0] == 2.036e9
-    assert tables["ff_hot"][2] == 2.027e9
-    assert tables["ss_cold"][15] == 2.60e9
+    rows = [line.split(",") for line in path.read_text().splitlines()[2:]]
+    for corner, code in (("tt", 0), ("ff_hot", 2), ("ss_cold", 15)):
+        value = next(float(row[3]) for row in rows if row[0] == corner and row[1] == "0.2" and int(row[2]) == code)
+        assert tables[corner][code] == round(value * 1e9)
 
 
 def write_csv(tmp_path, body):
