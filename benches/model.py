@@ -38,6 +38,7 @@ AGREEMENT_TUNE = 0.9
 TYPICAL = "tt"
 
 # Phase noise
+UNITS = 15
 NOISE_OFFSET = 1e6
 NOISE_CARRIER = 1.8e9
 
@@ -288,9 +289,14 @@ def phase_noise(vco, loop, folder):
     unit_off = density(folder / "model_loop_noise/unit_noise_0.txt", "unit_inoise")
     detector = density(folder / "model_loop_noise/loop_noise.txt", "loop_onoise_total")
 
-    # Add the units on at the code to the tank and the pair
+    # Add the units on at the code, and the rest off, to the tank and the pair
+    # The off run holds the unit's inductor, whose loss is taken out.
     unit_share = unit_on - unit_off
-    total = tank_pair + code * unit_share
+    off_share = unit_off - model.inductor_noise(NOISE_CARRIER, post.temperature())
+    if not unit_share > 0 or not off_share > 0:
+        raise MeasurementError(f"a unit adds {unit_share:.4g} A^2/Hz on and {off_share:.4g} A^2/Hz off, "
+                               f"not both positive")
+    total = tank_pair + code * unit_share + (UNITS - code) * off_share
     capacitance = vco.capacitance(code, tune, NOISE_CARRIER)
     tank_dbc = model.phase_noise_dbc(total, capacitance, vco.swing, NOISE_OFFSET)
 
@@ -299,8 +305,10 @@ def phase_noise(vco, loop, folder):
     swing_noise = detector / loop["detector_gain"] ** 2
     loop_dbc = model.frequency_noise_dbc(slope ** 2 * swing_noise, NOISE_OFFSET)
     print(f"phase noise at code {code}, vtune {tune:.3f} V, {NOISE_CARRIER / 1e9:.1f} GHz, an estimate from .noise")
-    print(f"  tank and pair {tank_pair:.4g} A^2/Hz, one unit on {unit_share:.4g} A^2/Hz, {code} on, "
-          f"across {capacitance * 1e12:.3f} pF at {vco.swing * 1e3:.0f} mV: {tank_dbc:.1f} dBc/Hz")
+    print(f"  tank and pair {tank_pair:.4g} A^2/Hz, one unit on {unit_share:.4g} A^2/Hz ({code} on), "
+          f"one unit off {off_share:.4g} A^2/Hz ({UNITS - code} off),"
+          f" total {total:.4g} A^2/Hz")
+    print(f"  across {capacitance * 1e12:.3f} pF at {vco.swing * 1e3:.0f} mV: {tank_dbc:.1f} dBc/Hz")
     print(f"  loop detector {detector ** 0.5 * 1e9:.2f} nV/rtHz, {swing_noise ** 0.5 * 1e9:.2f} nV/rtHz of swing, "
           f"{slope / 1e6:.1f} MHz/V through the varactor: {loop_dbc:.1f} dBc/Hz")
     print(f"pn_1mhz_dbc = {model.add_dbc(tank_dbc, loop_dbc):.4g}")

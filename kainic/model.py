@@ -265,6 +265,13 @@ def add_dbc(*values):
     return float(10 * np.log10(sum(10 ** (value / 10) for value in values)))
 
 
+def inductor_noise(frequency, celsius):
+    """Loss noise of the bench inductor across the tank: 4kT Re(1 / (R + j w L))."""
+    omega = 2 * np.pi * frequency
+    conductance = SERIES_RESISTANCE / (SERIES_RESISTANCE ** 2 + (omega * INDUCTANCE) ** 2)
+    return thermal_density(conductance, celsius)
+
+
 def thermal_density(conductance, celsius):
     """4kTG, the current noise of a conductance, in A^2/Hz."""
     return 4 * BOLTZMANN * (celsius + ZERO_CELSIUS) * conductance

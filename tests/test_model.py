@@ -29,22 +29,22 @@ def test_plain_nic_follows_equation_3():
     omega = 2 * np.pi * 1.9e9
     residual = model.follower_residual(omega, 20e-3, 0.0, 2 * np.pi * 20e9)
     z = model.nic_impedance(omega, 150e-15, residual)
-    assert z == pytest.approx(-2 / 20e-3 - 1 / (1j * omega * 150e-15))
+    assert z == pytest.approx(-2 / 20e-3 - 1 / (1j * omega * 150e-15), rel=1e-6, abs=0)
 
 
 def test_plain_nic_admittance_follows_equations_4_and_5():
     omega, gm, cn = 2 * np.pi * 1e9, 10e-3, 1e-12
     y = 1 / model.nic_impedance(omega, cn, 2 / gm)
     denominator = 4 * omega ** 2 * cn ** 2 + gm ** 2
-    assert y.real == pytest.approx(-2 * omega ** 2 * cn ** 2 * gm / denominator, rel=1e-9)
-    assert y.imag == pytest.approx(-omega * cn * gm ** 2 / denominator, rel=1e-9)
+    assert y.real == pytest.approx(-2 * omega ** 2 * cn ** 2 * gm / denominator, rel=1e-9, abs=0)
+    assert y.imag == pytest.approx(-omega * cn * gm ** 2 / denominator, rel=1e-9, abs=0)
 
 
 def test_full_cancellation_leaves_minus_cn():
     print("equation 13: the diodes and followers cancel 2/gm, so Y = -j w Cn")
     omega = 2 * np.pi * 1.9e9
     z = model.nic_impedance(omega, 150e-15, model.follower_residual(omega, 20e-3, 1.0, 2 * np.pi * 1e15))
-    assert (1 / z).imag / omega == pytest.approx(-150e-15, rel=1e-6)
+    assert (1 / z).imag / omega == pytest.approx(-150e-15, rel=1e-6, abs=0)
     assert abs((1 / z).real) < 1e-9
 
 
@@ -55,8 +55,8 @@ def test_follower_lag_makes_the_conductance_negative():
     assert slow.real < 0
     print("below the pole the lag is an inductance of 2 gain / (gm pole)")
     low = model.follower_residual(2 * np.pi * 1e6, 20e-3, 0.9, 2 * np.pi * 5e9)
-    assert low.imag / (2 * np.pi * 1e6) == pytest.approx(2 * 0.9 / (20e-3 * 2 * np.pi * 5e9), rel=1e-3)
-    assert low.real == pytest.approx(2 * 0.1 / 20e-3, rel=1e-3)
+    assert low.imag / (2 * np.pi * 1e6) == pytest.approx(2 * 0.9 / (20e-3 * 2 * np.pi * 5e9), rel=1e-3, abs=0)
+    assert low.real == pytest.approx(2 * 0.1 / 20e-3, rel=1e-3, abs=0)
 
 
 def test_fit_recovers_a_known_unit():
@@ -66,7 +66,7 @@ def test_fit_recovers_a_known_unit():
     fitted = model.fit_unit(frequency, admittance)
     assert fitted["fit_error"] < 1e-3
     for name in UNIT:
-        assert fitted[name] == pytest.approx(UNIT[name], rel=0.05)
+        assert fitted[name] == pytest.approx(UNIT[name], rel=0.05, abs=0)
     check = model.unit_on_admittance(2 * np.pi * frequency, fitted)
     assert np.allclose(check, admittance, rtol=1e-3)
 
@@ -88,7 +88,7 @@ def test_describing_capacitance_of_a_line_is_the_capacitance_at_bias():
     tunes = np.linspace(-1, 3, 81)
     line = (1.0 + 0.5 * tunes) * 1e-12
     value = model.describing_capacitance(tunes, line, np.ones(81), 0.9, 0.4)
-    assert value == pytest.approx(1.45e-12, rel=1e-4)
+    assert value == pytest.approx(1.45e-12, rel=1e-4, abs=0)
 
 
 def test_describing_capacitance_of_a_parabola_adds_a_quarter_of_its_curvature():
@@ -98,7 +98,7 @@ def test_describing_capacitance_of_a_parabola_adds_a_quarter_of_its_curvature():
     swing, ratio = 0.8, 0.5
     amplitude = 0.5 * swing * ratio
     value = model.describing_capacitance(tunes, parabola, np.full(4001, ratio), 0.9, swing)
-    assert value == pytest.approx((1.0 + 2.0 * amplitude ** 2 / 4) * 1e-12, rel=1e-4)
+    assert value == pytest.approx((1.0 + 2.0 * amplitude ** 2 / 4) * 1e-12, rel=1e-4, abs=0)
 
 
 def test_describing_capacitance_refuses_a_swing_past_the_table():
@@ -111,13 +111,13 @@ def test_lc_frequency_with_the_inductor_loss():
     vco = flat_model(tank_pf=1.5, fixed_pf=0.5 - model.PAD_CAPACITANCE * 1e12)
     total = 2.0e-12
     expected = np.sqrt(1 / (model.INDUCTANCE * total) - (model.SERIES_RESISTANCE / model.INDUCTANCE) ** 2) / 2 / np.pi
-    assert vco.frequency(0, 0.9) == pytest.approx(expected, rel=1e-6)
-    assert vco.frequency(0, 0.9) == pytest.approx(2.0466e9, rel=1e-3)
+    assert vco.frequency(0, 0.9) == pytest.approx(expected, rel=1e-6, abs=0)
+    assert vco.frequency(0, 0.9) == pytest.approx(2.0466e9, rel=1e-3, abs=0)
 
 
 def test_each_code_takes_one_step_of_capacitance():
     vco = flat_model(step_ff=-100.0)
-    assert vco.capacitance(3, 0.9, 2e9) == pytest.approx(vco.capacitance(0, 0.9, 2e9) - 300e-15, rel=1e-4)
+    assert vco.capacitance(3, 0.9, 2e9) == pytest.approx(vco.capacitance(0, 0.9, 2e9) - 300e-15, rel=1e-4, abs=0)
     assert vco.frequency(3, 0.9) > vco.frequency(2, 0.9) > vco.frequency(0, 0.9)
 
 
@@ -156,13 +156,13 @@ def test_model_refuses_a_swing_that_is_not_positive():
 ])
 def test_agreement_takes_the_worst_code_in_either_order(model_hz, transistor_hz, worst):
     errors, found = model.agreement(model_hz, transistor_hz)
-    assert found == pytest.approx(worst, rel=1e-6)
+    assert found == pytest.approx(worst, rel=1e-6, abs=0)
     assert errors[0] * errors[1] < 0
 
 
 def test_agreement_keeps_the_sign_of_each_error():
     errors, _ = model.agreement({0: 0.98e9}, {0: 1.0e9})
-    assert errors[0] == pytest.approx(-2.0)
+    assert errors[0] == pytest.approx(-2.0, rel=1e-6, abs=0)
 
 
 def test_agreement_refuses_codes_that_differ_or_a_missing_frequency():
@@ -177,13 +177,13 @@ def test_phase_noise_of_a_known_tank():
     density = 4 * model.BOLTZMANN * 300 / 300
     value = model.phase_noise_dbc(density, 2.3e-12, 0.45, 1e6)
     expected = 10 * np.log10(density / (4 * (2.3e-12) ** 2 * (2 * np.pi * 1e6) ** 2 * 0.45 ** 2))
-    assert value == pytest.approx(expected)
+    assert value == pytest.approx(expected, rel=1e-6, abs=0)
     assert value == pytest.approx(-124.86, abs=0.05)
     assert model.phase_noise_dbc(2 * density, 2.3e-12, 0.45, 1e6) == pytest.approx(value + 3.01, abs=0.01)
 
 
 def test_frequency_noise_and_sums():
-    assert model.frequency_noise_dbc(2.0, 1.0) == pytest.approx(0.0)
+    assert model.frequency_noise_dbc(2.0, 1.0) == pytest.approx(0.0, rel=1e-6, abs=0)
     assert model.add_dbc(-120.0, -120.0) == pytest.approx(-116.99, abs=0.01)
     with pytest.raises(MeasurementError):
         model.phase_noise_dbc(0.0, 2e-12, 0.4, 1e6)
@@ -205,3 +205,13 @@ def test_sweep_flags_name_each_kind_of_code():
 def test_sweep_flags_refuse_a_short_sweep():
     with pytest.raises(MeasurementError):
         model.sweep_flags([2e9] * 8)
+
+
+def test_inductor_noise_of_the_bench_inductor():
+    print("3 nH with 3.43 ohm at 1.8 GHz and 27 C: 4kT R / (R^2 + (w L)^2)")
+    omega = 2 * np.pi * 1.8e9
+    conductance = 3.43 / (3.43 ** 2 + (omega * 3e-9) ** 2)
+    expected = 4 * 1.380649e-23 * 300.15 * conductance
+    assert model.inductor_noise(1.8e9, 27) == pytest.approx(expected, rel=1e-3, abs=0)
+    assert model.inductor_noise(1.8e9, 27) == pytest.approx(4.89e-23, rel=0.01, abs=0)
+    assert model.inductor_noise(1.8e9, 127) > model.inductor_noise(1.8e9, -40)

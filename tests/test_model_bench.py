@@ -29,7 +29,7 @@ def test_loop_balances_where_the_detector_meets_its_replica(tmp_path):
     write_loop(tmp_path, [-20.0, 30.0, 80.0])
     found = bench.read_loop(tmp_path)
     assert found["swing"] == pytest.approx(0.390, abs=1e-6)
-    assert found["detector_gain"] == pytest.approx(0.5, rel=1e-6)
+    assert found["detector_gain"] == pytest.approx(0.5, rel=1e-6, abs=0)
 
 
 def test_loop_refuses_a_balance_outside_the_runs(tmp_path):
