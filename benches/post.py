@@ -19,11 +19,12 @@ TUNES = {"low": 0.2, "high": 1.6}
 SWEEP_FOLDERS = {"low": "sweep_low", "high": "sweep_high"}
 
 # Codes of each sweep
-# The rows read only the calibrated codes, which lie in 0 to 3 at every
-# corner, so every deck but the band bench's at vtune 0.2 V stops at code 3.
-# A calibrated code above a deck's last code fails the bench.
-BAND_CODES = {"low": 8, "high": 4}
-SHORT_CODES = 4
+# The rows read only the calibrated codes, and every corner calibrates at
+# code 0, so every deck but the band bench's at vtune 0.2 V stops at code 1.
+# A calibrated code above a deck's last code fails the bench; raise these
+# counts when the band moves.
+BAND_CODES = {"low": 8, "high": 2}
+SHORT_CODES = 2
 
 # Inner nodes of the wave bench
 # Every probe below the top's ports is named here and nowhere else. When the

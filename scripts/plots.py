@@ -12,7 +12,9 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import post  # noqa: E402
 from kainic import alc, measure, rules  # noqa: E402
 from kainic.measure import MeasurementError  # noqa: E402
 
@@ -24,8 +26,8 @@ BAND_GHZ = (1.72, 1.92)
 PASS_GHZ = rules.PASS_HZ / 1e9
 
 # Codes and vtune points that the benches print
-BAND_CODES = 8
-BOTH_ENDS_CODES = 4
+BAND_CODES = post.BAND_CODES["low"]
+BOTH_ENDS_CODES = post.BAND_CODES["high"]
 MODEL_CODES = 16
 CURVE_CODES = 4
 CURVE_TUNES = tuple(round(0.1 * step, 2) for step in range(19))
@@ -275,8 +277,9 @@ def plot_tuning_curves(found, corners, path):
         for code, values in found["model"][corner]["curves"].items():
             colour = CODE_COLOURS[code]
             axis.plot(tunes, values, color=colour, linewidth=1.2, label=f"code {code}")
-            axis.plot([LOW_TUNE, HIGH_TUNE], [band["low"][code], band["high"][code]], "o", color=colour,
-                      markersize=4)
+            ends = [(tune, values_at[code]) for tune, values_at in ((LOW_TUNE, band["low"]), (HIGH_TUNE, band["high"]))
+                    if code in values_at]
+            axis.plot([tune for tune, _ in ends], [value for _, value in ends], "o", color=colour, markersize=4)
 
         # Mark the model bench's transistor points
         for code, (_, transistors, _) in sorted(found["model"][corner]["agreement"].items()):

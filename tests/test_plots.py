@@ -87,12 +87,12 @@ def png_size(path):
 # Band bench printout
 
 def test_band_excerpt_gives_its_frequencies():
-    print("band excerpt at tt: both vtune ends at codes 0 to 3, vtune 0.2 V alone above")
+    print("band excerpt at tt: both vtune ends at codes 0 to 3, of which the bench's 1.6 V deck keeps 0 and 1")
     band = plots.read_band(BAND)
     assert band["low"][0] == 2.0355 and band["high"][0] == 1.4237
-    assert band["low"][3] == 2.1766 and band["high"][3] == 1.4292
+    assert band["low"][3] == 2.1766
     assert band["low"][4] == 2.1764 and band["low"][7] == 2.0326
-    assert sorted(band["high"]) == [0, 1, 2, 3]
+    assert sorted(band["high"]) == list(range(plots.BOTH_ENDS_CODES))
     assert band["calibrated"] == [0]
 
 
@@ -131,9 +131,9 @@ def test_band_refuses_a_missing_line(tmp_path, line, message):
 
 
 def test_band_refuses_a_missing_high_end(tmp_path):
-    path = edited(tmp_path, BAND, "code  2: 2.1434 GHz at vtune 0.2 V, 1.4056 GHz at vtune 1.6 V",
-                  "code  2: 2.1434 GHz at vtune 0.2 V")
-    with pytest.raises(plots.RunError, match=r"1\.6 V for codes \[2\]"):
+    path = edited(tmp_path, BAND, "code  1: 2.0899 GHz at vtune 0.2 V, 1.4439 GHz at vtune 1.6 V",
+                  "code  1: 2.0899 GHz at vtune 0.2 V")
+    with pytest.raises(plots.RunError, match=r"1\.6 V for codes \[1\]"):
         plots.read_band(path)
 
 

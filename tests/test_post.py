@@ -63,16 +63,16 @@ def supply(monkeypatch, tmp_path):
 
 def test_band_prints_curve_codes_and_figures(tmp_path, supply, capsys):
     print("band on a 50 MHz ladder with a ratio of 1.25")
-    write_sweep(tmp_path, "low", ladder(1.90, 50), [5e-3] * 8)
-    write_sweep(tmp_path, "high", ladder(1.90, 50, 1.25), [5e-3] * 8, codes=4)
+    write_sweep(tmp_path, "low", ladder(1.93, 50), [5e-3] * 8)
+    write_sweep(tmp_path, "high", ladder(1.93, 50, 1.25), [5e-3] * 8, codes=post.SHORT_CODES)
     post.band(tmp_path)
     output = capsys.readouterr().out
     found = figures(output)
-    assert "calibrated codes: 1 2" in output
-    assert "code  3: 2.0500 GHz at vtune 0.2 V, 1.6400 GHz at vtune 1.6 V" in output
-    assert "code  7: 2.2500 GHz at vtune 0.2 V\n" in output
-    assert found["fmax_ghz"] == pytest.approx(1.95, rel=1e-3)
-    assert found["fmin_ghz"] == pytest.approx(1.60, rel=1e-3)
+    assert "calibrated codes: 0 1" in output
+    assert "code  1: 1.9800 GHz at vtune 0.2 V, 1.5840 GHz at vtune 1.6 V" in output
+    assert "code  7: 2.2800 GHz at vtune 0.2 V\n" in output
+    assert found["fmax_ghz"] == pytest.approx(1.93, rel=1e-3)
+    assert found["fmin_ghz"] == pytest.approx(1.584, rel=1e-3)
     assert found["ratio"] == pytest.approx(1.25, rel=1e-3)
     assert found["step_min_mhz"] == pytest.approx(50, rel=2e-2)
     assert found["step_max_mhz"] == pytest.approx(50, rel=2e-2)
@@ -80,10 +80,10 @@ def test_band_prints_curve_codes_and_figures(tmp_path, supply, capsys):
 
 
 def test_band_reports_where_the_frequency_falls(tmp_path, supply, capsys):
-    low = ladder(1.90, 50)
+    low = ladder(1.93, 50)
     low[4] = low[3] - 20e6
     write_sweep(tmp_path, "low", low, [5e-3] * 8)
-    write_sweep(tmp_path, "high", ladder(1.90, 50, 1.25), [5e-3] * 8, codes=4)
+    write_sweep(tmp_path, "high", ladder(1.93, 50, 1.25), [5e-3] * 8, codes=post.SHORT_CODES)
     post.band(tmp_path)
     output = capsys.readouterr().out
     assert figures(output)["rising"] == 0
@@ -93,7 +93,7 @@ def test_band_reports_where_the_frequency_falls(tmp_path, supply, capsys):
 def test_band_prints_the_highest_frequency_when_no_code_passes(tmp_path, supply, capsys):
     print("no code passes, and the 1.6 V deck stops at code 3, so the bench fails after the printout")
     write_sweep(tmp_path, "low", ladder(1.70, 20), [5e-3] * 8)
-    write_sweep(tmp_path, "high", ladder(1.70, 20, 1.25), [5e-3] * 8, codes=4)
+    write_sweep(tmp_path, "high", ladder(1.70, 20, 1.25), [5e-3] * 8, codes=post.SHORT_CODES)
     with pytest.raises(MeasurementError, match="code 7"):
         post.band(tmp_path)
     output = capsys.readouterr().out
@@ -103,13 +103,13 @@ def test_band_prints_the_highest_frequency_when_no_code_passes(tmp_path, supply,
 def test_band_refuses_a_high_sweep_of_eight_codes(tmp_path, supply):
     write_sweep(tmp_path, "low", ladder(1.90, 50), [5e-3] * 8)
     write_sweep(tmp_path, "high", ladder(1.90, 50, 1.25), [5e-3] * 8)
-    with pytest.raises(MeasurementError, match="need 0 to 3"):
+    with pytest.raises(MeasurementError, match="need 0 to 1"):
         post.band(tmp_path)
 
 
 def test_band_refuses_c_hi_at_the_top_of_the_sweep(tmp_path, supply):
     write_sweep(tmp_path, "low", ladder(1.61, 50), [5e-3] * 8)
-    write_sweep(tmp_path, "high", ladder(1.61, 50, 1.25), [5e-3] * 8, codes=4)
+    write_sweep(tmp_path, "high", ladder(1.61, 50, 1.25), [5e-3] * 8, codes=post.SHORT_CODES)
     with pytest.raises(MeasurementError, match="code 7"):
         post.band(tmp_path)
 
@@ -121,33 +121,33 @@ def test_band_refuses_a_missing_sweep(tmp_path, supply):
 
 
 @pytest.mark.parametrize("low_currents, high_currents, worst", [
-    ({1: 7e-3, 2: 8e-3}, {1: 6e-3, 2: 6e-3}, 8.0),
-    ({1: 7e-3, 2: 6e-3}, {1: 9e-3, 2: 6e-3}, 9.0),
-    ({1: 6e-3, 2: 6e-3}, {1: 6e-3, 2: 8.5e-3}, 8.5),
+    ({0: 7e-3, 1: 8e-3}, {0: 6e-3, 1: 6e-3}, 8.0),
+    ({0: 7e-3, 1: 6e-3}, {0: 9e-3, 1: 6e-3}, 9.0),
+    ({0: 6e-3, 1: 6e-3}, {0: 6e-3, 1: 8.5e-3}, 8.5),
 ])
 def test_current_takes_the_worst_code_and_end(tmp_path, supply, capsys, low_currents, high_currents, worst):
-    print("current at codes 1 and 2 at both vtune ends, worst of four")
+    print("current at codes 0 and 1 at both vtune ends, worst of four")
     for name, chosen in (("low", low_currents), ("high", high_currents)):
         currents = [5e-3] * 8
-        currents[3] = 12e-3
         for code, value in chosen.items():
             currents[code] = value
-        write_sweep(tmp_path, name, ladder(1.90, 50, 1.0 if name == "low" else 1.25), currents, codes=4)
+        write_sweep(tmp_path, name, ladder(1.93, 50, 1.0 if name == "low" else 1.25), currents,
+                    codes=post.SHORT_CODES)
     post.current(tmp_path)
     assert figures(capsys.readouterr().out)["ivdd_ma"] == pytest.approx(worst, rel=1e-6)
 
 
 def test_current_refuses_a_sweep_without_current(tmp_path, supply):
-    write_sweep(tmp_path, "low", ladder(1.90, 50), [5e-3] * 8, codes=4)
-    path = write_sweep(tmp_path, "high", ladder(1.90, 50, 1.25), [5e-3] * 8, codes=4)
+    write_sweep(tmp_path, "low", ladder(1.93, 50), [5e-3] * 8, codes=post.SHORT_CODES)
+    path = write_sweep(tmp_path, "high", ladder(1.93, 50, 1.25), [5e-3] * 8, codes=post.SHORT_CODES)
     path.write_text(path.read_text().replace("ivdd", "iother", 1))
     with pytest.raises(MeasurementError):
         post.current(tmp_path)
 
 
 def test_current_refuses_a_negative_current(tmp_path, supply):
-    write_sweep(tmp_path, "low", ladder(1.90, 50), [-5e-3] * 8, codes=4)
-    write_sweep(tmp_path, "high", ladder(1.90, 50, 1.25), [-5e-3] * 8, codes=4)
+    write_sweep(tmp_path, "low", ladder(1.93, 50), [-5e-3] * 8, codes=post.SHORT_CODES)
+    write_sweep(tmp_path, "high", ladder(1.93, 50, 1.25), [-5e-3] * 8, codes=post.SHORT_CODES)
     with pytest.raises(MeasurementError):
         post.current(tmp_path)
 
@@ -177,9 +177,9 @@ def write_startup(folder, code, tune_name, swing=0.5, tau=5e-9, gate_offset=0.0,
 
 
 def wave_case(folder):
-    """Codes 1 and 2 calibrate, so the runs are codes 1, 2 and 3 at both ends."""
-    write_sweep(folder, "low", ladder(1.90, 50), [5e-3] * 8, codes=4)
-    for code in (1, 2, 3):
+    """Codes 0 and 1 calibrate, so the runs are codes 0, 1 and 2 at both ends."""
+    write_sweep(folder, "low", ladder(1.93, 50), [5e-3] * 8, codes=post.SHORT_CODES)
+    for code in (0, 1, 2):
         for name in post.TUNES:
             write_startup(folder, code, name)
 
@@ -187,8 +187,8 @@ def wave_case(folder):
 def test_wave_figures_of_known_runs(tmp_path, supply, capsys):
     print("wave on six known start-up runs")
     wave_case(tmp_path)
-    write_startup(tmp_path, 3, "high", swing=0.42, tau=8e-9, drains={0: 0.55, 1: 0.9}, sources={0: 0.4, 1: 0.3})
-    write_startup(tmp_path, 2, "high", gate_offset=-0.05)
+    write_startup(tmp_path, 2, "high", swing=0.42, tau=8e-9, drains={0: 0.2, 1: 0.55}, sources={0: 0.1, 1: 0.4})
+    write_startup(tmp_path, 1, "high", gate_offset=-0.05)
     post.wave(tmp_path)
     found = figures(capsys.readouterr().out)
     assert found["swing_mv"] == pytest.approx(420, rel=2e-3)
@@ -196,14 +196,14 @@ def test_wave_figures_of_known_runs(tmp_path, supply, capsys):
     assert found["t90_ns"] == pytest.approx(8 * np.log(10), abs=1.0)
     assert found["varactor_oxide_v"] == pytest.approx(VDD + 0.35, abs=2e-3)
     assert found["m1_vds_v"] == pytest.approx(0.05, abs=2e-3)
-    assert found["tail_vds_v"] == pytest.approx(0.3, abs=1e-6)
+    assert found["tail_vds_v"] == pytest.approx(0.4, abs=1e-6)
     assert not {"first", "last"} & set(found)
 
 
 def test_wave_takes_device_voltages_from_the_code_above_only(tmp_path, supply, capsys):
     wave_case(tmp_path)
-    write_startup(tmp_path, 2, "low", drains={1: 0.45}, sources={1: 0.1})
-    write_startup(tmp_path, 3, "low", drains={1: 0.8}, sources={1: 0.2})
+    write_startup(tmp_path, 1, "low", drains={0: 0.45}, sources={0: 0.1})
+    write_startup(tmp_path, 2, "low", drains={1: 0.8}, sources={1: 0.2})
     post.wave(tmp_path)
     found = figures(capsys.readouterr().out)
     assert found["m1_vds_v"] == pytest.approx(0.5, abs=2e-3)
@@ -212,14 +212,14 @@ def test_wave_takes_device_voltages_from_the_code_above_only(tmp_path, supply, c
 
 def test_wave_refuses_a_missing_run(tmp_path, supply):
     wave_case(tmp_path)
-    (tmp_path / post.startup_folder(3, "high") / "startup.txt").unlink()
+    (tmp_path / post.startup_folder(2, "high") / "startup.txt").unlink()
     with pytest.raises(MeasurementError):
         post.wave(tmp_path)
 
 
 def test_wave_refuses_a_run_the_rule_did_not_ask_for(tmp_path, supply):
     wave_case(tmp_path)
-    write_startup(tmp_path, 4, "low")
+    write_startup(tmp_path, 3, "low")
     with pytest.raises(MeasurementError):
         post.wave(tmp_path)
 
@@ -232,15 +232,15 @@ def test_wave_refuses_a_short_run(tmp_path, supply):
 
 
 def test_startup_codes_are_the_calibrated_codes_and_the_code_above(tmp_path, supply):
-    write_sweep(tmp_path, "low", ladder(1.90, 50), [5e-3] * 8, codes=4)
-    assert post.startup_codes(tmp_path) == [1, 2, 3]
-    write_sweep(tmp_path, "low", ladder(2.00, 50), [5e-3] * 8, codes=4)
+    write_sweep(tmp_path, "low", ladder(1.93, 50), [5e-3] * 8, codes=post.SHORT_CODES)
+    assert post.startup_codes(tmp_path) == [0, 1, 2]
+    write_sweep(tmp_path, "low", ladder(2.00, 50), [5e-3] * 8, codes=post.SHORT_CODES)
     assert post.startup_codes(tmp_path) == [0, 1]
 
 
 def test_short_sweep_without_a_passing_code_fails(tmp_path, supply):
-    print("codes 0 to 3 all below 61 counts: the calibrated code may lie above the deck")
-    write_sweep(tmp_path, "low", ladder(1.80, 30), [5e-3] * 8, codes=4)
+    print("codes 0 and 1 below 61 counts: the calibrated code may lie above the deck")
+    write_sweep(tmp_path, "low", ladder(1.80, 30), [5e-3] * 8, codes=post.SHORT_CODES)
     with pytest.raises(MeasurementError, match="sweeps no further"):
         post.startup_codes(tmp_path)
 

@@ -149,9 +149,9 @@ To run the tests (pytest, then the whole sign-off run), run:
 
 | Bench | Deck | What it does |
 |---|---|---|
-| band | benches/drive.py band, benches/band.sp | Steps codes 0 to 7 every 82.5 ns after 50 ns at code 0 at vtune 0.2 V, and codes 0 to 3 at vtune 1.6 V in a parallel deck, then applies the calibration rule |
-| current | benches/drive.py current | Sweeps codes 0 to 3 at both vtune ends, with the supply current of the calibrated codes; the figure is the worse |
-| wave | benches/drive.py wave, benches/wave.sp | Sweeps codes 0 to 3 at vtune 0.2 V, picks the calibrated codes, and starts each of them and the code above from enable at both vtune ends; prints the smallest drain-source voltages of a NIC M1 and its tail and the largest varactor gate-oxide voltage |
+| band | benches/drive.py band, benches/band.sp | Steps codes 0 to 7 every 82.5 ns after 50 ns at code 0 at vtune 0.2 V, and codes 0 and 1 at vtune 1.6 V in a parallel deck, then applies the calibration rule |
+| current | benches/drive.py current | Sweeps codes 0 and 1 at both vtune ends, with the supply current of the calibrated codes; the figure is the worse |
+| wave | benches/drive.py wave, benches/wave.sp | Sweeps codes 0 and 1 at vtune 0.2 V, picks the calibrated codes, and starts each of them and the code above from enable at both vtune ends; prints the smallest drain-source voltages of a NIC M1 and its tail and the largest varactor gate-oxide voltage |
 | nic_ac | benches/nic_ac.sp | Runs .ac on vco_core at every code and measures the flatness of the switched cancellation |
 | nic_unit | benches/nic_unit.sp | One unit with the mirror under a 1.95 and 2.45 GHz differential sine at 50 to 600 mV, on and off, and switched on under drive; prints C, G and device voltages (no row) |
 | nic_noise | benches/nic_noise.sp | Runs .noise on one unit with the mirror at bit 0, on and off, across the fixture inductor, and prints at 1.95 GHz the noise current that the unit injects into the tank, the share of each device group and both against the inductor's loss noise (no row) |
@@ -179,7 +179,7 @@ The nic_noise bench refers every device's noise to a current source across lp an
 | Diodes, share | 1.6 % | 2.4 % | 0.9 % |
 | One unit off, against the inductor loss | 0.93 % | 0.91 % | 0.88 % |
 
-The sweeps stop at code 3 wherever the rows read only the calibrated codes, which lie in 0 to 3 at every corner. A deck whose calibrated code lies above its last code fails its bench rather than guess. Only the band bench's deck at vtune 0.2 V sweeps codes 0 to 7, for the tuning curve up to the first trial.
+The sweeps stop at code 1 wherever the rows read only the calibrated codes, since every corner calibrates at code 0. A deck whose calibrated code lies above its last code fails its bench rather than guess, and the counts in benches/post.py must then rise. Only the band bench's deck at vtune 0.2 V sweeps codes 0 to 7, for the tuning curve up to the first trial.
 
 The benches share a fixture (benches/fixture.spice): the off-chip inductor as two 1.5 nH halves with Q 10 and 50 fF per end, the 200 uA reference with 1 Mohm and 1 pF, kit-transistor inverters on every logic input, 30 fF on outp and outn, vtune through 1 kohm, and thermal-level kicks on the tank (about 60 uV) and the divider just after enable. benches/post.py turns the waveforms into figures with the measurements in kainic/.
 
