@@ -19,12 +19,13 @@ TUNES = {"low": 0.2, "high": 1.6}
 SWEEP_FOLDERS = {"low": "sweep_low", "high": "sweep_high"}
 
 # Codes of each sweep
-# The rows read only the calibrated codes, and every corner calibrates at
-# code 0, so every deck but the band bench's at vtune 0.2 V stops at code 1.
-# A calibrated code above a deck's last code fails the bench; raise these
+# The rows read only the calibrated codes and the code above them, and every
+# corner calibrates at code 0, so the decks stop at code 1, and the band
+# bench's deck at vtune 0.2 V, which also gives the steps, at code 2. A
+# calibrated code above a deck's last code fails the bench; raise these
 # counts when the band moves.
-BAND_CODES = {"low": 8, "high": 2}
 SHORT_CODES = 2
+BAND_CODES = {"low": SHORT_CODES + 1, "high": SHORT_CODES}
 
 # Inner nodes of the wave bench
 # Every probe below the top's ports is named here and nowhere else. When the

@@ -87,11 +87,11 @@ def png_size(path):
 # Band bench printout
 
 def test_band_excerpt_gives_its_frequencies():
-    print("band excerpt at tt: both vtune ends at codes 0 to 3, of which the bench's 1.6 V deck keeps 0 and 1")
+    print("band excerpt at tt: codes 0 to 2 at vtune 0.2 V, codes 0 and 1 at 1.6 V")
     band = plots.read_band(BAND)
     assert band["low"][0] == 2.0355 and band["high"][0] == 1.4237
-    assert band["low"][3] == 2.1766
-    assert band["low"][4] == 2.1764 and band["low"][7] == 2.0326
+    assert band["low"][1] == 2.0899 and band["high"][1] == 1.4439
+    assert band["low"][2] == 2.1434
     assert sorted(band["high"]) == list(range(plots.BOTH_ENDS_CODES))
     assert band["calibrated"] == [0]
 
@@ -101,20 +101,20 @@ def test_band_reads_two_calibrated_codes(tmp_path):
     assert plots.read_band(path)["calibrated"] == [1, 2]
 
 
-def test_band_ignores_a_second_part_above_code_3(tmp_path):
-    print("an older sweep at vtune 1.6 V ran codes 4 to 7 as well")
-    path = edited(tmp_path, BAND, "code  5: 2.0898 GHz at vtune 0.2 V",
-                  "code  5: 2.0898 GHz at vtune 0.2 V, 1.4084 GHz at vtune 1.6 V")
+def test_band_ignores_a_second_part_above_the_high_deck(tmp_path):
+    print("an older sweep at vtune 1.6 V ran code 2 as well")
+    path = edited(tmp_path, BAND, "code  2: 2.1434 GHz at vtune 0.2 V",
+                  "code  2: 2.1434 GHz at vtune 0.2 V, 1.4056 GHz at vtune 1.6 V")
     band = plots.read_band(path)
-    assert band["low"][5] == 2.0898 and 5 not in band["high"]
+    assert band["low"][2] == 2.1434 and 2 not in band["high"]
 
 
 @pytest.mark.parametrize("old, new", [
-    ("2.1766 GHz at vtune 0.2 V", "2.17x6 GHz at vtune 0.2 V"),
-    ("code  2: 2.1434 GHz at vtune 0.2 V,", "code  2: 2.1434 GHz at vtune 0.2V,"),
-    ("code  6: 2.0678 GHz", "code  6: nan GHz"),
+    ("2.0899 GHz at vtune 0.2 V", "2.08x9 GHz at vtune 0.2 V"),
+    ("code  1: 2.0899 GHz at vtune 0.2 V,", "code  1: 2.0899 GHz at vtune 0.2V,"),
+    ("code  2: 2.1434 GHz", "code  2: nan GHz"),
     ("calibrated codes: 0", "calibrated codes: zero"),
-    ("code  7: 2.0326 GHz at vtune 0.2 V", "code  7: 2.0326 GHz at vtune 0.2 V, GHz at vtune 1.6 V"),
+    ("code  2: 2.1434 GHz at vtune 0.2 V", "code  2: 2.1434 GHz at vtune 0.2 V, GHz at vtune 1.6 V"),
 ])
 def test_band_refuses_a_garbled_line(tmp_path, old, new):
     with pytest.raises(plots.RunError, match="cannot parse"):
@@ -122,7 +122,7 @@ def test_band_refuses_a_garbled_line(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("line, message", [
-    ("code  5: 2.0898 GHz at vtune 0.2 V", "not 0 to 7"),
+    ("code  2: 2.1434 GHz at vtune 0.2 V", "not 0 to 2"),
     ("calibrated codes: 0", "calibrated codes"),
 ])
 def test_band_refuses_a_missing_line(tmp_path, line, message):
@@ -138,7 +138,7 @@ def test_band_refuses_a_missing_high_end(tmp_path):
 
 
 def test_band_refuses_a_repeated_code(tmp_path):
-    path = edited(tmp_path, BAND, "code  6: 2.0678 GHz", "code  4: 2.0678 GHz")
+    path = edited(tmp_path, BAND, "code  2: 2.1434 GHz", "code  1: 2.1434 GHz")
     with pytest.raises(plots.RunError, match="twice"):
         plots.read_band(path)
 

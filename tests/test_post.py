@@ -63,14 +63,14 @@ def supply(monkeypatch, tmp_path):
 
 def test_band_prints_curve_codes_and_figures(tmp_path, supply, capsys):
     print("band on a 50 MHz ladder with a ratio of 1.25")
-    write_sweep(tmp_path, "low", ladder(1.93, 50), [5e-3] * 8)
-    write_sweep(tmp_path, "high", ladder(1.93, 50, 1.25), [5e-3] * 8, codes=post.SHORT_CODES)
+    write_sweep(tmp_path, "low", ladder(1.93, 50), [5e-3] * 8, codes=post.BAND_CODES["low"])
+    write_sweep(tmp_path, "high", ladder(1.93, 50, 1.25), [5e-3] * 8, codes=post.BAND_CODES["high"])
     post.band(tmp_path)
     output = capsys.readouterr().out
     found = figures(output)
     assert "calibrated codes: 0 1" in output
     assert "code  1: 1.9800 GHz at vtune 0.2 V, 1.5840 GHz at vtune 1.6 V" in output
-    assert "code  7: 2.2800 GHz at vtune 0.2 V\n" in output
+    assert "code  2: 2.0300 GHz at vtune 0.2 V\n" in output
     assert found["fmax_ghz"] == pytest.approx(1.93, rel=1e-3)
     assert found["fmin_ghz"] == pytest.approx(1.584, rel=1e-3)
     assert found["ratio"] == pytest.approx(1.25, rel=1e-3)
@@ -81,41 +81,42 @@ def test_band_prints_curve_codes_and_figures(tmp_path, supply, capsys):
 
 def test_band_reports_where_the_frequency_falls(tmp_path, supply, capsys):
     low = ladder(1.93, 50)
-    low[4] = low[3] - 20e6
-    write_sweep(tmp_path, "low", low, [5e-3] * 8)
-    write_sweep(tmp_path, "high", ladder(1.93, 50, 1.25), [5e-3] * 8, codes=post.SHORT_CODES)
+    low[2] = low[1] - 20e6
+    write_sweep(tmp_path, "low", low, [5e-3] * 8, codes=post.BAND_CODES["low"])
+    write_sweep(tmp_path, "high", ladder(1.93, 50, 1.25), [5e-3] * 8, codes=post.BAND_CODES["high"])
     post.band(tmp_path)
     output = capsys.readouterr().out
     assert figures(output)["rising"] == 0
-    assert "vtune 0.2 V: the frequency first falls at code 4" in output
+    assert "vtune 0.2 V: the frequency first falls at code 2" in output
+    assert figures(output)["step_min_mhz"] == pytest.approx(-20, rel=2e-2)
 
 
 def test_band_prints_the_highest_frequency_when_no_code_passes(tmp_path, supply, capsys):
     print("no code passes, and the 1.6 V deck stops at code 3, so the bench fails after the printout")
-    write_sweep(tmp_path, "low", ladder(1.70, 20), [5e-3] * 8)
-    write_sweep(tmp_path, "high", ladder(1.70, 20, 1.25), [5e-3] * 8, codes=post.SHORT_CODES)
-    with pytest.raises(MeasurementError, match="code 7"):
+    write_sweep(tmp_path, "low", ladder(1.70, 20), [5e-3] * 8, codes=post.BAND_CODES["low"])
+    write_sweep(tmp_path, "high", ladder(1.70, 20, 1.25), [5e-3] * 8, codes=post.BAND_CODES["high"])
+    with pytest.raises(MeasurementError, match="code 2"):
         post.band(tmp_path)
     output = capsys.readouterr().out
-    assert "no swept code reaches 1.952 GHz; code 7, the highest at 1.8400 GHz" in output
+    assert "no swept code reaches 1.952 GHz; code 2, the highest at 1.7400 GHz" in output
 
 
 def test_band_refuses_a_high_sweep_of_eight_codes(tmp_path, supply):
-    write_sweep(tmp_path, "low", ladder(1.90, 50), [5e-3] * 8)
-    write_sweep(tmp_path, "high", ladder(1.90, 50, 1.25), [5e-3] * 8)
+    write_sweep(tmp_path, "low", ladder(1.93, 50), [5e-3] * 8, codes=post.BAND_CODES["low"])
+    write_sweep(tmp_path, "high", ladder(1.93, 50, 1.25), [5e-3] * 8)
     with pytest.raises(MeasurementError, match="need 0 to 1"):
         post.band(tmp_path)
 
 
 def test_band_refuses_c_hi_at_the_top_of_the_sweep(tmp_path, supply):
-    write_sweep(tmp_path, "low", ladder(1.61, 50), [5e-3] * 8)
-    write_sweep(tmp_path, "high", ladder(1.61, 50, 1.25), [5e-3] * 8, codes=post.SHORT_CODES)
-    with pytest.raises(MeasurementError, match="code 7"):
+    write_sweep(tmp_path, "low", ladder(1.86, 50), [5e-3] * 8, codes=post.BAND_CODES["low"])
+    write_sweep(tmp_path, "high", ladder(1.86, 50, 1.25), [5e-3] * 8, codes=post.BAND_CODES["high"])
+    with pytest.raises(MeasurementError, match="code 3"):
         post.band(tmp_path)
 
 
 def test_band_refuses_a_missing_sweep(tmp_path, supply):
-    write_sweep(tmp_path, "low", ladder(1.90, 50), [5e-3] * 8)
+    write_sweep(tmp_path, "low", ladder(1.93, 50), [5e-3] * 8, codes=post.BAND_CODES["low"])
     with pytest.raises(MeasurementError):
         post.band(tmp_path)
 

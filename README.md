@@ -149,7 +149,7 @@ To run the tests (pytest, then the whole sign-off run), run:
 
 | Bench | Deck | What it does |
 |---|---|---|
-| band | benches/drive.py band, benches/band.sp | Steps codes 0 to 7 every 82.5 ns after 50 ns at code 0 at vtune 0.2 V, and codes 0 and 1 at vtune 1.6 V in a parallel deck, then applies the calibration rule |
+| band | benches/drive.py band, benches/band.sp | Steps codes 0 to 2 every 82.5 ns after 50 ns at code 0 at vtune 0.2 V, and codes 0 and 1 at vtune 1.6 V in a parallel deck, then applies the calibration rule |
 | current | benches/drive.py current | Sweeps codes 0 and 1 at both vtune ends, with the supply current of the calibrated codes; the figure is the worse |
 | wave | benches/drive.py wave, benches/wave.sp | Sweeps codes 0 and 1 at vtune 0.2 V, picks the calibrated codes, and starts each of them and the code above from enable at both vtune ends; prints the smallest drain-source voltages of a NIC M1 and its tail and the largest varactor gate-oxide voltage |
 | nic_ac | benches/nic_ac.sp | Runs .ac on vco_core at every code and measures the flatness of the switched cancellation |
@@ -179,7 +179,7 @@ The nic_noise bench refers every device's noise to a current source across lp an
 | Diodes, share | 1.6 % | 2.4 % | 0.9 % |
 | One unit off, against the inductor loss | 0.93 % | 0.91 % | 0.88 % |
 
-The sweeps stop at code 1 wherever the rows read only the calibrated codes, since every corner calibrates at code 0. A deck whose calibrated code lies above its last code fails its bench rather than guess, and the counts in benches/post.py must then rise. Only the band bench's deck at vtune 0.2 V sweeps codes 0 to 7, for the tuning curve up to the first trial.
+The sweeps stop at code 1 wherever the rows read only the calibrated codes, since every corner calibrates at code 0, and the band bench's deck at vtune 0.2 V also runs code 2 for the step above code 1. A deck whose calibrated code lies above its last code fails its bench rather than guess, and the counts in benches/post.py must then rise. The model bench's transistor runs at vtune 0.9 V reach codes 3, 5 and 7.
 
 The benches share a fixture (benches/fixture.spice): the off-chip inductor as two 1.5 nH halves with Q 10 and 50 fF per end, the 200 uA reference with 1 Mohm and 1 pF, kit-transistor inverters on every logic input, 30 fF on outp and outn, vtune through 1 kohm, and thermal-level kicks on the tank (about 60 uV) and the divider just after enable. benches/post.py turns the waveforms into figures with the measurements in kainic/.
 
