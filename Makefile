@@ -9,8 +9,9 @@ RTL := rtl/vco_cal_cosim.sv rtl/vco_cal.sv
 PACKAGES := numpy scipy pytest matplotlib
 TOOLS := ngspice verilator iverilog vvp openroad sta signoff
 TYPICAL := build/typical
+SIGNOFF_JOBS ?= 12
 DRAWN := vco_nic vco_pair vco_tank vco_mirror vco_core
-EXTRACTED := vco_nic vco_core
+EXTRACTED := vco_nic vco_core vco_mirror
 
 .PHONY: all setup cosim layout extract picture plots model-table typical crossings test signoff check clean
 
@@ -112,14 +113,17 @@ test: setup
 # Whole sign-off run of every configuration
 # The configurations run side by side, since the drawn cells' checks are
 # single-threaded and short beside the VCO's benches; each log is printed
-# whole once its run ends, in the order of CONFIGS.
+# whole once its run ends, in the order of CONFIGS. signoff starts its runs
+# in the order of the rows, which puts the whole-circuit chip and alc benches
+# after the sweeps; with more jobs than cores they start at once, and the
+# CPU-bound run no longer ends on their tail.
 signoff: setup cosim layout extract
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  rm -f build/logs/$$name.log build/logs/$$name.status; \
 	  echo "signoff run $$config, log in build/logs/$$name.log"; \
-	  ( signoff run $$config > build/logs/$$name.log 2>&1; code=$$?; echo $$code > build/logs/$$name.status; \
+	  ( signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/$$name.log 2>&1; code=$$?; echo $$code > build/logs/$$name.status; \
 	    echo "signoff run $$config ended: $$(tail -n 1 build/logs/$$name.log)" ) & \
 	done; \
 	wait; \
