@@ -56,8 +56,8 @@ Findings of the first review
      - A dead, relaxing or miscounting VCO at code 7 fails every trial and ends on untested code 15 with no error.
      - Serious
      - A count below 48 passes the trial and sets err. err is also set on a result of 15.
-     - tests/test_vco_cal.py (Icarus, dead, slow and normal fdiv)
-     - Met (pytest)
+     - Row logic_bench (logic bench: a dead VCO, one that relaxes from code 6 on, slow and fast tables), tests/test_vco_cal.py
+     - Met: 0 failures in 21 cases (clean-clone run of 657d3d4)
    * - DR8
      - Code 0 already above 1.952 GHz, or no code reaching it.
      - Minor
@@ -75,7 +75,7 @@ Findings of the first review
      - Minor
      - The fdiv flops reset asynchronously and leave reset through a synchroniser on fdiv.
      - Row logic_reset
-     - Open: the reset test is not built yet. The Icarus test of DR7 runs a dead fdiv.
+     - Met: 0 unknown output bits with fdiv stopped, running and starting late; flow slack 0.234 ns (slow) and 0.104 ns (fast) with the clocks asynchronous (clean-clone run of 657d3d4)
    * - DR11
      - A symmetric deck starts from round-off, so start-up time depends on numerics.
      - Minor
@@ -87,7 +87,7 @@ Findings of the first review
      - Minor
      - Codes are stepped inside one transient, at 10 ps trapezoidal steps. The nbias filter was dropped so that en can switch nbias quickly, which leaves reference noise unfiltered.
      - Row phase_noise (stretch), run time in the README
-     - Open: no phase-noise model yet
+     - Estimate from .noise in the model bench: -103.4 dBc/Hz (tt), -100.4 (ss_cold) and -106.5 (ff_hot), set by the loop's detector noise through the varactor; the stretch row is missed (clean-clone run of 657d3d4)
    * - DR13
      - The first trial, code 7, runs its units beyond their linear range.
      - Minor
@@ -182,14 +182,14 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - The frequency falls at some codes, and a binary search would return a wrong code without err.
      - Serious
      - The band bench prints whether the frequency rises at every swept code (rising) and where it first falls.
-     - Band bench, search_code (not built)
-     - Open: on the extracted core (clean-clone run of 48ec70c) the frequency at vtune 0.2 V falls from code 1 to code 2 at ff_hot and from code 3 to code 4 at ss_cold, and stays level from code 3 to code 4 at tt (pending row code_monotonic)
+     - Band bench, search_code (model), model bench at vtune 0.9 V
+     - Open: on the extracted core (clean-clone run of 48ec70c) the frequency at vtune 0.2 V falls from code 1 to code 2 at ff_hot and from code 3 to code 4 at ss_cold, and stays level from code 3 to code 4 at tt (pending row code_monotonic). In the clean-clone run of 657d3d4 the band bench still falls from code 1 to code 2 at ff_hot, and the model bench's runs at vtune 0.9 V put code 3 below code 1 at tt. search_code runs on the model, whose code is monotonic, so it cannot catch this
    * - FC6
      - The drain shunts put res_high_po across the tank whenever a unit is on.
      - Minor
      - The shunt stays (1.2 kohm), since it nulls the unit's Re(Y) near 1.95 GHz. At 1.95 GHz it adds 39 % (tt), 40 % (ss_cold) and 37 % (ff_hot) of the fixture inductor's loss noise with its unit on, and about 1.3 % with its unit off. The whole unit on adds 18.4, 21.6 and 14.8 times the inductor's loss noise, mostly from its tails and followers, and the shunt gives 1.9 to 2.5 % of that.
-     - nic_noise bench at tt, ss_cold and ff_hot on commit f0b2a20 (no row), run again on cdee7b3 with figures in the README; phase_noise (not built) for the effect on the frequency
-     - Done for the shunt. The unit's own noise is open until the phase-noise model uses it
+     - nic_noise bench at tt, ss_cold and ff_hot on commit f0b2a20 (no row), run again on cdee7b3 with figures in the README; phase_noise (model bench) for the effect on the frequency
+     - Done. The phase-noise estimate holds the units on at the calibrated code and the 15 units off with their shunts (clean-clone run of 657d3d4)
    * - FC7
      - A unit fast enough for -120 fF breaks the 10 mA row if typical calibrates at code 1.
      - Serious
@@ -217,9 +217,9 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
    * - FC11
      - CI time grows past 30 minutes.
      - Serious
-     - Codes 0 to 7 only, two parallel decks in the band bench, varactors as one instance with m per side (35 % faster).
+     - Codes 0 to 7 only, two parallel decks in the band bench, varactors as one instance with m per side (35 % faster). Later the decks that the rows read only at the calibrated codes stop at code 1 (code 2 for the band bench's steps), the model's decks use the mirror's extraction with fingers merged, and signoff runs twelve jobs.
      - The run time in the README
-     - Open, at the edge: 28 min 36 s for the whole of .ci/run on 8 cores on the extracted core (clean-clone run of 48ec70c) and 30 min 5 s on c92d27d with the same circuit, 29 min 16 s on 46a9cf5 and 27 min 54 s on a958c8d; earlier runs took 31 min 7 s (8c43fb7), 31 min 44 s (ae97a71) and 35 min 28 s (c845122), so the margin is small
+     - Met: 26 min 15 s for the whole of .ci/run on 8 cores (clean-clone run of 657d3d4), with the model, search, logic and flow benches, after the sweeps were cut to the codes that the rows read and signoff was given twelve jobs; the run of 609d349 with eight jobs took 35 min 16 s, and earlier runs took 28 min 36 s (48ec70c) and 30 min 5 s (c92d27d)
    * - FC12
      - The loop gain spreads about four times, so the loop may be stable at one end only.
      - Minor
@@ -307,7 +307,7 @@ The landed core of commit d117783 was reviewed from its netlists, benches, failu
      - Serious
      - The decks at vtune 1.6 V run only codes 0 to 3, the 300 ns code table stays outside CI, no bench reads another's results, and the README gives the time of the last clean-clone run.
      - The clean-clone time of .ci/run in the README
-     - Open (ci_time). Clean-clone runs took 28 min 36 s on 48ec70c and 30 min 5 s on c92d27d, and the README gives both.
+     - Met: 26 min 15 s (clean-clone run of 657d3d4). The sweeps read only the codes that the rows use, and the chip bench at ss_cold is now the critical path.
    * - CC8
      - The band bench reads each code 62.5 to 82.5 ns after its step, before it settles, so the step at ss_cold reads 42.4 MHz against 46.6 MHz settled. The error is conservative at the three corners, but nothing stops it flattering step_max.
      - Minor
@@ -373,7 +373,7 @@ The landed core of commit d117783 was reviewed from its netlists, benches, failu
      - Serious
      - The decks at vtune 1.6 V run only the codes that the rows read (0 to 3), the long table stays in a make target outside CI, and no bench reads another's results.
      - The clean-clone time of .ci/run in the README
-     - Open (ci_time). No deck takes settled readings yet, and CI already takes 28 min 36 s to 30 min 5 s.
+     - Open. No deck takes settled readings yet. CI takes 26 min 15 s (clean-clone run of 657d3d4), so settled code-table rows have about 4 minutes to spend, or must come with their own cuts.
    * - RV5
      - ss_cold: code 7 regulated at 2.57 to 2.76 GHz asks the divider for about 3.0 to 3.2 GHz with 15 % to spare, at 0.42 V of swing, where the buffer's pair switches fully only at about 0.2 V a side. The one run that held code 7 near the loop's level counted 79 against 72.5.
      - Serious

@@ -54,36 +54,61 @@ vco_cal takes clk_ref (16 MHz), rst_n and fdiv, and drives code[3:0], busy, done
 
 ## Results
 
-Every figure below comes from the sign-off run of signoff/vco.toml in the clean-clone run of .ci/run on commit 48ec70c (2026-12-26), on the drawn core's flat extraction with fingers merged (`make extract`), capacitance only. The blocks outside the core (vco_alc, vco_buf and the dividers) are still schematics with estimated wire loads (doc/wire_loads.md), which is why signoff's table says "met on the schematic" for the whole-circuit benches.
+Every figure below comes from the sign-off run of signoff/vco.toml in the clean-clone run of .ci/run on commit 657d3d4 (2026-12-26), which exited 0 in 26 min 15 s. The transistor rows run on the drawn core's flat extraction with fingers merged (`make extract`), capacitance only. The blocks outside the core (vco_alc, vco_buf and the dividers) are still schematics with estimated wire loads (doc/wire_loads.md), which is why signoff's table says "met on the schematic" for the whole-circuit benches. The model rows come from the model of kainic/model.py, whose parameters the same run's block decks give at each corner, the logic rows from the RTL in Icarus, and the flow rows from vco_cal routed by the stock OpenROAD flow.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| band_top, f at vtune 0.2 V (GHz) | at least 1.92 | 2.036 | 2.020 | 2.052 | met |
-| band_bottom, f at vtune 1.6 V (GHz) | at most 1.72 | 1.424 | 1.398 | 1.455 | met |
-| tuning_ratio | at least 1.22 | 1.430 | 1.445 | 1.410 | met |
-| step_min, NIC step per LSB (MHz) | at least 40 | 54.4 | 43.4 | 44.6 | met |
-| step_max, NIC step per LSB (MHz) | at most 70 | 54.4 | 43.4 | 44.6 | met |
-| swing, differential peak (mV) | at least 400 | 450 | 417 | 481 | met |
-| hd3 (dBc) | at most -20 | -40.0 | -38.4 | -40.4 | met |
-| startup, enable to 90 % swing (ns) | at most 50 | 26.3 | 42.2 | 33.7 | met |
-| nic_flat, worst code (%) | at most 20 | 1.96 | 11.25 | 14.47 | met |
-| nic_flat_mismatch, worst of 20 samples (%) | at most 20 | 5.61 | 14.93 | 19.50 | met |
-| first_decision | 1 (correct) | 1 | 1 | 1 | met |
-| chip_count, first count against the tank | at most 1 count | 0.753 |  |  | met |
-| supply_current at the calibrated code (mA) | at most 10 | 7.00 |  |  | met |
-| alc_settle_tune, vtune step 0.2 to 1.6 V (ns) | at most 62.5 | 27.4 | 32.0 | 22.7 | met |
-| alc_overshoot_tune (%) | at most 15 | 0.49 | 0.61 | 0.33 | met |
-| alc_settle_code, code step 0 to 7 (ns) | at most 62.5 | 99.7 | 99.6 | 99.6 | missed |
-| alc_overshoot_code (%) | at most 15 | 142.5 | 145.2 | 116.6 | missed |
-| Calibrated code | | 0 | 0 | 0 | |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| band_top, f at vtune 0.2 V (GHz) | at least 1.92 | 2.036 | 2.020 | 2.052 | extracted | met |
+| band_bottom, f at vtune 1.6 V (GHz) | at most 1.72 | 1.424 | 1.398 | 1.455 | extracted | met |
+| tuning_ratio | at least 1.22 | 1.430 | 1.445 | 1.410 | extracted | met |
+| step_min, NIC step per LSB (MHz) | at least 40 | 54.4 | 43.4 | 44.6 | extracted | met |
+| step_max, NIC step per LSB (MHz) | at most 70 | 54.4 | 43.4 | 44.6 | extracted | met |
+| swing, differential peak (mV) | at least 400 | 450 | 417 | 481 | extracted | met |
+| hd3 (dBc) | at most -20 | -40.0 | -38.4 | -40.4 | extracted | met |
+| startup, enable to 90 % swing (ns) | at most 50 | 26.3 | 42.2 | 33.7 | extracted | met |
+| nic_flat, worst code (%) | at most 20 | 1.96 | 11.25 | 14.47 | extracted | met |
+| nic_flat_mismatch, worst of 20 samples (%) | at most 20 | 5.61 | 14.93 | 19.50 | extracted | met |
+| first_decision | 1 (correct) | 1 | 1 | 1 | extracted | met |
+| chip_count, first count against the tank | at most 1 count | 0.753 |  |  | extracted | met |
+| supply_current at the calibrated code (mA) | at most 10 | 7.00 |  |  | extracted | met |
+| search_time, reset release to done (us) | at most 3 | 2.624 | 2.624 | 2.624 | model | met |
+| search_code, against the exhaustive sweep (LSB) | at most 1 | 0 | 0 | 0 | model | met |
+| model_agreement, mid-tune, five codes (%) | at most 2 | 23.65 |  |  | model and extracted | missed |
+| phase_noise at 1 MHz from 1.8 GHz, stretch (dBc/Hz) | at most -110 | -103.4 | -100.4 | -106.5 | model, estimate from .noise | missed (stretch) |
+| logic_bench, failures | 0 | 0 |  |  | RTL | met |
+| logic_reset, unknown output bits | 0 | 0 |  |  | RTL | met |
+| flow_violations | 0 | 0 |  |  | routed vco_cal | met |
+| flow_slack_slow, 5 % derate (ns) | at least 0 | 0.234 |  |  | routed vco_cal | met |
+| flow_slack_fast, 5 % derate (ns) | at least 0 | 0.104 |  |  | routed vco_cal | met |
+| alc_settle_tune, vtune step 0.2 to 1.6 V (ns) | at most 62.5 | 27.4 | 32.0 | 22.7 | extracted | met |
+| alc_overshoot_tune (%) | at most 15 | 0.49 | 0.61 | 0.33 | extracted | met |
+| alc_settle_code, code step 0 to 7 (ns) | at most 62.5 | 99.7 | 99.6 | 99.6 | extracted | missed |
+| alc_overshoot_code (%) | at most 15 | 142.5 | 145.2 | 116.6 | extracted | missed |
+| Calibrated code | | 0 | 0 | 0 | extracted | |
 
-Every corner calibrates at code 0, so each step row is the step from code 0 to code 1. The two code-step rows of the amplitude loop are the project's own rows, and the others are the specification's. The alc bench steps vtune at code 0, which is the calibrated code at every corner in the band bench's run. The band bench's log gives the tuning curve at both vtune ends. At vtune 0.2 V it reads as follows (GHz).
+Every corner calibrates at code 0, so each step row is the step from code 0 to code 1. The two code-step rows of the amplitude loop are the project's own rows, and the others are the specification's. The alc bench steps vtune at code 0, which is the calibrated code at every corner in the band bench's run. The logic and flow rows are judged once, at tt, since no analog corner bears on them. The three missed rows and the stretch row stand in signoff/pending with their best figures, and the table of the run that `make check` prints gives each at every corner.
 
-| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+### Model
+
+kainic/model.py computes the frequency from the tank's parts, each measured by a block deck of the model bench at the same corner: the varactor branch against vtune (.ac of vco_tank from -0.3 to 2.1 V), the rest of the tank at code 0 (.ac of the whole VCO less the varactor branch), one NIC unit on and off (.ac from 0.1 to 4 GHz, and under a 400 and a 500 mV sine at 1.8 GHz), and the loop's swing (the detector against a driven tank). A unit is the NIC of equation 3 of the NIC analysis with the residual that its diodes and followers leave (equation 13), fitted to its own admittance from 0.1 to 2.4 GHz, and its step is scaled to the loop's swing. The varactor branch is taken at the swing by its describing function. The inductor's loss enters as w^2 = 1/(LC) - (R/L)^2. No parameter comes from the oscillator's frequencies.
+
+At tt the model and the transistors (codes 0, 1, 3, 5 and 7 stepped at vtune 0.9 V in one run) agree within 1.21 % at codes 0, 1 and 5, and differ by 6.1 % at code 3 and 23.7 % at code 7. Above code 1 the transistors' frequency depends on the code before it (code 5 ran at 2.003 GHz from code 3 and at 1.739 GHz in a sweep that climbed through codes 0 to 7), since the units of each bit share their sources and latch against each other. model_agreement therefore misses, after the three attempts of doc/failures/model-agreement-nic-bank.md, until every unit has its own tail. The five codes 0, 1, 3, 5 and 7 span the range that a search visits at a corner that calibrates in 0 to 3. At ff_hot the model's sweep at vtune 0.2 V flags code 15 above the divider's range (2.737 GHz, past code 7 plus 15 %); no code leaves the LC mode or the counter's range at the three corners.
+
+| Model, vtune 0.2 V (GHz) | Code 0 | Code 1 | Code 3 | Code 7 | Code 15 | Step 0 to 1 (MHz) | kvco at code 0, 0.9 V (MHz/V) | Swing (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.036 | 2.090 | 2.143 | 2.177 | 2.176 | 2.090 | 2.068 | 2.033 |
-| ss_cold | 2.020 | 2.063 | 2.103 | 2.140 | 2.118 | 2.082 | 2.060 | 2.027 |
-| ff_hot | 2.052 | 2.096 | 2.027 | 2.072 | 2.240 | 2.154 | 2.145 | 2.114 |
+| tt | 2.022 | 2.080 | 2.210 | 2.507 | 2.932 | 58.1 | -1192 | 420 |
+| ss_cold | 2.005 | 2.070 | 2.223 | 2.610 | 3.092 | 65.1 | -993 | 390 |
+| ff_hot | 2.038 | 2.081 | 2.173 | 2.376 | 2.737 | 43.2 | -1004 | 451 |
+
+The model's step from code 0 to code 1 is 7 % above the transistors' at tt, 50 % above at ss_cold and 3 % below at ff_hot. At ss_cold the one-unit deck gives a step of -124 fF at the loop's swing, where the oscillator's 43.4 MHz implies about -88 fF. That gap is not explained yet, and no row reads the model's step.
+
+### Search, logic and flow
+
+The search bench sweeps the model's 16 codes at vtune 0.2 V and runs vco_cal in Icarus against a VCO at those frequencies (benches/logic/search_tb.sv). At every corner the search ends on code 0, the sweep's answer, 2.624 us after reset release. The logic bench (benches/logic.py) runs 21 cases of the self-checking SystemVerilog bench: the model's tables at the three corners, each also 8 % fast and 15 % slow for vtune held outside 0.2 to 1.6 V, a dead VCO, a VCO that relaxes from code 6 on, rst_n pulsed low before the first trial, inside a window and after done, and tables of its own (tests/cases/logic_tables.csv) that put a code at exactly 60 counts. It checks the code, err, the count, busy, done and the time to done against every outcome that the logic's rule allows, with one count of quantisation. The reset test drives rst_n from unknown to low and counts unknown output bits, busy included, with fdiv stopped, running and starting late. tests/cases/model_frequencies.csv holds the model's tables, written by scripts/model_table.py from model bench runs at the three corners (`make model-table`). The flow bench (benches/flow.py, flow/) takes vco_cal through the stock OpenROAD flow for sky130hd in about 3 minutes on two threads, and OpenSTA then reads the routed netlist and parasitics with the ss -40 C 1.60 V and the ff -40 C 1.95 V Liberty in turn, with a 5 % derate, fdiv at 3.9 ns and clk_ref at 62.5 ns in separate asynchronous groups (flow/README.md).
+
+### Phase noise
+
+The model bench estimates the phase noise at 1 MHz from 1.8 GHz at the calibrated code from .noise, since ngspice has no periodic noise analysis. The tank with the pair at the loop's tail gate, the units on at the code and the 15 units off give a current density across the tank, which gives -115.6 dBc/Hz at each corner through L = i^2 / (4 C^2 dw^2 V^2). The loop's detector noise at 1 MHz moves the swing, and the varactor's large-signal capacitance turns the swing into frequency (-74, -118 and -48 MHz/V at tt, ss_cold and ff_hot), which gives -103.7, -100.5 and -107.0 dBc/Hz. The sum misses the stretch row at every corner. The estimate holds no up-conversion of flicker noise by the switching pair and units, and the detector's noise is taken at its operating point with no swing.
 
 The pair is 80 um wide and the tank's varactors have L = 0.32 um, so that the drawn pair and tank meet their own capacitance rows (doc/failures/pair-finger-coupling.md, doc/failures/core-extracted-capacitance.md). With 60 fF less on the core at code 0, band_top rose by about 27 MHz at each corner and the steps by 1 to 2 MHz. The narrower pair starts the tank 3 ns later at ss_cold (42.2 ns against 39.2 ns with the 100 um pair in the run of fecaebd).
 
@@ -91,13 +116,17 @@ The amplitude loop's swing is flat in temperature. Its replica detector runs at 
 
 At ss_cold a unit's step was short of M1's drain headroom. The bleeds now carry more of each tail past the diodes and Cn is 0.121 pF, since the units compress with the swing (doc/failures/nic-step-headroom-ss-cold.md). The mismatch spread of the cancellation's flatness on the extraction was mostly an artefact: the merged devices drew the mismatch of one finger, and the extraction now writes mult with M. What remained came from the mirror's pb line and from the bias of bit 0's lone unit, which are now wider (doc/failures/extracted-mismatch-one-finger.md).
 
-The tuning curve is not monotonic in the code. At vtune 0.2 V the frequency falls from code 1 to code 2 at ff_hot, from code 3 to code 4 at ss_cold, and stays level from code 3 to code 4 at tt. The two units of bit 1 share their sources, and with less current in the diodes their antisymmetric latch mode (doc/failures/nic-shared-bit-oscillation.md) can take over. In a scratch copy of the flat core that gave every unit its own tail pair, codes 0 to 2 at ff_hot rose (2.024, 2.067 and 2.113 GHz), so separate tails are the planned cure. At higher codes the units switched on hold the tank without the pair, and the amplitude loop drives the pair's tail to its bottom. The first search trial, code 7, runs in that state, and the first decision is correct at every corner. The code-step rows of the loop miss for the same reason (doc/failures/alc-code-step-overshoot.md). signoff/pending lists the non-monotonic code as the project's row code_monotonic.
+The tuning curve is not monotonic in the code. Until the sweeps were cut to the codes that the rows read, the band bench swept codes 0 to 7 at vtune 0.2 V, and the clean-clone run of 48ec70c (the same circuit) gave these frequencies (GHz).
 
-On the schematics with the earlier tank (clean-clone run of cdee7b3, in the history of this file) every row of the table but the two code-step rows was met.
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.036 | 2.090 | 2.143 | 2.177 | 2.176 | 2.090 | 2.068 | 2.033 |
+| ss_cold | 2.020 | 2.063 | 2.103 | 2.140 | 2.118 | 2.082 | 2.060 | 2.027 |
+| ff_hot | 2.052 | 2.096 | 2.027 | 2.072 | 2.240 | 2.154 | 2.145 | 2.114 |
 
-The wave bench prints the largest gate-oxide voltage of a varactor over a cycle: 1.998 V at tt, 1.887 V at ss_cold and 2.107 V at ff_hot. The SkyWater SKY130 PDK documentation (device details, 1.8 V PMOS FET) gives 0 to -1.95 V of VGS as the range where the models are valid. The varactor leaves that range by 0.05 V at tt and 0.16 V at ff_hot. No reliability limit of the oxide beyond that range has been compared. The bench also prints the smallest drain-source voltage of a NIC M1 at the code above the calibrated one, 0.23 V (tt), 0.12 V (ss_cold) and 0.42 V (ff_hot), and of its tail, 0.19, 0.22 and 0.17 V.
+The frequency falls from code 1 to code 2 at ff_hot, from code 3 to code 4 at ss_cold, and stays level from code 3 to code 4 at tt. The two units of bit 1 share their sources, and with less current in the diodes their antisymmetric latch mode (doc/failures/nic-shared-bit-oscillation.md) can take over. In a scratch copy of the flat core that gave every unit its own tail pair, codes 0 to 2 at ff_hot rose (2.024, 2.067 and 2.113 GHz), so separate tails are the planned cure. At higher codes the units switched on hold the tank without the pair, and the amplitude loop drives the pair's tail to its bottom. The first search trial, code 7, runs in that state, and the first decision is correct at every corner. The code-step rows of the loop miss for the same reason (doc/failures/alc-code-step-overshoot.md). signoff/pending lists the non-monotonic code as the project's row code_monotonic.
 
-The search, model, logic and flow rows (search_time, search_code, model_agreement, phase_noise, logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast) have no bench yet. The rows that are not met, and the parts that are not built, are listed in signoff/pending with their reasons.
+The wave bench prints the largest gate-oxide voltage of a varactor over a cycle, taken as the larger of gate to well and gate to channel: 1.998 V at tt, 1.887 V at ss_cold and 2.107 V at ff_hot, each the gate-to-well voltage at vtune 0.2 V. The SkyWater SKY130 PDK documentation (device details, 1.8 V PMOS FET) gives the models' range as 0 to -1.95 V of VGS and VDS and -0.1 to 1.95 V of VBS. The varactor's VGS, gate to vtune, reached 1.74 V in the runs of the review of the drawn core, inside that range, while its gate-to-well voltage exceeds 1.95 V by 0.05 V at tt and 0.16 V at ff_hot, for which the documentation gives no range. No reliability limit of the oxide has been compared. The bench also prints the smallest drain-source voltage of a NIC M1 at the code above the calibrated one, 0.23 V (tt), 0.12 V (ss_cold) and 0.42 V (ff_hot), and of its tail, 0.19, 0.22 and 0.17 V.
 
 ## Layout
 
@@ -131,7 +160,7 @@ The figures come from the sign-off runs of every configuration in the clean-clon
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Python 3 with numpy, scipy, pytest and matplotlib, Magic and the klayout Python module of $PYTHON_EXE for the layout, the SKY130 kit under PDK_ROOT, and the sign-off command `signoff`, which the project needs but does not contain.
+You need the tools of this machine: ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Python 3 with numpy, scipy, pytest and matplotlib, Magic and the klayout Python module of $PYTHON_EXE for the layout, OpenROAD, OpenSTA and OpenROAD-flow-scripts under FLOW_HOME for the flow of vco_cal, the SKY130 kit under PDK_ROOT, and the sign-off command `signoff`, which the project needs but does not contain.
 
 On a fresh machine the make targets check for the simulators and install the Python packages that they use. To run the VCO at typical and print its tuning curve and calibrated code, run:
 
@@ -141,9 +170,11 @@ To run the tests (pytest, then the whole sign-off run), run:
 
     make check
 
-`make check` runs pytest, then `signoff run` on every configuration in signoff/, side by side, and prints each run's log whole when it ends (build/logs/). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 28 min 36 s on 8 cores in the clean-clone run of 48ec70c that made the figures above, on the extracted core with every configuration side by side, and 30 min 5 s in the clean-clone run of c92d27d, which has the same circuit and gave the same figures, so the 30 minutes aimed at hold with no margin. Earlier clean-clone runs of the extracted core took 29 min 16 s (46a9cf5), 27 min 54 s (a958c8d), 31 min 7 s (8c43fb7) and 27 min 36 s (2dab3b2). The wave and band benches are its critical path (about 19 and 14 minutes a corner, every corner running at once). On the schematics it had taken 19 min 33 s (cdee7b3), 31 min 44 s (ae97a71) and 35 min 28 s (c845122) with the same circuit and figures. `make typical` runs the band bench at tt alone. On the extracted core it took about 6 minutes on two cores (the same bench in a scratch run of d93f491 with nothing else running); on the schematics it had taken about 19 minutes. It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
+`make check` runs pytest, then `signoff run` on every configuration in signoff/, side by side, and prints each run's log whole when it ends (build/logs/). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 26 min 15 s on 8 cores in the clean-clone run of 657d3d4 that made the figures above, on the extracted core with every configuration side by side and twelve sign-off jobs. The run before it, of 609d349 with the same benches but eight jobs and the mirror extracted a finger a device, took 35 min 16 s, since signoff starts its jobs in the order of the rows and the chip and alc benches then ran last. The chip bench at ss_cold is now the critical path (about 22 minutes). Earlier clean-clone runs, with longer sweeps and without the model, search, logic and flow benches, took 28 min 36 s (48ec70c) and 30 min 5 s (c92d27d). `make typical` runs the band bench at tt alone. On the extracted core it took about 6 minutes on two cores (the same bench in a scratch run of d93f491 with nothing else running); on the schematics it had taken about 19 minutes. It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
 
-`make layout` draws every cell of the core with Magic's device generators and klayout.db, and writes their GDS to build/gds/; `make extract` writes the project's extractions of vco_nic and vco_core to build/extracted/. `make crossings` runs the block benches (nic_unit, nic_ac, alc, band, chip and wave) at the seven crossings of crossings/crossings.toml and writes doc/crossings.md, with every figure and the commit that it ran. With the wave bench it takes about 2.5 hours at one bench a thread, so the run of 1f082d2 (the circuit of 48ec70c) was finished by running its last 16 runs side by side, as doc/crossings.md says. Every row that those benches read was met at every crossing except three. step_min misses at ss 1.7 V 85 C (29.8 MHz against at least 40 MHz, with the frequency falling from code 3 to code 4 there) and is close at ff 1.7 V 85 C (40.2 MHz), and the two code-step rows of the amplitude loop miss as at the locked corners. The swing stays between 415 and 478 mV, band_top between 2.021 and 2.052 GHz and the tuning ratio between 1.409 and 1.449, and the first decision is correct everywhere. signoff/pending lists the misses under crossings, and doc/failures/nic-step-hot-low-supply.md gives what is known of the step at ss 1.7 V 85 C. `python3 scripts/crossings.py --report-only` writes the report again from the runs kept in build/crossings.
+`make layout` draws every cell of the core with Magic's device generators and klayout.db, and writes their GDS to build/gds/; `make extract` writes the project's extractions of vco_nic, vco_core and vco_mirror to build/extracted/. `make crossings` runs the block benches (nic_unit, nic_ac, alc, band, chip and wave) at the seven crossings of crossings/crossings.toml and writes doc/crossings.md, with every figure and the commit that it ran. With the wave bench it takes about 2.5 hours at one bench a thread, so the run of 1f082d2 (the circuit of 48ec70c) was finished by running its last 16 runs side by side, as doc/crossings.md says. Every row that those benches read was met at every crossing except three. step_min misses at ss 1.7 V 85 C (29.8 MHz against at least 40 MHz, with the frequency falling from code 3 to code 4 there) and is close at ff 1.7 V 85 C (40.2 MHz), and the two code-step rows of the amplitude loop miss as at the locked corners. The swing stays between 415 and 478 mV, band_top between 2.021 and 2.052 GHz and the tuning ratio between 1.409 and 1.449, and the first decision is correct everywhere. signoff/pending lists the misses under crossings, and doc/failures/nic-step-hot-low-supply.md gives what is known of the step at ss 1.7 V 85 C. `python3 scripts/crossings.py --report-only` writes the report again from the runs kept in build/crossings.
+
+After `make check`, `make plots` draws the datasheet's plots (doc/tuning_curves.png, doc/frequency_code.png, doc/swing_step.png) from the sign-off run in build/signoff/vco, and `make model-table RUN="..."` writes the logic bench's frequency tables from the same run's model bench, with the run's name in the table's first line. doc/datasheet.md is the IP's datasheet.
 
 ## Benches
 
@@ -184,6 +215,19 @@ The sweeps stop at code 1 wherever the rows read only the calibrated codes, sinc
 The benches share a fixture (benches/fixture.spice): the off-chip inductor as two 1.5 nH halves with Q 10 and 50 fF per end, the 200 uA reference with 1 Mohm and 1 pF, kit-transistor inverters on every logic input, 30 fF on outp and outn, vtune through 1 kohm, and thermal-level kicks on the tank (about 60 uV) and the divider just after enable. benches/post.py turns the waveforms into figures with the measurements in kainic/.
 
 Benches find the calibrated code with the logic's rule. c_hi is the smallest code at or above 1.952 GHz (61 counts of 32 MHz), and c_lo is the code below it when that code is above 1.92 GHz. Each figure is the worse of the two. A step is f(code + 1) - f(code) to each neighbour that exists, so a code that lowers the frequency gives a negative step.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug. signoff applies it to a copy of the project, rebuilds what it touches, and reruns the row or check that must catch it. All four were caught in the clean-clone run of 657d3d4 (its faults checks print only the verdict); the figures below come from the runs that checked each fault when it was written, on the same circuit.
+
+| Fault | Slip | Configuration | Caught by |
+|---|---|---|---|
+| pass_threshold_low | vco_cal's pass count 60 in place of 61 | signoff/vco.toml | logic_bench: 4 failures, at the cases whose code counts exactly 60 |
+| follower_source_half_width | The NIC unit's follower current sources at W = 12 um in place of 24 um, in schematic and layout | signoff/vco.toml | nic_flat: 53.37 % at ff_hot (14.47 % without it) |
+| crossed_tank_strap | A unit of bit 2 with its lp and ln straps crossed in layout/core.py | signoff/vco_core.toml | LVS of vco_core (s2p and s2n wired differently) |
+| tank_coupling_half_area | The tank's coupling MIMs at half area in scripts/make_tank.py, in schematic and layout | signoff/vco_tank.toml | tank_capacitance_high: 2.283 pF at ff_hot (at least 3.19) |
+
+The follower fault moves the model too. In a scratch run of the search bench on a patched copy at tt (the tree of d706bfa, whose unit deck gives the same clean figures as 657d3d4), the unit's step at 100 MHz went from -121 to -139 fF, its fitted Cn from 151.8 to 165.2 fF and the follower's residual lag from 11.9 to 15.8 nH, and the NIC equations then left 3.0 % of the unit's admittance unexplained, which fails the model's fit and so the model and search benches.
 
 ## Design notes
 
