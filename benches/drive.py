@@ -140,18 +140,23 @@ def wave(folder):
 COMMANDS = {"band": band, "current": current, "wave": wave}
 
 
-def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in COMMANDS:
-        print(f"usage: drive.py {{{'|'.join(COMMANDS)}}}", file=sys.stderr)
+def dispatch(commands, arguments, script):
+    """Run the one command that the arguments name, in signoff's run folder."""
+    if len(arguments) != 1 or arguments[0] not in commands:
+        print(f"usage: {script} {{{'|'.join(commands)}}}", file=sys.stderr)
         return 2
     started = time.monotonic()
     try:
-        COMMANDS[arguments[0]](Path(environment("SIGNOFF_DIR")))
+        commands[arguments[0]](Path(environment("SIGNOFF_DIR")))
     except MeasurementError as error:
         print(f"bench {arguments[0]} failed: {error}", file=sys.stderr)
         return 1
     print(f"bench {arguments[0]} took {time.monotonic() - started:.0f} s")
     return 0
+
+
+def main(arguments):
+    return dispatch(COMMANDS, arguments, "drive.py")
 
 
 if __name__ == "__main__":

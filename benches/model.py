@@ -1,7 +1,6 @@
 """Model and search benches"""
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -358,17 +357,7 @@ COMMANDS = {"model": run_model, "search": run_search}
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in COMMANDS:
-        print(f"usage: model.py {{{'|'.join(COMMANDS)}}}", file=sys.stderr)
-        return 2
-    started = time.monotonic()
-    try:
-        COMMANDS[arguments[0]](Path(drive.environment("SIGNOFF_DIR")))
-    except MeasurementError as error:
-        print(f"bench {arguments[0]} failed: {error}", file=sys.stderr)
-        return 1
-    print(f"bench {arguments[0]} took {time.monotonic() - started:.0f} s")
-    return 0
+    return drive.dispatch(COMMANDS, arguments, "model.py")
 
 
 if __name__ == "__main__":

@@ -157,7 +157,7 @@ def compile_bench(sources, image):
     image = Path(image)
     image.parent.mkdir(parents=True, exist_ok=True)
     print(f"compiling {image.name} with Icarus", flush=True)
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(VCO.parent), "-o", str(image), *map(str, sources)],
                             capture_output=True, text=True)
     if result.returncode != 0 or not image.is_file():
         raise SimulationError(f"iverilog failed on {image.name}:\n{result.stdout}{result.stderr}")

@@ -5,20 +5,8 @@ module search_tb;
   localparam real PERIOD_PS = 62500.0;
   localparam int  LAST_EDGE = 80;
 
-  logic       clk_ref = 1'b0;
-  logic       rst_n;
-  logic       fdiv;
-  logic [3:0] code;
-  logic       busy;
-  logic       done;
-  logic       err;
-  logic [6:0] count;
-
-  vco_cal dut (.*);
-  vco_behaviour vco (.code(code), .fdiv(fdiv));
-
-  // 16 MHz reference
-  always #31250 clk_ref = ~clk_ref;
+  // vco_cal, the behavioural VCO and the reference
+  `include "harness.svh"
 
   // Time of done
   real released_ps = 0.0;
