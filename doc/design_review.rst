@@ -219,7 +219,7 @@ The first cut's figures and revision 2 of the plan were reviewed once more. The 
      - Serious
      - Codes 0 to 7 only, two parallel decks in the band bench, varactors as one instance with m per side (35 % faster). Later the decks that the rows read only at the calibrated codes stop at code 1 (code 2 for the band bench's steps), the model's decks use the mirror's extraction with fingers merged, and signoff runs twelve jobs.
      - The run time in the README
-     - Met: 26 min 15 s for the whole of .ci/run on 8 cores (clean-clone run of 657d3d4), with the model, search, logic and flow benches, after the sweeps were cut to the codes that the rows read and signoff was given twelve jobs; the run of 609d349 with eight jobs took 35 min 16 s, and earlier runs took 28 min 36 s (48ec70c) and 30 min 5 s (c92d27d)
+     - Met: 26 min 15 s for the whole of .ci/run on 8 cores (clean-clone run of 657d3d4) and 27 min 9 s on 131bc5d, with the model, search, logic and flow benches, after the sweeps were cut to the codes that the rows read and signoff was given twelve jobs; the run of 609d349 with eight jobs took 35 min 16 s, and earlier runs took 28 min 36 s (48ec70c) and 30 min 5 s (c92d27d)
    * - FC12
      - The loop gain spreads about four times, so the loop may be stable at one end only.
      - Minor

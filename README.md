@@ -170,7 +170,7 @@ To run the tests (pytest, then the whole sign-off run), run:
 
     make check
 
-`make check` runs pytest, then `signoff run` on every configuration in signoff/, side by side, and prints each run's log whole when it ends (build/logs/). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 26 min 15 s on 8 cores in the clean-clone run of 657d3d4 that made the figures above, on the extracted core with every configuration side by side and twelve sign-off jobs. The run before it, of 609d349 with the same benches but eight jobs and the mirror extracted a finger a device, took 35 min 16 s, since signoff starts its jobs in the order of the rows and the chip and alc benches then ran last. The chip bench at ss_cold is now the critical path (about 22 minutes). Earlier clean-clone runs, with longer sweeps and without the model, search, logic and flow benches, took 28 min 36 s (48ec70c) and 30 min 5 s (c92d27d). `make typical` runs the band bench at tt alone. On the extracted core it took about 6 minutes on two cores (the same bench in a scratch run of d93f491 with nothing else running); on the schematics it had taken about 19 minutes. It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
+`make check` runs pytest, then `signoff run` on every configuration in signoff/, side by side, and prints each run's log whole when it ends (build/logs/). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The whole of `.ci/run` took 26 min 15 s on 8 cores in the clean-clone run of 657d3d4 that made the figures above, on the extracted core with every configuration side by side and twelve sign-off jobs. The run before it, of 609d349 with the same benches but eight jobs and the mirror extracted a finger a device, took 35 min 16 s, since signoff starts its jobs in the order of the rows and the chip and alc benches then ran last. The chip bench at ss_cold is now the critical path (about 22 minutes). The clean-clone run of 131bc5d, whose logic and model benches share the driver's code since, exited 0 in 27 min 9 s with the same figures. Earlier clean-clone runs, with longer sweeps and without the model, search, logic and flow benches, took 28 min 36 s (48ec70c) and 30 min 5 s (c92d27d). `make typical` runs the band bench at tt alone. On the extracted core it took about 6 minutes on two cores (the same bench in a scratch run of d93f491 with nothing else running); on the schematics it had taken about 19 minutes. It prints the tuning curve and the rows whether or not a row is met, and fails only when the bench itself fails.
 
 `make layout` draws every cell of the core with Magic's device generators and klayout.db, and writes their GDS to build/gds/; `make extract` writes the project's extractions of vco_nic, vco_core and vco_mirror to build/extracted/. `make crossings` runs the block benches (nic_unit, nic_ac, alc, band, chip and wave) at the seven crossings of crossings/crossings.toml and writes doc/crossings.md, with every figure and the commit that it ran. With the wave bench it takes about 2.5 hours at one bench a thread, so the run of 1f082d2 (the circuit of 48ec70c) was finished by running its last 16 runs side by side, as doc/crossings.md says. Every row that those benches read was met at every crossing except three. step_min misses at ss 1.7 V 85 C (29.8 MHz against at least 40 MHz, with the frequency falling from code 3 to code 4 there) and is close at ff 1.7 V 85 C (40.2 MHz), and the two code-step rows of the amplitude loop miss as at the locked corners. The swing stays between 415 and 478 mV, band_top between 2.021 and 2.052 GHz and the tuning ratio between 1.409 and 1.449, and the first decision is correct everywhere. signoff/pending lists the misses under crossings, and doc/failures/nic-step-hot-low-supply.md gives what is known of the step at ss 1.7 V 85 C. `python3 scripts/crossings.py --report-only` writes the report again from the runs kept in build/crossings.
 
