@@ -65,7 +65,7 @@ def block_decks(folder, tunes):
     ]
 
 
-def code_sources(codes, tune):
+def code_sources(codes):
     """Sources that hold each code for one dwell after the warm-up at code 0."""
     edge = 0.2e-9
     times = [sweep.WARMUP + index * sweep.DWELL for index in range(len(codes))]
@@ -88,9 +88,8 @@ def steps_deck(folder, codes, tune):
     deck_folder = folder / "model_steps"
     deck_folder.mkdir(parents=True, exist_ok=True)
     sources = deck_folder / "code_steps.spice"
-    sources.write_text(code_sources(codes, tune))
-    stop = sweep.WARMUP + len(codes) * sweep.DWELL
-    parameters = {"tune": tune, "warmup": sweep.WARMUP, "dwell": sweep.DWELL, "stop": stop}
+    sources.write_text(code_sources(codes))
+    parameters = {"tune": tune, "warmup": sweep.WARMUP, "dwell": sweep.DWELL, "stop": sweep.stop_time(len(codes))}
     title = f"codes {' '.join(str(code) for code in codes)} at vtune {tune} V, {os.environ.get('SIGNOFF_CORNER', '')}"
     return drive.Deck(deck_folder, title, drive.common_includes() + [sources], parameters, "benches/band.sp")
 
@@ -98,14 +97,7 @@ def steps_deck(folder, codes, tune):
 def read_steps(folder, codes):
     """Frequency of each code of the transistor runs."""
     columns, code = post.read_sweep(Path(folder) / "model_steps/sweep.txt")
-    intervals = sweep.code_intervals(columns["time"], code, sweep.MEASURE + 1e-9)
-    found = {}
-    for value in codes:
-        if value not in intervals:
-            raise MeasurementError(f"the transistor runs hold no stretch of code {value}")
-        start, stop = intervals[value]
-        found[value] = measure.frequency(columns["time"], columns["vd"], stop - 1e-9 - sweep.MEASURE, stop - 1e-9)
-    return found
+    return sweep.step_frequencies(columns["time"], columns["vd"], code, codes, sweep.MEASURE)[0]
 
 
 def read_tank(folder, tunes):
@@ -153,7 +145,6 @@ def read_unit(folder, swing):
     fitted = model.fit_unit(frequency[keep], on[keep])
     omega = 2 * np.pi * DRIVE_HZ
     fitted["c_off"] = float(np.interp(DRIVE_HZ, frequency, off.imag) / omega)
-    fitted["g_off"] = float(np.interp(DRIVE_HZ, frequency, off.real))
     fitted["compression"] = 1.0
     small = model.unit_step(omega, fitted)
 

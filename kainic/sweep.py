@@ -11,7 +11,6 @@ SETTLE = 62.5e-9
 MEASURE = 20e-9
 DWELL = SETTLE + MEASURE
 CODES = 8
-STOP = WARMUP + CODES * DWELL
 
 
 def stop_time(codes):
@@ -47,9 +46,15 @@ def code_intervals(t, code, shortest):
 
 def sweep_frequencies(t, vd, code, measure_time, count=CODES, guard=1e-9):
     """Frequency of each of codes 0 to count - 1 over the last measure_time of its stretch."""
+    return step_frequencies(t, vd, code, list(range(count)), measure_time, guard)
+
+
+def step_frequencies(t, vd, code, codes, measure_time, guard=1e-9):
+    """Frequency of each of the stepped codes over the last measure_time of its stretch."""
     intervals = code_intervals(t, code, measure_time + guard)
-    if sorted(intervals) != list(range(count)):
-        raise MeasurementError(f"sweep holds codes {sorted(intervals)}, need 0 to {count - 1}")
+    if sorted(intervals) != sorted(codes):
+        wanted = ", ".join(str(value) for value in sorted(codes))
+        raise MeasurementError(f"sweep holds codes {sorted(intervals)}, need codes {wanted}")
     result = {}
     for value, (start, stop) in intervals.items():
         result[value] = frequency(t, vd, stop - guard - measure_time, stop - guard)

@@ -148,6 +148,22 @@ def test_sweep_of_16_codes_when_asked():
         sweep.sweep_frequencies(t, np.sin(phase), code, 10e-9)
 
 
+def test_stepped_codes_in_any_order():
+    print("codes 0, 1, 3, 5, 7 stepped in turn, each 20 MHz per code above 1.8 GHz")
+    from kainic import sweep
+    dwell, step = 20e-9, 2e-12
+    steps = (0, 1, 3, 5, 7)
+    t = np.arange(0, len(steps) * dwell, step)
+    code = np.array(steps)[np.minimum((t // dwell).astype(int), len(steps) - 1)]
+    phase = 2 * np.pi * np.cumsum(1.8e9 + 20e6 * code) * step
+    result, _ = sweep.step_frequencies(t, np.sin(phase), code, steps, 10e-9)
+    assert sorted(result) == list(steps)
+    assert result[5] == pytest.approx(1.9e9, rel=2e-4)
+    assert result[1] == pytest.approx(1.82e9, rel=2e-4)
+    with pytest.raises(MeasurementError, match="need"):
+        sweep.step_frequencies(t, np.sin(phase), code, (0, 1, 2, 5, 7), 10e-9)
+
+
 def test_sweep_refuses_a_missing_code():
     from kainic import sweep
     t = np.arange(0, 160e-9, 2e-12)
@@ -159,7 +175,6 @@ def test_sweep_refuses_a_missing_code():
 def test_sweep_timing_leaves_the_loop_one_reference_cycle():
     from kainic import sweep
     assert sweep.DWELL == pytest.approx(62.5e-9 + sweep.MEASURE, rel=1e-6, abs=0)
-    assert sweep.STOP == pytest.approx(sweep.WARMUP + 8 * sweep.DWELL)
 
 
 def test_short_sweep_stops_after_its_last_code():

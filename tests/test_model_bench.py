@@ -55,7 +55,7 @@ def test_loop_refuses_a_short_or_missing_run(tmp_path):
 
 def test_code_sources_step_each_bit_at_its_code():
     print("codes 0, 1, 3, 5, 7: d0 low from the second dwell on, d2 from the fourth")
-    text = bench.code_sources((0, 1, 3, 5, 7), 0.9)
+    text = bench.code_sources((0, 1, 3, 5, 7))
     lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
     start = [bench.sweep.WARMUP + index * bench.sweep.DWELL for index in range(5)]
     assert f"{start[1]:.6g} {{vdd * 1}}" in lines["vd0"]

@@ -104,7 +104,7 @@ def test_band_prints_the_highest_frequency_when_no_code_passes(tmp_path, supply,
 def test_band_refuses_a_high_sweep_of_eight_codes(tmp_path, supply):
     write_sweep(tmp_path, "low", ladder(1.93, 50), [5e-3] * 8, codes=post.BAND_CODES["low"])
     write_sweep(tmp_path, "high", ladder(1.93, 50, 1.25), [5e-3] * 8)
-    with pytest.raises(MeasurementError, match="need 0 to 1"):
+    with pytest.raises(MeasurementError, match="need codes 0, 1$"):
         post.band(tmp_path)
 
 
