@@ -380,3 +380,9 @@ The landed core of commit d117783 was reviewed from its netlists, benches, failu
      - The divider and buffer count code 7 at each corner with 15 % of frequency to spare, and the chip bench prints the first trial's count against its settled frequency.
      - Row first_decision with the chip bench's margin of the first trial (not built yet). No bench drives the divider at 15 % above code 7.
      - Open. Code 7 still runs collapsed at 2.03 to 2.11 GHz, so the divider has not counted it at the loop's level.
+   * - SR1
+     - tt, vdd limited to twice the 10 mA row: the first trial at code 7 pulls vdd down, the tank stops and err is set.
+     - Moderate
+     - The datasheet and README state the search's extra current.
+     - Datasheet
+     - Documented

@@ -50,7 +50,7 @@ kainic is a self-calibrating LC VCO for the 860 to 960 MHz PLL of a sub-GHz radi
 | outp, outn | output | Divided-by-2 CML output |
 | fdiv | output | fvco/16, CMOS |
 
-vco_cal takes clk_ref (16 MHz), rst_n and fdiv, and drives code[3:0], busy, done, err and count[6:0]. While rst_n is low the code is 0, so the VCO starts with no NIC unit on, and the first trial's code 7 is applied two reference cycles after release. busy is high from reset until done rises. Hold rst_n low until the PLL has brought vtune to 0.2 V, and hold vtune there while busy is high. The search ends 42 reference cycles (2.625 us) after reset is released. err is set when a trial counts fewer than 48 edges (a dead or relaxing VCO) or when the result is code 15, which no trial tests.
+vco_cal takes clk_ref (16 MHz), rst_n and fdiv, and drives code[3:0], busy, done, err and count[6:0]. While rst_n is low the code is 0, so the VCO starts with no NIC unit on, and the first trial's code 7 is applied two reference cycles after release. busy is high from reset until done rises. Hold rst_n low until the PLL has brought vtune to 0.2 V, and hold vtune there while busy is high. The trials switch NIC units on, so during the first trial (code 7) vdd must deliver about seven units' current above the calibrated code's, some 49 mA more at about 7 mA a unit (design review, CC3), within 1.7 to 1.9 V. Size vdd and its decoupling for it. The search ends 42 reference cycles (2.625 us) after reset is released. err is set when a trial counts fewer than 48 edges (a dead or relaxing VCO) or when the result is code 15, which no trial tests.
 
 ## Results
 

@@ -55,7 +55,7 @@ The results below hold for the loads of the benches. The inductor is modelled as
 1. Apply vdd and iref with rst_n low. The reference branch runs while en is low, so start-up does not wait for the mirror to charge.
 2. Raise en. While rst_n is low the code is 0, so the VCO starts with no NIC unit on, and the swing reaches 90 % of its final value within 42.2 ns at the slowest corner (row startup).
 3. Let the PLL bring vtune to 0.2 V, and keep rst_n low until it has settled there. A search that starts with vtune still high ends on a code that is too high, and err does not flag it.
-4. Release rst_n. Two reference cycles later vco_cal applies code 7, its first trial. Each of the four trials takes one cycle for the VCO to settle, eight cycles of counting and one cycle to decide. Hold vtune at 0.2 V while busy is high.
+4. Release rst_n. Two reference cycles later vco_cal applies code 7, its first trial. Each of the four trials takes one cycle for the VCO to settle, eight cycles of counting and one cycle to decide. While busy is high, hold vtune at 0.2 V, and size vdd and its decoupling for the first trial's current (see Current, swing and steps).
 5. The search ends 42 reference cycles (2.625 us) after release. busy falls, done rises and code holds the result.
 6. Hand vtune to the PLL. The code holds until rst_n falls again. To calibrate again, pull rst_n low and repeat the sequence from step 3.
 
@@ -103,7 +103,7 @@ Every figure in this table comes from the sign-off run of signoff/vco.toml in th
 
 ## Current, swing and steps
 
-At tt, 1.8 V and 27 C the VCO draws 7.00 mA at the calibrated code, the worse of the two vtune ends, against the specification's 10 mA. The figure covers the reference and bias, the amplitude loop, the pair's tail as the loop sets it, the buffer and the dividers. No NIC unit is on at code 0. In the design review's runs each unit switched on added about 7 mA, so a part that calibrates at code 1 or above exceeds 10 mA.
+At tt, 1.8 V and 27 C the VCO draws 7.00 mA at the calibrated code, the worse of the two vtune ends, against the specification's 10 mA. The figure covers the reference and bias, the amplitude loop, the pair's tail as the loop sets it, the buffer and the dividers. No NIC unit is on at code 0. In the design review's runs each unit switched on added about 7 mA, so a part that calibrates at code 1 or above exceeds 10 mA. The search switches units on as it tries codes, so during the first trial (code 7, ten reference cycles) vdd must deliver about seven units' current above the calibrated code's, some 49 mA more at 7 mA a unit, while it stays within 1.7 to 1.9 V.
 
 The amplitude loop holds the differential peak swing at 450 mV (tt), 417 mV (ss_cold) and 481 mV (ff_hot), and the third harmonic stays at or below -38.4 dBc. Its level is a fixed ratio of vdd, so the swing follows the supply, and its replica detector runs at 1.5 times the detector's current density, which keeps the swing flat in temperature.
 
