@@ -382,7 +382,7 @@ The landed core of commit d117783 was reviewed from its netlists, benches, failu
      - Open. Code 7 still runs collapsed at 2.03 to 2.11 GHz, so the divider has not counted it at the loop's level.
    * - SR1
      - tt, vdd limited to twice the 10 mA row: the first trial at code 7 pulls vdd down, the tank stops and err is set.
-     - Moderate
+     - Minor
      - The datasheet and README state the search's extra current.
      - Datasheet
      - Documented
